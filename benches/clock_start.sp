@@ -1,0 +1,428 @@
+clock generator start-up, power-down entry and release with sixteen drivers
+
+vddd vddd 0 {vdd}
+vddcg vdda 0 pwl(0 0 1000n {vdd})
+vddcol vdda_col 0 pwl(0 0 1000n {vdd})
+
+* clock and enables through kit buffers
+vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0) r=5n
+xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+vpe pe_src 0 pwl(0 {vdd} 1315.5n {vdd} 1315.6n 0 1395.5n 0 1395.6n {vdd})
+vle le_src 0 pwl(0 {vdd} 1325.5n {vdd} 1325.6n 0 1405.5n 0 1405.6n {vdd})
+xbpe pe_src 0 0 vddd vddd phase_enable sky130_fd_sc_hd__buf_1
+xble le_src 0 0 vddd vddd lclk_enable sky130_fd_sc_hd__buf_1
+
+* sequencer outputs, two active columns and fourteen quiet ones
+vfb0 fb0_src 0 pulse(0 {vdd} 26.3n 0.1n 0.1n 19.9n 40n)
+vsel0 sel0_src 0 pulse({vdd} 0 26.3n 0.1n 0.1n 19.9n 40n)
+vrst1 rst1_src 0 pulse(0 {vdd} 46.3n 0.1n 0.1n 19.9n 80n)
+xbfb0 fb0_src 0 0 vddd vddd fb0 sky130_fd_sc_hd__buf_1
+xbsel0 sel0_src 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_1
+xbrst1 rst1_src 0 0 vddd vddd rst1 sky130_fd_sc_hd__buf_1
+xblow 0 0 0 vddd vddd low sky130_fd_sc_hd__buf_1
+
+xdut clk lclk_enable phase_enable lclk p1 p2 p3 vdda 0 clock_generator
+
+* row lines, 240 um in four pieces
+rp1_0 p1 p1_0 25
+cp1_0 p1_0 0 10f
+rp1_1 p1_0 p1_1 25
+cp1_1 p1_1 0 10f
+rp1_2 p1_1 p1_2 25
+cp1_2 p1_2 0 10f
+rp1_3 p1_2 p1_3 25
+cp1_3 p1_3 0 10f
+rp2_0 p2 p2_0 25
+cp2_0 p2_0 0 10f
+rp2_1 p2_0 p2_1 25
+cp2_1 p2_1 0 10f
+rp2_2 p2_1 p2_2 25
+cp2_2 p2_2 0 10f
+rp2_3 p2_2 p2_3 25
+cp2_3 p2_3 0 10f
+rp3_0 p3 p3_0 25
+cp3_0 p3_0 0 10f
+rp3_1 p3_0 p3_1 25
+cp3_1 p3_1 0 10f
+rp3_2 p3_1 p3_2 25
+cp3_2 p3_2 0 10f
+rp3_3 p3_2 p3_3 25
+cp3_3 p3_3 0 10f
+rlclk_0 lclk lclk_0 25
+clclk_0 lclk_0 0 10f
+rlclk_1 lclk_0 lclk_1 25
+clclk_1 lclk_1 0 10f
+rlclk_2 lclk_1 lclk_2 25
+clclk_2 lclk_2 0 10f
+rlclk_3 lclk_2 lclk_3 25
+clclk_3 lclk_3 0 10f
+xtail tailn lclk_3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rtailn tailn 0 1k
+clatch lclk_3 0 20f
+
+* vm4 line
+vvm4 vm4_src 0 0.5
+rvm4 vm4_src vm4 1k
+xcvm4 vm4 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* pixel side
+vvrst vrst_src 0 pwl(0 0 1000n 1.3)
+rvrst vrst_src vrst 200
+vprech prech 0 {vdd}
+rcol prech col 5k
+rtail tail 0 5k
+
+* sixteen columns
+xcol0 sel0 fb0 low low p1_0 p2_0 p3_0 vm4 sel0 g3_0 g4_0 g5_0 vdda_col 0 column_driver
+rsel0 sel0 sel0l 20
+csel0 sel0l 0 2f
+rg3_0 g3_0 g3_0l 20
+cg3_0 g3_0l 0 2f
+rg4_0 g4_0 g4_0l 20
+cg4_0 g4_0l 0 2f
+rg5_0 g5_0 g5_0l 20
+cg5_0 g5_0l 0 2f
+xpd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix0 pd0 col tail sel0l vrst g3_0l g4_0l g5_0l vdda_col 0 pixel
+xcol1 low low rst1 low p1_0 p2_0 p3_0 vm4 sel1 g3_1 g4_1 g5_1 vdda_col 0 column_driver
+rsel1 sel1 sel1l 20
+csel1 sel1l 0 2f
+rg3_1 g3_1 g3_1l 20
+cg3_1 g3_1l 0 2f
+rg4_1 g4_1 g4_1l 20
+cg4_1 g4_1l 0 2f
+rg5_1 g5_1 g5_1l 20
+cg5_1 g5_1l 0 2f
+xpd1 0 pd1 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix1 pd1 col tail sel1l vrst g3_1l g4_1l g5_1l vdda_col 0 pixel
+xcol2 low low low low p1_0 p2_0 p3_0 vm4 sel2 g3_2 g4_2 g5_2 vdda_col 0 column_driver
+rsel2 sel2 sel2l 20
+csel2 sel2l 0 2f
+rg3_2 g3_2 g3_2l 20
+cg3_2 g3_2l 0 2f
+rg4_2 g4_2 g4_2l 20
+cg4_2 g4_2l 0 2f
+rg5_2 g5_2 g5_2l 20
+cg5_2 g5_2l 0 2f
+xpd2 0 pd2 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix2 pd2 col tail sel2l vrst g3_2l g4_2l g5_2l vdda_col 0 pixel
+xcol3 low low low low p1_0 p2_0 p3_0 vm4 sel3 g3_3 g4_3 g5_3 vdda_col 0 column_driver
+rsel3 sel3 sel3l 20
+csel3 sel3l 0 2f
+rg3_3 g3_3 g3_3l 20
+cg3_3 g3_3l 0 2f
+rg4_3 g4_3 g4_3l 20
+cg4_3 g4_3l 0 2f
+rg5_3 g5_3 g5_3l 20
+cg5_3 g5_3l 0 2f
+xpd3 0 pd3 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix3 pd3 col tail sel3l vrst g3_3l g4_3l g5_3l vdda_col 0 pixel
+xcol4 low low low low p1_1 p2_1 p3_1 vm4 sel4 g3_4 g4_4 g5_4 vdda_col 0 column_driver
+rsel4 sel4 sel4l 20
+csel4 sel4l 0 2f
+rg3_4 g3_4 g3_4l 20
+cg3_4 g3_4l 0 2f
+rg4_4 g4_4 g4_4l 20
+cg4_4 g4_4l 0 2f
+rg5_4 g5_4 g5_4l 20
+cg5_4 g5_4l 0 2f
+xpd4 0 pd4 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix4 pd4 col tail sel4l vrst g3_4l g4_4l g5_4l vdda_col 0 pixel
+xcol5 low low low low p1_1 p2_1 p3_1 vm4 sel5 g3_5 g4_5 g5_5 vdda_col 0 column_driver
+rsel5 sel5 sel5l 20
+csel5 sel5l 0 2f
+rg3_5 g3_5 g3_5l 20
+cg3_5 g3_5l 0 2f
+rg4_5 g4_5 g4_5l 20
+cg4_5 g4_5l 0 2f
+rg5_5 g5_5 g5_5l 20
+cg5_5 g5_5l 0 2f
+xpd5 0 pd5 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix5 pd5 col tail sel5l vrst g3_5l g4_5l g5_5l vdda_col 0 pixel
+xcol6 low low low low p1_1 p2_1 p3_1 vm4 sel6 g3_6 g4_6 g5_6 vdda_col 0 column_driver
+rsel6 sel6 sel6l 20
+csel6 sel6l 0 2f
+rg3_6 g3_6 g3_6l 20
+cg3_6 g3_6l 0 2f
+rg4_6 g4_6 g4_6l 20
+cg4_6 g4_6l 0 2f
+rg5_6 g5_6 g5_6l 20
+cg5_6 g5_6l 0 2f
+xpd6 0 pd6 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix6 pd6 col tail sel6l vrst g3_6l g4_6l g5_6l vdda_col 0 pixel
+xcol7 low low low low p1_1 p2_1 p3_1 vm4 sel7 g3_7 g4_7 g5_7 vdda_col 0 column_driver
+rsel7 sel7 sel7l 20
+csel7 sel7l 0 2f
+rg3_7 g3_7 g3_7l 20
+cg3_7 g3_7l 0 2f
+rg4_7 g4_7 g4_7l 20
+cg4_7 g4_7l 0 2f
+rg5_7 g5_7 g5_7l 20
+cg5_7 g5_7l 0 2f
+xpd7 0 pd7 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix7 pd7 col tail sel7l vrst g3_7l g4_7l g5_7l vdda_col 0 pixel
+xcol8 low low low low p1_2 p2_2 p3_2 vm4 sel8 g3_8 g4_8 g5_8 vdda_col 0 column_driver
+rsel8 sel8 sel8l 20
+csel8 sel8l 0 2f
+rg3_8 g3_8 g3_8l 20
+cg3_8 g3_8l 0 2f
+rg4_8 g4_8 g4_8l 20
+cg4_8 g4_8l 0 2f
+rg5_8 g5_8 g5_8l 20
+cg5_8 g5_8l 0 2f
+xpd8 0 pd8 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix8 pd8 col tail sel8l vrst g3_8l g4_8l g5_8l vdda_col 0 pixel
+xcol9 low low low low p1_2 p2_2 p3_2 vm4 sel9 g3_9 g4_9 g5_9 vdda_col 0 column_driver
+rsel9 sel9 sel9l 20
+csel9 sel9l 0 2f
+rg3_9 g3_9 g3_9l 20
+cg3_9 g3_9l 0 2f
+rg4_9 g4_9 g4_9l 20
+cg4_9 g4_9l 0 2f
+rg5_9 g5_9 g5_9l 20
+cg5_9 g5_9l 0 2f
+xpd9 0 pd9 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix9 pd9 col tail sel9l vrst g3_9l g4_9l g5_9l vdda_col 0 pixel
+xcol10 low low low low p1_2 p2_2 p3_2 vm4 sel10 g3_10 g4_10 g5_10 vdda_col 0 column_driver
+rsel10 sel10 sel10l 20
+csel10 sel10l 0 2f
+rg3_10 g3_10 g3_10l 20
+cg3_10 g3_10l 0 2f
+rg4_10 g4_10 g4_10l 20
+cg4_10 g4_10l 0 2f
+rg5_10 g5_10 g5_10l 20
+cg5_10 g5_10l 0 2f
+xpd10 0 pd10 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix10 pd10 col tail sel10l vrst g3_10l g4_10l g5_10l vdda_col 0 pixel
+xcol11 low low low low p1_2 p2_2 p3_2 vm4 sel11 g3_11 g4_11 g5_11 vdda_col 0 column_driver
+rsel11 sel11 sel11l 20
+csel11 sel11l 0 2f
+rg3_11 g3_11 g3_11l 20
+cg3_11 g3_11l 0 2f
+rg4_11 g4_11 g4_11l 20
+cg4_11 g4_11l 0 2f
+rg5_11 g5_11 g5_11l 20
+cg5_11 g5_11l 0 2f
+xpd11 0 pd11 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix11 pd11 col tail sel11l vrst g3_11l g4_11l g5_11l vdda_col 0 pixel
+xcol12 low low low low p1_3 p2_3 p3_3 vm4 sel12 g3_12 g4_12 g5_12 vdda_col 0 column_driver
+rsel12 sel12 sel12l 20
+csel12 sel12l 0 2f
+rg3_12 g3_12 g3_12l 20
+cg3_12 g3_12l 0 2f
+rg4_12 g4_12 g4_12l 20
+cg4_12 g4_12l 0 2f
+rg5_12 g5_12 g5_12l 20
+cg5_12 g5_12l 0 2f
+xpd12 0 pd12 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix12 pd12 col tail sel12l vrst g3_12l g4_12l g5_12l vdda_col 0 pixel
+xcol13 low low low low p1_3 p2_3 p3_3 vm4 sel13 g3_13 g4_13 g5_13 vdda_col 0 column_driver
+rsel13 sel13 sel13l 20
+csel13 sel13l 0 2f
+rg3_13 g3_13 g3_13l 20
+cg3_13 g3_13l 0 2f
+rg4_13 g4_13 g4_13l 20
+cg4_13 g4_13l 0 2f
+rg5_13 g5_13 g5_13l 20
+cg5_13 g5_13l 0 2f
+xpd13 0 pd13 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix13 pd13 col tail sel13l vrst g3_13l g4_13l g5_13l vdda_col 0 pixel
+xcol14 low low low low p1_3 p2_3 p3_3 vm4 sel14 g3_14 g4_14 g5_14 vdda_col 0 column_driver
+rsel14 sel14 sel14l 20
+csel14 sel14l 0 2f
+rg3_14 g3_14 g3_14l 20
+cg3_14 g3_14l 0 2f
+rg4_14 g4_14 g4_14l 20
+cg4_14 g4_14l 0 2f
+rg5_14 g5_14 g5_14l 20
+cg5_14 g5_14l 0 2f
+xpd14 0 pd14 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix14 pd14 col tail sel14l vrst g3_14l g4_14l g5_14l vdda_col 0 pixel
+xcol15 low low low low p1_3 p2_3 p3_3 vm4 sel15 g3_15 g4_15 g5_15 vdda_col 0 column_driver
+rsel15 sel15 sel15l 20
+csel15 sel15l 0 2f
+rg3_15 g3_15 g3_15l 20
+cg3_15 g3_15l 0 2f
+rg4_15 g4_15 g4_15l 20
+cg4_15 g4_15l 0 2f
+rg5_15 g5_15 g5_15l 20
+cg5_15 g5_15l 0 2f
+xpd15 0 pd15 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpix15 pd15 col tail sel15l vrst g3_15l g4_15l g5_15l vdda_col 0 pixel
+
+.save v(vdda) v(clk) v(p1) v(p2) v(p3) v(lclk) i(vddcg) i(vddcol)
+* klu and device bypass cut the run time by about a third
+.options klu bypass=1
+
+.control
+tran 0.5n 1728n
+
+let vsup = vecmax(v(vdda))
+let vh = 0.5*vsup
+let v9 = 0.9*vsup
+set vhs = "$&vh"
+let n = length(time)
+let n1 = n - 1
+let n2 = n - 2
+let tt = time[1,$&n1]
+let dt = tt - time[0,$&n2]
+
+* high flags and rising crossings on the step grid
+let s_p1 = v(p1)
+let x_p1 = s_p1[1,$&n1]
+let h_p1 = x_p1 gt vh
+let r_p1 = (h_p1 - (s_p1[0,$&n2] gt vh)) gt 0.5
+let s_p2 = v(p2)
+let x_p2 = s_p2[1,$&n1]
+let h_p2 = x_p2 gt vh
+let r_p2 = (h_p2 - (s_p2[0,$&n2] gt vh)) gt 0.5
+let s_p3 = v(p3)
+let x_p3 = s_p3[1,$&n1]
+let h_p3 = x_p3 gt vh
+let r_p3 = (h_p3 - (s_p3[0,$&n2] gt vh)) gt 0.5
+let s_lclk = v(lclk)
+let x_lclk = s_lclk[1,$&n1]
+let h_lclk = x_lclk gt vh
+let r_lclk = (h_lclk - (s_lclk[0,$&n2] gt vh)) gt 0.5
+let h_any = (h_p1 + h_p2 + h_p3) gt 0.5
+
+* normal widths from a settled slot
+let ta = 1685e-9
+let w = (tt ge ta)*(tt lt ta + 20e-9)
+let wl = (tt ge ta + 1e-9)*(tt lt ta + 21e-9)
+let nom_p1 = mean(h_p1*dt*w)*length(dt)
+let nom_p2 = mean(h_p2*dt*w)*length(dt)
+let nom_p3 = mean(h_p3*dt*w)*length(dt)
+let nom_lclk = mean(h_lclk*dt*wl)*length(dt)
+
+* runt, missing, extra and overlapping pulses in each slot
+let faults = 0
+foreach k 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85
+  let ta = (5 + 20*$k)*1e-9
+  let w = (tt ge ta)*(tt lt ta + 20e-9)
+  let wl = (tt ge ta + 1e-9)*(tt lt ta + 21e-9)
+  let edges = mean(r_p1*w)*length(dt)
+  let width = mean(h_p1*dt*w)*length(dt)
+  let peak = vecmax(x_p1*w)
+  if abs(edges - 1) > 0.5
+    let faults = faults + 1
+  else
+    if width < 0.5*nom_p1
+      let faults = faults + 1
+    else
+      if peak < v9
+        let faults = faults + 1
+      end
+    end
+  end
+  let edges = mean(r_p2*w)*length(dt)
+  let width = mean(h_p2*dt*w)*length(dt)
+  let peak = vecmax(x_p2*w)
+  if abs(edges - 1) > 0.5
+    let faults = faults + 1
+  else
+    if width < 0.5*nom_p2
+      let faults = faults + 1
+    else
+      if peak < v9
+        let faults = faults + 1
+      end
+    end
+  end
+  let edges = mean(r_p3*w)*length(dt)
+  let width = mean(h_p3*dt*w)*length(dt)
+  let peak = vecmax(x_p3*w)
+  if abs(edges - 1) > 0.5
+    let faults = faults + 1
+  else
+    if width < 0.5*nom_p3
+      let faults = faults + 1
+    else
+      if peak < v9
+        let faults = faults + 1
+      end
+    end
+  end
+  let edges = mean(r_lclk*wl)*length(dt)
+  let width = mean(h_lclk*dt*wl)*length(dt)
+  let peak = vecmax(x_lclk*wl)
+  if abs(edges - 1) > 0.5
+    let faults = faults + 1
+  else
+    if width < 0.5*nom_lclk
+      let faults = faults + 1
+    else
+      if peak < v9
+        let faults = faults + 1
+      end
+    end
+  end
+  if mean(h_p1*h_p3*w) > 0
+    let faults = faults + 1
+  end
+  if mean(h_lclk*h_any*w) > 0
+    let faults = faults + 1
+  end
+end
+
+* nothing may pulse while disabled
+let wq = (tt ge 1328e-9)*(tt lt 1400e-9)
+if mean(h_p1*wq) > 0
+  let faults = faults + 1
+end
+if mean(h_p2*wq) > 0
+  let faults = faults + 1
+end
+if mean(h_p3*wq) > 0
+  let faults = faults + 1
+end
+if mean(h_lclk*wq) > 0
+  let faults = faults + 1
+end
+
+* intervals in the settled slot
+meas tran tclk when v(clk)=$vhs rise=1 from=1684n to=1690n
+meas tran p2r when v(p2)=$vhs rise=1 from=1685n to=1705n
+meas tran p1r when v(p1)=$vhs rise=1 from=1685n to=1705n
+meas tran p1f when v(p1)=$vhs fall=1 from=1685n to=1705n
+meas tran p3r when v(p3)=$vhs rise=1 from=1685n to=1705n
+meas tran p2f when v(p2)=$vhs fall=1 from=1685n to=1705n
+meas tran p3f when v(p3)=$vhs fall=1 from=1685n to=1705n
+meas tran lr when v(lclk)=$vhs rise=1 from=1686n to=1706n
+meas tran lf when v(lclk)=$vhs fall=1 from=1700n to=1710n
+let p2_to_p3_ns = 1e9*(p3f - p2r)
+let p1_ns = 1e9*(p1f - p1r)
+let min_gap_ns = 1e9*(p1r - p2r)
+if 1e9*(p3r - p1f) < min_gap_ns
+  let min_gap_ns = 1e9*(p3r - p1f)
+end
+if 1e9*(p2f - p3r) < min_gap_ns
+  let min_gap_ns = 1e9*(p2f - p3r)
+end
+let empty_ns = 1e9*(p3f - p2f)
+let lclk_gap_ns = 1e9*(lr - p3f)
+let lclk_rise_ns = 1e9*(lr - tclk)
+let clk_to_p2_ns = 1e9*(p2r - tclk)
+let lclk_margin_ns = 20 - lclk_rise_ns
+let lclk_fall_ns = 1e9*(lf - tclk) - 20
+
+* supply power while scanning
+meas tran icg avg i(vddcg) from=1445n to=1685n
+meas tran icol avg i(vddcol) from=1445n to=1685n
+let clock_power_uw = -1e6*icg*vsup
+let driver_power_uw = -1e6*icol*vsup
+
+echo "faults = $&faults"
+echo "p2_to_p3_ns = $&p2_to_p3_ns"
+echo "p1_ns = $&p1_ns"
+echo "min_gap_ns = $&min_gap_ns"
+echo "empty_ns = $&empty_ns"
+echo "lclk_gap_ns = $&lclk_gap_ns"
+echo "lclk_rise_ns = $&lclk_rise_ns"
+echo "clk_to_p2_ns = $&clk_to_p2_ns"
+echo "lclk_margin_ns = $&lclk_margin_ns"
+echo "lclk_fall_ns = $&lclk_fall_ns"
+echo "clock_power_uw = $&clock_power_uw"
+echo "driver_power_uw = $&driver_power_uw"
+.endc
+.end

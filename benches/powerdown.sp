@@ -1,0 +1,37 @@
+powerdown: supply current in power-down with clk running, no light and no dark current
+.include benches/row_bench.spice
+
+.param vddd = {vdd}
+.param gain_code = 3 osr_code = 4 hold_code = 0
+.param down_start = 1 down_end = 1 down_time = 1u
+.param clk_delay = 21n idark = 0 pd_start = 1.3
+.param iph0 = 0
+.param iph1 = 0
+.param iph2 = 0
+.param iph3 = 0
+.param iph4 = 0
+.param iph5 = 0
+.param iph6 = 0
+.param iph7 = 0
+.param iph8 = 0
+.param iph9 = 0
+.param iph10 = 0
+.param iph11 = 0
+.param iph12 = 0
+.param iph13 = 0
+.param iph14 = 0
+.param iph15 = 0
+
+.options klu bypass=1 reltol=2e-3
+
+* entry is at the end of reset (45 ns), the average starts 300 ns later
+.control
+save i(vdda) i(vddd)
+tran 20n 1.3u
+meas tran supply_current avg i(vdda) from=300n to=1.3u
+meas tran logic_current avg i(vddd) from=300n to=1.3u
+let supply_na = -supply_current*1e9
+let vddd_na = -logic_current*1e9
+print supply_na vddd_na
+.endc
+.end
