@@ -24,7 +24,7 @@ wakeup: release from power-down at gain 3, every photodiode starting at -0.4 V
 .param iph14 = {0.02*full_scale + 8*0.052*full_scale}
 .param iph15 = {0.02*full_scale + 6*0.052*full_scale}
 
-.options klu bypass=1 reltol=2e-3
+.options klu bypass=1 reltol=2e-3 rshunt=1e12 method=gear
 .meas tran release_ns param='down_time*1e9'
 
 .control

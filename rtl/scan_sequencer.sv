@@ -69,6 +69,19 @@ module scan_sequencer #(
         else down_sync <= {down_sync[0], power_down};
     assign down = down_sync[1];
 
+    // next pixel and its sample
+    logic [3:0]  start_column;
+    logic [3:0]  next_column;
+    logic [7:0]  next_sample;
+    logic        next_priming;
+    logic        round_end;
+
+    assign start_column = hold ? hold_column : 4'd0;
+    assign next_column = held ? column : column + 1'b1;
+    assign round_end = held || column == 4'd15;
+    assign next_sample = !round_end ? sample : sample == frame_last ? 8'd0 : sample + 1'b1;
+    assign next_priming = priming && !(round_end && sample == frame_last);
+
     // sequencing
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -135,11 +148,15 @@ module scan_sequencer #(
                         if (wait_count == 7'(WAKE_SLOTS - 1)) begin
                             // one priming round resets each pixel in its own slot
                             state <= RUN;
-                            column <= hold ? hold_column : 4'd0;
-                            sel <= 16'b1 << (hold ? hold_column : 4'd0);
+                            column <= start_column;
+                            sel <= 16'b1 << start_column;
                             sample <= frame_last;
                             priming <= 1'b1;
-                            last_valid <= 1'b0;
+                            last_column <= start_column;
+                            last_valid <= 1'b1;
+                            last_first <= 1'b0;
+                            last_final <= 1'b1;
+                            last_prime <= 1'b1;
                         end
                     end
                     RUN: begin
@@ -150,19 +167,16 @@ module scan_sequencer #(
                             sel <= '0;
                             last_valid <= 1'b0;
                         end else begin
-                            last_column <= column;
+                            // the pixel selected for this slot, whose decision is captured at the next edge
+                            column <= next_column;
+                            sel <= 16'b1 << next_column;
+                            sample <= next_sample;
+                            priming <= next_priming;
+                            last_column <= next_column;
                             last_valid <= 1'b1;
-                            last_first <= sample == 8'd0;
-                            last_final <= sample == frame_last;
-                            last_prime <= priming;
-                            if (!held) begin
-                                column <= column + 1'b1;
-                                sel <= 16'b1 << (column + 1'b1);
-                            end
-                            if (held || column == 4'd15) begin
-                                sample <= sample == frame_last ? 8'd0 : sample + 1'b1;
-                                if (sample == frame_last) priming <= 1'b0;
-                            end
+                            last_first <= next_sample == 8'd0;
+                            last_final <= next_sample == frame_last;
+                            last_prime <= next_priming;
                         end
                     end
                     default: state <= OFF;

@@ -1,0 +1,276 @@
+packet: charge of one packet into pd at gains 0 to 7, through the buffer and the column driver
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* schedule
+* Gain k is set just after the clock edge at sk and measured in the slot from pkk.
+* The clock runs for the two slots before each packet and the one after it, and pauses
+* while the buffer settles. Idle slots move no charge onto vm4 or pd.
+* pd is held at the upper latch threshold until one slot before each packet.
+.param slot = 20n
+.param t0 = 20n
+.param settle_first = 1500n
+.param settle = 600n
+.param s1 = {t0 + 4*slot}
+.param pk0 = {s1 - slot}
+.param pk1 = {s1 + settle_first}
+.param pk2 = {pk1 + slot + settle}
+.param pk3 = {pk2 + slot + settle}
+.param pk4 = {pk3 + slot + settle}
+.param pk5 = {pk4 + slot + settle}
+.param pk6 = {pk5 + slot + settle}
+.param pk7 = {pk6 + slot + settle}
+.param s2 = {pk1 + slot}
+.param s3 = {pk2 + slot}
+.param s4 = {pk3 + slot}
+.param s5 = {pk4 + slot}
+.param s6 = {pk5 + slot}
+.param s7 = {pk6 + slot}
+.param s8 = {pk7 + slot}
+.param edge = 0.2n
+.param high = {slot/2}
+.param vrst_level = 1.30
+.param hold_level = {vrst_level + 60m}
+.csparam slot = {slot}
+.csparam pk0 = {pk0}
+.csparam pk1 = {pk1}
+.csparam pk2 = {pk2}
+.csparam pk3 = {pk3}
+.csparam pk4 = {pk4}
+.csparam pk5 = {pk5}
+.csparam pk6 = {pk6}
+.csparam pk7 = {pk7}
+.csparam tstop = {s8 + 1n}
+
+* enables, static once up
+ven_analog analog_enable_s 0 pwl(0 0 2n 0 2.1n {vdd})
+ren_analog analog_enable_s analog_enable 1k
+ven_clock clock_enable_s 0 pwl(0 0 5n 0 5.1n {vdd})
+ren_lclk clock_enable_s lclk_enable 1k
+ren_phase clock_enable_s phase_enable 1k
+
+* clock, runs around each packet
+vclk clk_s 0 pwl(0 0
++ {t0} 0 {t0+100p} {vdd} {t0+high} {vdd} {t0+high+100p} 0
++ {t0+slot} 0 {t0+slot+100p} {vdd} {t0+slot+high} {vdd} {t0+slot+high+100p} 0
++ {pk0-slot} 0 {pk0-slot+100p} {vdd} {pk0-slot+high} {vdd} {pk0-slot+high+100p} 0
++ {pk0} 0 {pk0+100p} {vdd} {pk0+high} {vdd} {pk0+high+100p} 0
++ {s1} 0 {s1+100p} {vdd} {s1+high} {vdd} {s1+high+100p} 0
++ {pk1-slot} 0 {pk1-slot+100p} {vdd} {pk1-slot+high} {vdd} {pk1-slot+high+100p} 0
++ {pk1} 0 {pk1+100p} {vdd} {pk1+high} {vdd} {pk1+high+100p} 0
++ {s2} 0 {s2+100p} {vdd} {s2+high} {vdd} {s2+high+100p} 0
++ {pk2-slot} 0 {pk2-slot+100p} {vdd} {pk2-slot+high} {vdd} {pk2-slot+high+100p} 0
++ {pk2} 0 {pk2+100p} {vdd} {pk2+high} {vdd} {pk2+high+100p} 0
++ {s3} 0 {s3+100p} {vdd} {s3+high} {vdd} {s3+high+100p} 0
++ {pk3-slot} 0 {pk3-slot+100p} {vdd} {pk3-slot+high} {vdd} {pk3-slot+high+100p} 0
++ {pk3} 0 {pk3+100p} {vdd} {pk3+high} {vdd} {pk3+high+100p} 0
++ {s4} 0 {s4+100p} {vdd} {s4+high} {vdd} {s4+high+100p} 0
++ {pk4-slot} 0 {pk4-slot+100p} {vdd} {pk4-slot+high} {vdd} {pk4-slot+high+100p} 0
++ {pk4} 0 {pk4+100p} {vdd} {pk4+high} {vdd} {pk4+high+100p} 0
++ {s5} 0 {s5+100p} {vdd} {s5+high} {vdd} {s5+high+100p} 0
++ {pk5-slot} 0 {pk5-slot+100p} {vdd} {pk5-slot+high} {vdd} {pk5-slot+high+100p} 0
++ {pk5} 0 {pk5+100p} {vdd} {pk5+high} {vdd} {pk5+high+100p} 0
++ {s6} 0 {s6+100p} {vdd} {s6+high} {vdd} {s6+high+100p} 0
++ {pk6-slot} 0 {pk6-slot+100p} {vdd} {pk6-slot+high} {vdd} {pk6-slot+high+100p} 0
++ {pk6} 0 {pk6+100p} {vdd} {pk6+high} {vdd} {pk6+high+100p} 0
++ {s7} 0 {s7+100p} {vdd} {s7+high} {vdd} {s7+high+100p} 0
++ {pk7-slot} 0 {pk7-slot+100p} {vdd} {pk7-slot+high} {vdd} {pk7-slot+high+100p} 0
++ {pk7} 0 {pk7+100p} {vdd} {pk7+high} {vdd} {pk7+high+100p} 0
++ {s8} 0 {s8+100p} {vdd} {s8+high} {vdd} {s8+high+100p} 0)
+xbclk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+
+* driver inputs, changed just after clk rises
+vfb fb_s 0 pwl(0 0
++ {pk0+edge} 0 {pk0+edge+100p} {vdd} {s1+edge} {vdd} {s1+edge+100p} 0
++ {pk1+edge} 0 {pk1+edge+100p} {vdd} {s2+edge} {vdd} {s2+edge+100p} 0
++ {pk2+edge} 0 {pk2+edge+100p} {vdd} {s3+edge} {vdd} {s3+edge+100p} 0
++ {pk3+edge} 0 {pk3+edge+100p} {vdd} {s4+edge} {vdd} {s4+edge+100p} 0
++ {pk4+edge} 0 {pk4+edge+100p} {vdd} {s5+edge} {vdd} {s5+edge+100p} 0
++ {pk5+edge} 0 {pk5+edge+100p} {vdd} {s6+edge} {vdd} {s6+edge+100p} 0
++ {pk6+edge} 0 {pk6+edge+100p} {vdd} {s7+edge} {vdd} {s7+edge+100p} 0
++ {pk7+edge} 0 {pk7+edge+100p} {vdd} {s8+edge} {vdd} {s8+edge+100p} 0)
+vrst_in rst_s 0 0
+vsel_in sel_s 0 0
+vgain0 gain0_s 0 pwl(0 {vdd} {s1+edge} {vdd} {s1+edge+100p} 0)
+xbfb fb_s 0 0 vddd vddd fb sky130_fd_sc_hd__buf_2
+xbrst rst_s 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+xbsel sel_s 0 0 vddd vddd sel_in sky130_fd_sc_hd__buf_2
+xbgain0 gain0_s 0 0 vddd vddd gain0 sky130_fd_sc_hd__buf_2
+xcgain0 gain0 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ fifteen other drivers and wire
+
+* tap select, one step a gain
+vt1 tsel1_s 0 pwl(0 0 {s1+edge} 0 {s1+edge+100p} {vdd} {s2+edge} {vdd} {s2+edge+100p} 0)
+vt2 tsel2_s 0 pwl(0 0 {s2+edge} 0 {s2+edge+100p} {vdd} {s3+edge} {vdd} {s3+edge+100p} 0)
+vt3 tsel3_s 0 pwl(0 0 {s3+edge} 0 {s3+edge+100p} {vdd} {s4+edge} {vdd} {s4+edge+100p} 0)
+vt4 tsel4_s 0 pwl(0 0 {s4+edge} 0 {s4+edge+100p} {vdd} {s5+edge} {vdd} {s5+edge+100p} 0)
+vt5 tsel5_s 0 pwl(0 0 {s5+edge} 0 {s5+edge+100p} {vdd} {s6+edge} {vdd} {s6+edge+100p} 0)
+vt6 tsel6_s 0 pwl(0 0 {s6+edge} 0 {s6+edge+100p} {vdd} {s7+edge} {vdd} {s7+edge+100p} 0)
+vt7 tsel7_s 0 pwl(0 0 {s7+edge} 0 {s7+edge+100p} {vdd})
+rt1 tsel1_s tsel1 1k
+rt2 tsel2_s tsel2 1k
+rt3 tsel3_s tsel3 1k
+rt4 tsel4_s tsel4 1k
+rt5 tsel5_s tsel5 1k
+rt6 tsel6_s tsel6 1k
+rt7 tsel7_s tsel7 1k
+
+* reset line
+vvrst vrst_s 0 {vrst_level}
+rvrst vrst_s vrst 200
+xcvrst vrst 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+* row wire to the far pixel
+rvrst_row vrst vrst_pixel 192
+cvrst_row vrst_pixel 0 24f
+
+* clocks
+xclock clk lclk_enable phase_enable lclk_out p1_out p2_out p3_out vdda 0 clock_generator
+rp1_1 p1_out p1_1 25
+cp1_1 p1_1 0 10f
+rp1_2 p1_1 p1_2 25
+cp1_2 p1_2 0 10f
+rp1_3 p1_2 p1_3 25
+cp1_3 p1_3 0 10f
+rp1_4 p1_3 p1_4 25
+cp1_4 p1_4 0 10f
+rp2_1 p2_out p2_1 25
+cp2_1 p2_1 0 10f
+rp2_2 p2_1 p2_2 25
+cp2_2 p2_2 0 10f
+rp2_3 p2_2 p2_3 25
+cp2_3 p2_3 0 10f
+rp2_4 p2_3 p2_4 25
+cp2_4 p2_4 0 10f
+rp3_1 p3_out p3_1 25
+cp3_1 p3_1 0 10f
+rp3_2 p3_1 p3_2 25
+cp3_2 p3_2 0 10f
+rp3_3 p3_2 p3_3 25
+cp3_3 p3_3 0 10f
+rp3_4 p3_3 p3_4 25
+cp3_4 p3_4 0 10f
+rlclk lclk_out lclk 20
+clclk lclk 0 10f
+xclatch lclk 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ latch tail and precharge gates
+
+* other drivers on the phase lines, 2 fF each
+xcp1_1 p1_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp1_2 p1_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp1_3 p1_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp1_4 p1_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
+xcp2_1 p2_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp2_2 p2_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp2_3 p2_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp2_4 p2_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
+xcp3_1 p3_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp3_2 p3_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp3_3 p3_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcp3_4 p3_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
+
+* references
+xbias analog_enable ibias vdda 0 bias
+xladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 analog_enable vtap vrst vdda 0 ladder
+xbuffer_enable gain0 analog_enable 0 0 vdda vdda buffer_enable sky130_fd_sc_hd__and2b_1
+xbuffer vtap vm4_out ibias buffer_enable vdda 0 level_buffer
+rvm4_1 vm4_out vm4_1 25
+cvm4_1 vm4_1 0 10f
+rvm4_2 vm4_1 vm4_2 25
+cvm4_2 vm4_2 0 10f
+rvm4_3 vm4_2 vm4_3 25
+cvm4_3 vm4_3 0 10f
+rvm4_4 vm4_3 vm4_4 25
+cvm4_4 vm4_4 0 10f
+
+* other drivers on the vm4 line, switch junctions
+xcvm4_1 vm4_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcvm4_2 vm4_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcvm4_3 vm4_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
+xcvm4_4 vm4_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
+
+* driver at the far end of the row lines
+xdriver sel_in fb rst gain0 p1_4 p2_4 p3_4 vm4_4 sel g3 g4 g5 vdda 0 column_driver
+rsel sel sel_l 20
+csel sel_l 0 2f
+rg3 g3 g3_l 20
+cg3 g3_l 0 2f
+rg4 g4 g4_l 20
+cg4 g4_l 0 2f
+rg5 g5 g5_l 20
+cg5 g5_l 0 2f
+
+* pixel, latch in precharge
+xpixel pd_pixel col tail sel_l vrst_pixel g3_l g4_l g5_l vdda 0 pixel
+rcol vdda col 5k
+rtail vdda tail 5k
+
+* photodiode, no light
+vcharge pd_pixel pd 0
+xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46 $ about 115 fF at 1.3 V
+
+* pd hold, opens one slot before each packet
+.model holdswitch sw vt={vdd/2} vh=0.1 ron=1k roff=1t
+vhold hold 0 {hold_level}
+shold pd hold hold_on 0 holdswitch
+vhold_on hold_on 0 pwl(0 {vdd}
++ {pk0-slot} {vdd} {pk0-slot+100p} 0 {s1+1n} 0 {s1+1n+100p} {vdd}
++ {pk1-slot} {vdd} {pk1-slot+100p} 0 {s2+1n} 0 {s2+1n+100p} {vdd}
++ {pk2-slot} {vdd} {pk2-slot+100p} 0 {s3+1n} 0 {s3+1n+100p} {vdd}
++ {pk3-slot} {vdd} {pk3-slot+100p} 0 {s4+1n} 0 {s4+1n+100p} {vdd}
++ {pk4-slot} {vdd} {pk4-slot+100p} 0 {s5+1n} 0 {s5+1n+100p} {vdd}
++ {pk5-slot} {vdd} {pk5-slot+100p} 0 {s6+1n} 0 {s6+1n+100p} {vdd}
++ {pk6-slot} {vdd} {pk6-slot+100p} 0 {s7+1n} 0 {s7+1n+100p} {vdd}
++ {pk7-slot} {vdd} {pk7-slot+100p} 0 {s8+1n} 0 {s8+1n+100p} {vdd})
+
+* trapezoidal ringing falsifies the small integrated charges, so gear is used
+.option method=gear reltol=1e-3 chgtol=1e-17
+
+.control
+save i(vcharge)
+tran 2n $&tstop
+
+let starts = vector(8)
+let starts[0] = pk0
+let starts[1] = pk1
+let starts[2] = pk2
+let starts[3] = pk3
+let starts[4] = pk4
+let starts[5] = pk5
+let starts[6] = pk6
+let starts[7] = pk7
+let q = vector(8)
+let k = 0
+while k < 8
+  let a = starts[k]
+  let b = a + slot
+  let charge = 0
+  meas tran charge integ i(vcharge) from=$&a to=$&b
+  let q[k] = 1e15*charge
+  let k = k + 1
+end
+
+let q0_fc = q[0]
+let q1_fc = q[1]
+let q2_fc = q[2]
+let q3_fc = q[3]
+let q4_fc = q[4]
+let q5_fc = q[5]
+let q6_fc = q[6]
+let q7_fc = q[7]
+* no range unless the gain 7 packet is positive
+let range_ratio = 0
+if q7_fc > 0
+  let range_ratio = q0_fc/q7_fc
+end
+let reversals = 0
+let k = 0
+while k < 7
+  if q[k+1] > 0.9*q[k]
+    let reversals = reversals + 1
+  end
+  let k = k + 1
+end
+let q7_min_fc = q7_fc
+print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
+print range_ratio reversals q7_min_fc
+.endc
+.end

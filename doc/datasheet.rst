@@ -1,0 +1,174 @@
+cunpixrow datasheet
+===================
+
+cunpixrow is one row of a sigma-delta image sensor in SKY130. Each of its sixteen pixels
+is a first-order incremental sigma-delta modulator whose integrator is the photodiode.
+Photocurrent discharges the photodiode, a shared StrongARM latch compares it with vthr
+once every 320 ns, and when it is lower the pixel's charge-packet DAC returns one packet
+of positive charge. The number of packets in a frame of N samples is the pixel's count.
+The pixels hold no amplifier and draw no static current.
+
+All figures in this datasheet are simulated on the schematic with estimated wire loads,
+at the typical corner unless a corner is named. None comes from an extracted layout yet,
+and none from the model.
+
+Pins
+----
+
+The analog macro (spice/analog_row.spice) has these pins. The scan sequencer
+(rtl/scan_sequencer.sv, on VDDD) drives every control pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - pin
+     - direction
+     - function
+   * - pd0 to pd15
+     - analog
+     - photodiode cathodes (the photodiodes are not part of the macro)
+   * - vrst
+     - analog in
+     - reset and DAC fill level, 1.30 V
+   * - vthr
+     - analog in
+     - latch threshold, vrst + 30 mV
+   * - clk
+     - in
+     - slot clock, 50 MHz
+   * - lclk_enable, phase_enable
+     - in
+     - latch clock and DAC phase enables, retimed on clk's rising and falling edge
+   * - analog_enable
+     - in
+     - bias, ladder and buffer on
+   * - gain0, tsel1 to tsel7
+     - in
+     - packet setting: gain 0 puts M4's gate at VSS, tsel picks a ladder tap
+   * - sel_in0..15, fb0..15, rst0..15
+     - in
+     - per pixel: selected for evaluation, packet in this slot, reset in this slot
+   * - q, qb
+     - out
+     - decision of the last evaluation; q = 1 asks for a packet
+   * - vdda, vss
+     - supply
+     - 1.71 to 1.89 V
+
+Operation
+---------
+
+A slot is one clk period. At clk's rising edge the sequencer captures q for the pixel of
+the previous slot, asserts that pixel's fb (or rst at the end of its frame), and moves
+sel to the next pixel. The column drivers then run one DAC sequence: p2 puts M4's gate at
+vm4, p1 fills M4's channel from vrst through M3, p3 opens M5, and p2's fall pushes the
+packet into the photodiode. lclk rises after p3 falls, and the latch decides the newly
+selected pixel before the next clk edge.
+
+.. list-table:: DAC phase timing (clock_start bench)
+   :header-rows: 1
+
+   * - interval
+     - tt
+     - ss
+     - ff
+   * - clk rise to p2 rise (ns)
+     - 1.18
+     - 1.69
+     - 0.86
+   * - p2 rise to p3 fall (ns)
+     - 6.90
+     - 9.88
+     - 5.05
+   * - p1 high (ns)
+     - 2.83
+     - 3.83
+     - 2.10
+   * - smallest gap between phase edges (ns)
+     - 0.62
+     - 0.80
+     - 0.43
+   * - p2 fall to p3 fall (ns)
+     - 2.12
+     - 2.96
+     - 1.57
+   * - clk rise to lclk rise (ns)
+     - 8.34
+     - 11.95
+     - 6.05
+
+Reset uses the same phases. From p2's rise to p3's fall the driver turns M3 and M5 on and
+pulls M4's gate to VSS, so the photodiode settles to vrst. Each pixel is reset in the slot
+after the last sample of its frame.
+
+In power-down the enables are low: nothing on VDDA toggles although clk keeps running,
+the latch stays precharged and the drivers hold every gate at its off level. After
+release the sequencer raises analog_enable, then the clock enables, resets all sixteen
+pixels in every slot of a 48-slot wait, resets each pixel once more in its own slot, and
+starts frames with bit_valid high.
+
+Packet and gain
+---------------
+
+The packet is set by M4's gate level while its channel is filled. Gain 0 puts the gate at
+VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
+vrst, through the level buffer.
+
+.. list-table:: Ladder taps and packets at pd = vrst, bench-driven gates (ladder bench)
+   :header-rows: 1
+
+   * - gain
+     - tap at tt (V)
+     - packet tt (fC)
+     - packet ss (fC)
+     - packet ff (fC)
+   * - 0
+     - VSS
+     - 12.34
+     - 8.44
+     - 16.56
+   * - 1
+     - 0.258
+     - 6.07
+     - 3.50
+     - 9.03
+   * - 2
+     - 0.412
+     - 3.01
+     - 1.62
+     - 5.07
+   * - 3
+     - 0.535
+     - 1.46
+     - 0.755
+     - 2.58
+   * - 4
+     - 0.635
+     - 0.740
+     - 0.373
+     - 1.32
+   * - 5
+     - 0.734
+     - 0.363
+     - 0.192
+     - 0.647
+   * - 6
+     - 0.833
+     - 0.158
+     - 0.095
+     - 0.284
+   * - 7
+     - 0.942
+     - 0.076
+     - 0.053
+     - 0.111
+
+With the photodiode held at vrst + 60 mV, the highest latch threshold the offset budget
+allows, the gain 5 to 7 packets vanish (packet bench), because node B is refilled to vrst
+in every fill and gives back C_nb·(pd − vrst). This is an open item.
+
+Characteristics
+---------------
+
+CHARACTERISTICS
