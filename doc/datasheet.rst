@@ -171,4 +171,76 @@ in every fill and gives back C_nb·(pd − vrst). This is an open item.
 Characteristics
 ---------------
 
-CHARACTERISTICS
+The figures are from the sign-off run of the benches named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss
+     - ff
+     - bench
+   * - latch, lclk to q at 5 mV overdrive (ns)
+     - 1.05
+     - 1.20
+     - 0.98
+     - latch
+   * - latch threshold minus vthr, pixel 0 (mV)
+     - 1.2
+     - 1.2
+     - 2.1
+     - latch
+   * - conversion fit error, gain 0, OSR 32 (counts)
+     - 0.29
+     -
+     -
+     - conversion
+   * - scan fit error, gain 1, OSR 16 (counts)
+     - 0.53
+     - 0.45
+     - 0.50
+     - scan
+   * - packet delivered in a frame, gain 1 (fC)
+     - 7.7
+     - 4.0
+     - 6.0
+     - scan
+   * - first valid decision after release (scan cycles)
+     - 4.25
+     - not measured
+     - not measured
+     - wakeup
+   * - VDDA power scanning at 50 MHz, gain 1 (mW)
+     - 0.239
+     -
+     -
+     - active
+   * - VDDA current in power-down, clk running (nA)
+     -
+     -
+     - 10.8
+     - powerdown
+   * - VDDD current of the sequencer's pin buffers in power-down (nA)
+     -
+     -
+     - 303
+     - powerdown
+   * - level buffer phase margin (deg)
+     - 82.3
+     - 82.7
+     - 81.8
+     - buffer_loop
+   * - bias settling after release or supply ramp (ns)
+     - 77
+     - 110
+     - 62
+     - bias_start
+   * - gain 0 packet, σ/mean over 30 mismatch samples
+     - 2.21%
+     -
+     -
+     - packet_max
+
+The sign-off row runs the latch bench at ss alone; its figures at tt and ff are from the
+same bench run with ``signoff sim`` on the same schematic.

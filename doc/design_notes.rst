@@ -136,6 +136,22 @@ spread is 7.3 mV against the 5.45 mV of the budget, correlated with the charge a
 M3 and M5 correlate weakly, and the three together explain 48% of the variance. No fix has
 been tried yet; a larger M4 (the budget's area is at its lower end) is the first candidate.
 
+wakeup at ss and ff: the bench stops with a time step too small at a pixel's M1 drain in
+the first reset from -0.4 V, about 90 ns after release. Runs of the bench at ss, each
+stopped at 0.4 us: gear with a 1 TOhm shunt on every node stopped; the same with gmin of
+1e-10 stopped; with the default reltol of 1e-3 stopped; with itl4 = 200 it got past the
+reset but had not reached 0.4 us after 20 CPU minutes; with a 1 GOhm shunt it also got
+past, but that shunt puts 1.3 nA on every photodiode, as much as the light, and is not
+used. At tt the bench runs (4.25 scan cycles, 17 violations of the wake-up rules).
+
+scan_slope (scan bench, sign-off run): 14.6% at tt, 2.8% at ss and 39% at ff against 10%,
+while the fit error is 0.53, 0.45 and 0.50 counts. The photocurrents are set from the ss
+packet, so the counts of one 16-sample frame span only 1 to 7 at tt and 0 to 4 at ff. The
+packet behind the expected slope is the charge into the photodiodes over the frame divided
+by the packets, and the latch's kick on pd enters that charge when the frame's first and
+last decisions differ. The true gain error at ff and this estimate have not been separated
+yet.
+
 Bench CPU times
 ---------------
 
@@ -158,8 +174,12 @@ powerdown      under 1 min   at ff; the analog blocks stay off
 active         14.9 min      2.15 us, wake-up included
 wakeup         15.3 min      2.3 us from -0.4 V, before gear integration
 scan           47.6 min      6.7 us; run before the sequencer fix above
-conversion     not measured  killed at slot 254 of 585 with the sequencer fault; about 90 min from its rate
+conversion     about 73 min  11.8 us, wall time in the sign-off run beside the other benches
 =============  ============  ==========================================
+
+The sign-off run of ``bash .ci/run`` on a clean clone took 75.8 minutes of wall time and
+262 CPU minutes on 8 cores, with the conversion bench as the longest run. On a machine
+with 2 cores the same run would take more than two hours.
 
 The whole row holds about 2,050 MOSFETs, 1,540 of them in the sixteen column drivers, and
 takes about 130 time points a slot. One microsecond of the row costs about six CPU

@@ -90,7 +90,8 @@ Second review
      - fixed: the fit script also compares the fitted slope with N·T/Q, where Q is the
        packet charge delivered into the photodiodes in the same frame, divided by the
        packets counted
-     - conversion_slope and scan_slope rows, at most 10%
+     - conversion_slope and scan_slope rows, at most 10%; conversion_slope is met and
+       scan_slope is open at tt and ff (design notes)
    * - S2
      - power-down current counts VDDA alone, while VDDD leaks and the sequencer's clock
        tree toggles
@@ -110,7 +111,7 @@ Second review
      - serious
      - fixed: the wakeup bench reports the first decision marked valid and counts every
        decision, packet and reset from there on that breaks the rules
-     - wakeup row and wakeup_rules row
+     - wakeup row and wakeup_rules row, both open (design notes)
    * - S5
      - at gain 7 node B's charge can swallow the packet before pd reaches threshold
      - serious

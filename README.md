@@ -23,7 +23,38 @@ The circuits are hand-written SPICE subcircuits on the SKY130 PDK (spice/, one b
 
 ## Results
 
-RESULTS
+The figures below come from the sign-off run of `bash .ci/run` on a clean clone of the commit before the last one, which differs from it only in signoff/pending and the documents (75.8 minutes of wall time on 8 cores). Every figure is simulated on the schematic with estimated wire loads. Nothing is extracted yet, and the model is not built yet. The limits are the specification's.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 1.20 ns | | met on the schematic; extraction open |
+| packet_range (gain 0 over gain 7) | at least 100 | 0 | 0 | 0 | open: gain 5 to 7 packets vanish with pd at vrst + 60 mV |
+| packet_monotonic (reversals) | 0 | 1 | 2 | 0 | open, same cause |
+| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 2.21% | | | open |
+| wakeup (scan cycles to the first valid decision) | at most 8 | 4.25 | not measured | not measured | open: the bench does not converge at ss and ff |
+| powerdown_current (VDDA) | at most 200 nA, ff, extracted | | | 10.8 nA | met on the schematic; extraction open |
+| active_power (VDDA) | at most 0.5 mW, tt | 0.239 mW | | | met |
+| snr | at least 44 dB, model | | | | not built |
+| model_agreement | at most 2 counts | | | | not built |
+| conversion (fit error, gain 0, OSR 32) | at most 1.5 counts, tt | 0.29 | | | met |
+| scan (fit error, gain 1, OSR 16) | at most 1.5 counts | 0.53 | 0.45 | 0.50 | met |
+| buffer_stability (phase margin) | at least 60 deg | 82.3 | 82.7 | 81.8 | met |
+| clock_startup (faults) | 0 | 0 | 0 | 0 | met |
+| bias_startup (settling) | at most 1000 ns | 77 ns | 110 ns | 62 ns | met |
+| logic_bench, logic_reset | 0 | | | | not built |
+| flow_routing, flow slack rows | 0, at least 0 ns | | | | not built |
+| scan_100mhz (stretch) | at most 1.5 counts, ss, extracted | | | | not built |
+| model_dynamic_range (stretch) | at least 90 dB | | | | not built |
+
+The project adds three rows of its own, which guard the main function against a response that is flat or squeezed and the wake-up figure against a late or early valid flag.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| conversion_slope (fitted slope against N·T/Q) | at most 10% | 3.2% | | | met |
+| scan_slope | at most 10% | 14.6% | 2.8% | 39% | open |
+| wakeup_rules (violations from the first valid decision on) | 0 | 17 | not measured | not measured | open |
+
+The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 11, 19, 4, 23, 1, 14, 7, 20, 16, 2, 22, 8, 17, 5, 13 and 10, with a delivered packet of 14.1 fC. Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints. The last line of that run was SIGNOFF FAIL, because scan_slope had not been listed yet; with the list as committed, every failing item of the run is on it.
 
 ## Use
 
