@@ -48,7 +48,7 @@ The analog macro (spice/analog_row.spice) has these pins. The scan sequencer
      - packet setting: gain 0 puts M4's gate at VSS, tsel picks a ladder tap
    * - sel_in0..15, fb0..15, rst0..15
      - in
-     - per pixel: selected for evaluation, packet in this slot, reset in this slot
+     - per pixel: selected for evaluation, packet in this slot, held in reset
    * - q, qb
      - out
      - decision of the last evaluation; q = 1 asks for a packet
@@ -99,14 +99,56 @@ selected pixel before the next clk edge.
      - 6.05
 
 Reset uses the same phases. From p2's rise to p3's fall the driver turns M3 and M5 on and
-pulls M4's gate to VSS, so the photodiode settles to vrst. Each pixel is reset in the slot
-after the last sample of its frame.
+pulls M4's gate to VSS, so the photodiode settles to vrst. rst is a level. The sequencer
+raises a pixel's rst in the slot after the last sample of its frame, where fb would
+otherwise come, and holds it for five slots (RESET_SLOTS), so in scan mode up to five
+pixels are in reset at once. The phases of the last of those slots end the reset. The last
+sample's decision is still reported. fb and rst are never high together on one pixel.
+
+In held mode sel stays on one pixel, which is evaluated in every slot. After the last
+sample of each frame the pixel spends five slots in reset, their decisions are discarded,
+and its next frame starts in the slot after, so a held frame of N samples takes N + 5
+slots. Entering or leaving held mode resets all sixteen pixels through the wake-up wait
+below.
 
 In power-down the enables are low: nothing on VDDA toggles although clk keeps running,
-the latch stays precharged and the drivers hold every gate at its off level. After
-release the sequencer raises analog_enable, then the clock enables, resets all sixteen
-pixels in every slot of a 48-slot wait, resets each pixel once more in its own slot, and
-starts frames with bit_valid high.
+the latch stays precharged and the drivers hold every gate at its off level. sel, fb and
+rst are all low.
+
+.. list-table:: Sequencer enables and wait, in slots from the clk edge that first acts on power_down
+   :header-rows: 1
+
+   * - step
+     - release
+     - entry
+   * - 0
+     - analog_enable rises
+     - lclk_enable falls, sel, fb and rst go low
+   * - 0.5
+     -
+     - phase_enable falls (falling edge)
+   * - 1
+     -
+     - analog_enable falls
+   * - 1.5
+     - phase_enable rises (falling edge)
+     -
+   * - 2 to 49
+     - wait: sel and rst on all sixteen pixels, lclk_enable low
+     -
+   * - 50
+     - lclk_enable rises, sel on pixel 0 (or the held pixel), priming round starts
+     -
+   * - 67
+     - first decision of the first frame captured, bit_valid rises
+     -
+
+During the wait every pixel's M2 is on and the latch stays precharged, which holds the
+column line at VDDA, so no M1 drain floats while a photodiode sits near −0.4 V. The wait
+lasts 48 slots (WAKE_SLOTS). In the priming round that follows, each pixel's rst falls
+after the slot in which the scan passes it, and the decisions of that round are discarded.
+Frames start in the next round, and bit_valid stays low until then. A held row has a
+priming round of one slot on the held pixel, after which every rst falls together.
 
 Packet and gain
 ---------------

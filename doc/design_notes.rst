@@ -117,6 +117,16 @@ Design failures
      - every photodiode started forward-biased at -0.4 V with its photocurrent
      - conversion, scan and active benches start pd at 1.25 V; only the wake-up bench
        starts at -0.4 V, as its row demands
+   * - The sequencer did not elaborate in Icarus (-g2012)
+     - Icarus wants an explicit cast on an enum value chosen by a conditional operator, and
+       does not assign a whole unpacked array in one statement
+     - if and else for the decision type, and a loop over the reset counters
+   * - Power-down entered during the wake-up wait dropped analog_enable before phase_enable
+       (Icarus sequencer testbench, entry 10 slots into the wait)
+     - analog_enable followed lclk_enable one slot late, and lclk_enable is now low through
+       the whole wait
+     - analog_enable follows the rising-edge copy of the phase enable one slot late, so it
+       falls half a slot after phase_enable in every state
 
 Open limits and their attempts
 ------------------------------
