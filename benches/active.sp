@@ -1,5 +1,6 @@
 active: supply power scanning at 50 MHz, gain 1, all sixteen pixels lit
 .include benches/row_bench.spice
+vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 1 osr_code = 0 hold_code = 0

@@ -1,5 +1,6 @@
 conversion: sixteen pixels, gain 0, osr 32, one frame after wake-up
 .include benches/row_bench.spice
+vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 0 osr_code = 1 hold_code = 0
@@ -48,9 +49,10 @@ save i(vcharge8) i(vcharge9) i(vcharge10) i(vcharge11) i(vcharge12) i(vcharge13)
 save v(q) i(vdda)
 tran 20n 11.8u
 let samples = 32
+let fit_frame = 0
 let sample_ns = 320
 let grid_ns = 20
-print samples sample_ns grid_ns
+print samples sample_ns grid_ns fit_frame
 let charge0 = integ(i(vcharge0))
 let charge1 = integ(i(vcharge1))
 let charge2 = integ(i(vcharge2))

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # fit error of one frame of sixteen pixels, and its slope against the packet delivered in that frame
+# the deck names the frame in fit_frame, 0 being the first after wake-up
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts count.tcl]
+source [file join $root scripts mosfets.tcl]
 source [file join $root scripts fit.tcl]
 
 set folder $env(SIGNOFF_DIR)
@@ -11,7 +13,7 @@ set folder $env(SIGNOFF_DIR)
 set channel [open [file join $folder run.log] r]
 set log [read $channel]
 close $channel
-foreach name {samples sample_ns grid_ns} {
+foreach name {samples sample_ns grid_ns fit_frame} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value]} {
         puts stderr "fit_post: run.log has no $name"
         exit 1
@@ -27,6 +29,7 @@ for {set column 0} {$column < 16} {incr column} {
     lappend light $value
 }
 set samples [expr {int($samples)}]
+set fit_frame [expr {int($fit_frame)}]
 
 # charge into each photodiode, sampled once a slot just before clk rises
 set channel [open [file join $folder charge.txt] r]
@@ -43,17 +46,17 @@ close $channel
 if {[catch {
     set records [stream::read [file join $folder stream.txt]]
     set frames [stream::frames $records $samples]
-    set counts [stream::counts $records $samples]
+    set counts [stream::counts $records $samples $fit_frame]
 } message]} {
     puts stderr "fit_post: $message"
     exit 1
 }
 
-# packets of the first frame: all but the last decision, whose slot resets instead
+# packets of the fitted frame: all but the last decision, whose slots reset instead
 set delivered 0.0
 set packets 0
 for {set column 0} {$column < 16} {incr column} {
-    set frame [lindex [dict get $frames $column] 0]
+    set frame [lindex [dict get $frames $column] $fit_frame]
     set first [lindex $frame 0 0]
     set last [lindex $frame end 0]
     foreach record [lrange $frame 0 end-1] { incr packets [lindex $record 3] }
@@ -68,7 +71,7 @@ for {set column 0} {$column < 16} {incr column} {
     set delivered [expr {$delivered + $end - $start}]
 }
 if {$packets == 0} {
-    puts stderr "fit_post: no packet in the first frame"
+    puts stderr "fit_post: no packet in frame $fit_frame"
     exit 1
 }
 set packet [expr {$delivered / $packets}]
@@ -82,3 +85,9 @@ foreach count $counts {
 puts "packet_fc = [expr {$packet * 1e15}]"
 puts "fit_error_counts = [fit::largest_distance $light $counts]"
 puts "slope_error_pct = [fit::slope_error $light $counts $expected]"
+
+if {[catch {mosfets::count [file join $folder run.sp] $root} total]} {
+    puts stderr "fit_post: $total"
+    exit 1
+}
+puts "mosfets = $total"

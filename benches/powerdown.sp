@@ -1,5 +1,6 @@
 powerdown: supply current in power-down with clk running, no light and no dark current
 .include benches/row_bench.spice
+vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 3 osr_code = 4 hold_code = 0

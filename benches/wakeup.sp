@@ -1,5 +1,6 @@
 wakeup: release from power-down at gain 3, every photodiode starting at -0.4 V
 .include benches/row_bench.spice
+vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 3 osr_code = 0 hold_code = 0

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts count.tcl]
+source [file join $root scripts mosfets.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set slot_ns 20.0
@@ -96,3 +97,9 @@ puts "wrong_decisions = $wrong_decisions"
 puts "wrong_packets = $wrong_packets"
 puts "reset_error_mv = [expr {$worst_reset * 1e3}]"
 puts "violations = [expr {$wrong_decisions + $wrong_packets + $bad_resets}]"
+
+if {[catch {mosfets::count [file join $folder run.sp] $root} total]} {
+    puts stderr "wakeup_post: $total"
+    exit 1
+}
+puts "mosfets = $total"

@@ -26,13 +26,14 @@ foreach prefix {sel_in fb rst} { puts "+ [join [names $prefix]]" }
 puts "+ [join [names tsel 7 1]] q qb vdda vss"
 puts ""
 puts "* clocks"
-puts "xclock clk lclk_enable phase_enable lclk_out p1_out p2_out p3_out vdda vss clock_generator"
-foreach phase {p1 p2 p3} { line $phase ${phase}_out 25 10f }
+set lines {p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew}
+puts "xclock clk lclk_enable phase_enable gain0 islew lclk_out [join [lmap net $lines {string cat ${net}_out}]] vdda vss clock_generator"
+foreach net $lines { line $net ${net}_out 25 10f }
 puts "rlclk lclk_out lclk 20"
 puts "clclk lclk vss 10f"
 puts ""
 puts "* references"
-puts "xbias analog_enable ibias vdda vss bias"
+puts "xbias analog_enable ibias islew vdda vss bias"
 puts "xladder [join [names tsel 7 1]] analog_enable vtap vrst vdda vss ladder"
 puts "* the buffer is off at gain 0, where g4 goes to vss"
 puts "xbuffer_enable gain0 analog_enable vss vss vdda vdda buffer_enable sky130_fd_sc_hd__and2b_1"
@@ -42,7 +43,8 @@ puts ""
 puts "* column drivers, four on each line segment"
 for {set i 0} {$i < 16} {incr i} {
     set segment [expr {$i / 4 + 1}]
-    puts "xdriver$i sel_in$i fb$i rst$i gain0 p1_$segment p2_$segment p3_$segment vm4_$segment sel$i g3_$i g4_$i g5_$i vdda vss column_driver"
+    set phases [join [lmap net $lines {string cat ${net}_$segment}]]
+    puts "xdriver$i sel_in$i fb$i rst$i $phases vm4_$segment sel$i g3_$i g4_$i g5_$i vdda vss column_driver"
 }
 puts ""
 puts "* pixels"

@@ -8,11 +8,22 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts count.tcl]
 source [file join $root scripts fit.tcl]
+source [file join $root scripts mosfets.tcl]
 configure -verbose {body error}
 
 proc case {name} { return [file join $::here cases $name] }
 proc counts {name samples {frame 0}} { stream::counts [stream::read [case $name]] $samples $frame }
 proc near {a b {tolerance 1e-9}} { expr {abs($a - $b) <= $tolerance} }
+
+# mosfet count
+
+test mosfets-known {two inverters, an included nand and one primitive, continuation and comments} {
+    mosfets::count [case mosfets_deck.sp] $root
+} 9
+
+test mosfets-missing-include {an include that cannot be found fails} -body {
+    mosfets::count [case mosfets_missing.sp] $root
+} -returnCodes error -match glob -result {*cannot find*}
 
 # counts
 
