@@ -2,7 +2,7 @@
 .subckt ladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 enable vtap vrst vdda vss
 
 * replica and resistor string
-xm1 tap7 tap7 vrst vrst sky130_fd_pr__pfet_01v8_lvt w=1200 l=2 ad=348 as=348 pd=2400.58 ps=2400.58 $ m4 length, well at its source for a top tap near the gain 7 level
+xm1 tap7 tap7 vrst vrst sky130_fd_pr__pfet_01v8_lvt w=400 l=2 m=3 ad=116 as=116 pd=800.58 ps=800.58 $ m4 length, well at its source for a top tap near the gain 7 level
 xr7 tap7 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=198 $ segment lengths set the gain steps
 xr6 tap6 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=179
 xr5 tap5 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=179
