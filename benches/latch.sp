@@ -1,6 +1,6 @@
 * latch threshold and clock to q through the pixel row
 
-.param pdfirst=1.33 pdtest=1.33
+.param pdfirst=1.32 pdtest=1.32
 
 * supplies
 vdda vdda 0 {vdd}
@@ -42,7 +42,7 @@ rpd14 pdrest pd14 10k
 rpd15 pdrest pd15 10k
 
 * threshold
-vthrsrc vthrin 0 1.33
+vthrsrc vthrin 0 1.32
 rthr vthrin vthr 10k
 xcthr vthr 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -25,7 +25,7 @@ vlight_scale light_scale 0 1
 .param iph14 = {0.02*full_scale + 8*0.052*full_scale}
 .param iph15 = {0.02*full_scale + 6*0.052*full_scale}
 
-.options klu bypass=1 reltol=2e-3 rshunt=1e12 method=gear
+.options klu bypass=1 reltol=2e-3 method=gear
 .meas tran release_ns param='down_time*1e9'
 
 .control
