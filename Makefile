@@ -1,13 +1,23 @@
 BUILD := build
 COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl conversion test clean
+.PHONY: all rtl layout plot conversion test clean
 
 GENERATED := spice/pixel_row.spice spice/analog_row.spice benches/sequencer_io.spice benches/sequencer_cosim.sv benches/row_bench.spice
 
-all: rtl $(GENERATED)
+LAYOUTS := $(BUILD)/layout/pixel_row.gds
+
+PLOTS := doc/pixel_layout.png doc/pixel_row_layout.png
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: rtl $(GENERATED) layout
 
 rtl: $(COSIM)
+
+layout: $(LAYOUTS)
+
+plot: $(PLOTS)
 
 $(COSIM): rtl/scan_sequencer.sv benches/sequencer_cosim.sv
 	mkdir -p $(dir $@)
@@ -21,6 +31,18 @@ benches/sequencer_io.spice: scripts/sequencer_io.tcl
 
 benches/sequencer_cosim.sv: scripts/sequencer_io.tcl
 	tclsh $< verilog > $@
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -f $@
+	$(MAGIC) $< < /dev/null
+	test -s $@
+
+# the pixel's own GDS is written with the row's
+doc/pixel_layout.png: layout/plot.py $(BUILD)/layout/pixel_row.gds
+	$(PYTHON_EXE) $< $(BUILD)/layout/pixel.gds $@
+
+doc/pixel_row_layout.png: layout/plot.py $(BUILD)/layout/pixel_row.gds
+	$(PYTHON_EXE) $< $(BUILD)/layout/pixel_row.gds $@
 
 conversion: all
 	signoff sim signoff/cunpixrow.toml conversion --corner tt

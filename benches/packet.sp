@@ -7,7 +7,8 @@ vddd vddd 0 {vdd}
 * Gain k is set just after the clock edge at sk and measured in the slot from pkk.
 * The clock runs for the two slots before each packet and the one after it, and pauses
 * while the buffer settles. Idle slots move no charge onto vm4 or pd.
-* pd is held at the upper latch threshold until one slot before each packet.
+* pd is held at a level until one slot before each packet: at vthr, 30 mV above it to find
+* C_x, and one gain 0 step below it.
 .param slot = 20n
 .param t0 = 20n
 .param settle_first = 1500n
@@ -31,7 +32,11 @@ vddd vddd 0 {vdd}
 .param edge = 0.2n
 .param high = {slot/2}
 .param vrst_level = 1.30
-.param hold_level = {vrst_level + 60m}
+.param vthr_level = 1.32
+.param cox = 8.2m
+.csparam vrst_level = {vrst_level}
+.csparam vthr_level = {vthr_level}
+.csparam cox = {cox}
 .csparam slot = {slot}
 .csparam pk0 = {pk0}
 .csparam pk1 = {pk1}
@@ -120,55 +125,16 @@ vvrst vrst_s 0 {vrst_level}
 rvrst vrst_s vrst 200
 xcvrst vrst 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 * row wire to the far pixel
-rvrst_row vrst vrst_pixel 192
+rvrst_row vrst vrst_pixel 30
 cvrst_row vrst_pixel 0 24f
 
-* clocks
-xclock clk lclk_enable phase_enable lclk_out p1_out p2_out p3_out vdda 0 clock_generator
-rp1_1 p1_out p1_1 25
-cp1_1 p1_1 0 10f
-rp1_2 p1_1 p1_2 25
-cp1_2 p1_2 0 10f
-rp1_3 p1_2 p1_3 25
-cp1_3 p1_3 0 10f
-rp1_4 p1_3 p1_4 25
-cp1_4 p1_4 0 10f
-rp2_1 p2_out p2_1 25
-cp2_1 p2_1 0 10f
-rp2_2 p2_1 p2_2 25
-cp2_2 p2_2 0 10f
-rp2_3 p2_2 p2_3 25
-cp2_3 p2_3 0 10f
-rp2_4 p2_3 p2_4 25
-cp2_4 p2_4 0 10f
-rp3_1 p3_out p3_1 25
-cp3_1 p3_1 0 10f
-rp3_2 p3_1 p3_2 25
-cp3_2 p3_2 0 10f
-rp3_3 p3_2 p3_3 25
-cp3_3 p3_3 0 10f
-rp3_4 p3_3 p3_4 25
-cp3_4 p3_4 0 10f
-rlclk lclk_out lclk 20
-clclk lclk 0 10f
+* clocks and the row lines
+.include benches/row_lines.spice
+xlines clk lclk_enable phase_enable gain0 islew lclk p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vdda 0 row_lines
 xclatch lclk 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ latch tail and precharge gates
 
-* other drivers on the phase lines, 2 fF each
-xcp1_1 p1_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp1_2 p1_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp1_3 p1_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp1_4 p1_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
-xcp2_1 p2_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp2_2 p2_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp2_3 p2_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp2_4 p2_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
-xcp3_1 p3_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp3_2 p3_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp3_3 p3_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp3_4 p3_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
-
 * references
-xbias analog_enable ibias vdda 0 bias
+xbias analog_enable ibias islew vdda 0 bias
 xladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 analog_enable vtap vrst vdda 0 ladder
 xbuffer_enable gain0 analog_enable 0 0 vdda vdda buffer_enable sky130_fd_sc_hd__and2b_1
 xbuffer vtap vm4_out ibias buffer_enable vdda 0 level_buffer
@@ -188,7 +154,7 @@ xcvm4_3 vm4_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
 xcvm4_4 vm4_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
 
 * driver at the far end of the row lines
-xdriver sel_in fb rst gain0 p1_4 p2_4 p3_4 vm4_4 sel g3 g4 g5 vdda 0 column_driver
+xdriver sel_in fb rst p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vm4_4 sel g3 g4 g5 vdda 0 column_driver
 rsel sel sel_l 20
 csel sel_l 0 2f
 rg3 g3 g3_l 20
@@ -209,7 +175,7 @@ xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46 $ about 115 fF
 
 * pd hold, opens one slot before each packet
 .model holdswitch sw vt={vdd/2} vh=0.1 ron=1k roff=1t
-vhold hold 0 {hold_level}
+vhold hold 0 {vthr_level}
 shold pd hold hold_on 0 holdswitch
 vhold_on hold_on 0 pwl(0 {vdd}
 + {pk0-slot} {vdd} {pk0-slot+100p} 0 {s1+1n} 0 {s1+1n+100p} {vdd}
@@ -221,31 +187,61 @@ vhold_on hold_on 0 pwl(0 {vdd}
 + {pk6-slot} {vdd} {pk6-slot+100p} 0 {s7+1n} 0 {s7+1n+100p} {vdd}
 + {pk7-slot} {vdd} {pk7-slot+100p} 0 {s8+1n} 0 {s8+1n+100p} {vdd})
 
+* |Vtp| of M4 at its size and bias, 100 nA per square with its source at vrst
+xvtp vtp_gate vtp_gate vtp_source vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vvtp_source vtp_source 0 {vrst_level}
+ivtp vtp_gate 0 100n
+
 * trapezoidal ringing falsifies the small integrated charges, so gear is used
 .option method=gear reltol=1e-3 chgtol=1e-17
 
 .control
-save i(vcharge)
-tran 2n $&tstop
-
+save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g5_l) v(vrst_pixel) v(vtp_gate)
+let levels = vector(3)
+let levels[0] = vthr_level
+let levels[1] = vthr_level + 30m
+let levels[2] = vthr_level - 150m
+let q = vector(24)
 let starts = vector(8)
-let starts[0] = pk0
-let starts[1] = pk1
-let starts[2] = pk2
-let starts[3] = pk3
-let starts[4] = pk4
-let starts[5] = pk5
-let starts[6] = pk6
-let starts[7] = pk7
-let q = vector(8)
-let k = 0
-while k < 8
-  let a = starts[k]
-  let b = a + slot
-  let charge = 0
-  meas tran charge integ i(vcharge) from=$&a to=$&b
-  let q[k] = 1e15*charge
-  let k = k + 1
+let run = 0
+while run < 3
+  let level = levels[run]
+  alter vhold dc = $&level
+  tran 2n $&tstop
+  let starts[0] = pk0
+  let starts[1] = pk1
+  let starts[2] = pk2
+  let starts[3] = pk3
+  let starts[4] = pk4
+  let starts[5] = pk5
+  let starts[6] = pk6
+  let starts[7] = pk7
+  let k = 0
+  while k < 8
+    let a = starts[k]
+    let b = a + slot
+    let charge = 0
+    meas tran charge integ i(vcharge) from=$&a to=$&b
+    let q[8*run + k] = 1e15*charge
+    let k = k + 1
+  end
+  if run = 0
+    * node a and b in the gain 0 transfer at vthr
+    let a = pk0
+    let b = pk0 + slot
+    meas tran t_fill when v(g3_l)=0.9 fall=1 from=$&a to=$&b
+    meas tran t_close when v(g3_l)=0.9 rise=1 from=$&a to=$&b
+    meas tran t_transfer when v(g5_l)=0.9 fall=1 from=$&a to=$&b
+    meas tran t_end when v(g5_l)=0.9 rise=1 from=$&a to=$&b
+    meas tran a_open find v(xpixel.na) at=t_fill
+    meas tran a_filled find v(xpixel.na) at=t_close
+    meas tran vrst_filled find v(vrst_pixel) at=t_close
+    meas tran a_max max v(xpixel.na) from=t_transfer to=t_end
+    meas tran a_end find v(xpixel.na) at=t_end
+    meas tran b_end find v(xpixel.nb) at=t_end
+    meas tran vtp_gate_v find v(vtp_gate) at=t_end
+  end
+  let run = run + 1
 end
 
 let q0_fc = q[0]
@@ -256,21 +252,48 @@ let q4_fc = q[4]
 let q5_fc = q[5]
 let q6_fc = q[6]
 let q7_fc = q[7]
+let low_q0_fc = q[16]
+let low_q3_fc = q[19]
+let low_q7_fc = q[23]
+* C_x: the packet's fall per volt of pd above vthr
+let cx0_ff = (q[0] - q[8])/30m
+let cx3_ff = (q[3] - q[11])/30m
+let cx7_ff = (q[7] - q[15])/30m
+
 * no range unless the gain 7 packet is positive
 let range_ratio = 0
 if q7_fc > 0
   let range_ratio = q0_fc/q7_fc
 end
 let reversals = 0
+let low_reversals = 0
 let k = 0
 while k < 7
   if q[k+1] > 0.9*q[k]
     let reversals = reversals + 1
   end
+  if q[k+17] > 0.9*q[k+16]
+    let low_reversals = low_reversals + 1
+  end
   let k = k + 1
 end
-let q7_min_fc = q7_fc
+let q7_over_cx_step = 0
+if cx7_ff > 0
+  let q7_over_cx_step = q7_fc/(cx7_ff*(vthr_level - vrst_level))
+end
+
+* complete transfer and settled fill
+let vtp_v = vrst_level - vtp_gate_v
+let q0_ideal_fc = cox*4*(vrst_level - vtp_v)*1e3
+let transfer_pct = 100*q0_fc/q0_ideal_fc
+let fill_error_mv = 1e3*(vrst_filled - a_filled)
+let a_open_v = a_open
+let a_max_v = a_max
+let ab_end_mv = 1e3*(a_end - b_end)
+
 print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
-print range_ratio reversals q7_min_fc
+print low_q0_fc low_q3_fc low_q7_fc low_reversals
+print range_ratio reversals cx0_ff cx3_ff cx7_ff q7_over_cx_step
+print vtp_v q0_ideal_fc transfer_pct fill_error_mv a_open_v a_max_v ab_end_mv
 .endc
 .end

@@ -47,9 +47,17 @@ for {set i 0} {$i < 16} {incr i} {
     puts "xdriver$i sel_in$i fb$i rst$i $phases vm4_$segment sel$i g3_$i g4_$i g5_$i vdda vss column_driver"
 }
 puts ""
+puts "* gate lines from each driver to its pixel, 20 um"
+for {set i 0} {$i < 16} {incr i} {
+    foreach prefix {sel g3_ g4_ g5_} {
+        puts "r$prefix$i $prefix$i $prefix${i}_l 20"
+        puts "c$prefix$i $prefix${i}_l vss 2f"
+    }
+}
+puts ""
 puts "* pixels"
 puts "xpixels [join [names pd]] col tail vrst"
-foreach prefix {sel g3_ g4_ g5_} { puts "+ [join [names $prefix]]" }
+foreach prefix {sel g3_ g4_ g5_} { puts "+ [join [lmap name [names $prefix] {string cat ${name}_l}]]" }
 puts "+ vdda vss pixel_row"
 puts ""
 puts "* quantizer, 30 um from the row"

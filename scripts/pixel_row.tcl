@@ -1,13 +1,6 @@
 #!/usr/bin/env tclsh
 # writes spice/pixel_row.spice: tclsh scripts/pixel_row.tcl > spice/pixel_row.spice
 
-# metal2 at 0.125 ohm a square over a 15 um pitch: col and vrst 1 um wide, tail 3 um wide
-# because it carries the whole latch current
-set pitch_ohm {col 1.9 tail 0.6 vrst 1.9}
-set pitch_cap {col 1.5f tail 2.5f vrst 1.5f}
-set gate_ohm 20
-set gate_cap 2f
-
 proc names {prefix} {
     set result {}
     for {set i 0} {$i < 16} {incr i} { lappend result $prefix$i }
@@ -23,26 +16,6 @@ puts "+ vdda vss"
 puts ""
 puts "* separate instances so that each pixel draws its own mismatch"
 for {set i 0} {$i < 16} {incr i} {
-    puts "xp$i pd$i col$i tail$i sel${i}_l vrst$i g3_${i}_l g4_${i}_l g5_${i}_l vdda vss pixel"
-}
-puts ""
-puts "* wire estimate, 15 um pitch on metal2"
-foreach net {col tail vrst} {
-    set ohm [dict get $pitch_ohm $net]
-    set cap [dict get $pitch_cap $net]
-    set previous $net
-    for {set i 0} {$i < 16} {incr i} {
-        puts "r$net$i $previous $net$i $ohm"
-        puts "c$net$i $net$i vss $cap"
-        set previous $net$i
-    }
-}
-puts ""
-puts "* local gate lines, 20 um from each driver"
-for {set i 0} {$i < 16} {incr i} {
-    foreach prefix {sel g3_ g4_ g5_} {
-        puts "r$prefix$i $prefix$i $prefix${i}_l $gate_ohm"
-        puts "c$prefix$i $prefix${i}_l vss $gate_cap"
-    }
+    puts "xp$i pd$i col tail sel$i vrst g3_$i g4_$i g5_$i vdda vss pixel"
 }
 puts ".ends"
