@@ -5,9 +5,9 @@ COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
 
 GENERATED := spice/pixel_row.spice spice/analog_row.spice benches/sequencer_io.spice benches/sequencer_cosim.sv benches/row_bench.spice
 
-LAYOUTS := $(BUILD)/layout/pixel_row.gds
+LAYOUTS := $(BUILD)/layout/pixel_row.gds $(BUILD)/layout/latch.gds
 
-PLOTS := doc/pixel_layout.png doc/pixel_row_layout.png
+PLOTS := doc/pixel_layout.png doc/pixel_row_layout.png doc/latch_layout.png
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -43,6 +43,9 @@ doc/pixel_layout.png: layout/plot.py $(BUILD)/layout/pixel_row.gds
 
 doc/pixel_row_layout.png: layout/plot.py $(BUILD)/layout/pixel_row.gds
 	$(PYTHON_EXE) $< $(BUILD)/layout/pixel_row.gds $@
+
+doc/latch_layout.png: layout/plot.py $(BUILD)/layout/latch.gds
+	$(PYTHON_EXE) $< $(BUILD)/layout/latch.gds $@
 
 conversion: all
 	signoff sim signoff/cunpixrow.toml conversion --corner tt

@@ -84,7 +84,7 @@ while index < 2
   alterparam pdfirst = $&level
   alterparam pdtest = $&level
   reset
-  tran 10p 25n
+  tran 10p 29.5n
   let last = length(v(outp)) - 1
   let decisions[index] = v(outp)[last] - v(outn)[last]
   let level = high
@@ -95,13 +95,15 @@ if (decisions[0] > -0.9) or (decisions[1] < 0.9)
   echo "error: the search range does not bracket the threshold"
 end
 
-* threshold by bisection, judged in the second evaluation of each run
+* Threshold by bisection, judged in the second evaluation of each run. Near the threshold
+* the extracted latch can take more than 3 ns to resolve at ss, so each decision is read
+* at 29.5 ns, just before lclk falls.
 while (high - low > 1e-4) and (resolved > 0)
   let level = 0.5 * (low + high)
   alterparam pdfirst = $&level
   alterparam pdtest = $&level
   reset
-  tran 10p 25n
+  tran 10p 29.5n
   let last = length(v(outp)) - 1
   let split = v(outp)[last] - v(outn)[last]
   if abs(split) < 0.9

@@ -202,6 +202,7 @@ let levels[0] = vthr_level
 let levels[1] = vthr_level + 30m
 let levels[2] = vthr_level - 150m
 let q = vector(24)
+let nodes = vector(7)
 let starts = vector(8)
 let run = 0
 while run < 3
@@ -240,6 +241,13 @@ while run < 3
     meas tran a_end find v(xpixel.na) at=t_end
     meas tran b_end find v(xpixel.nb) at=t_end
     meas tran vtp_gate_v find v(vtp_gate) at=t_end
+    let nodes[0] = a_open
+    let nodes[1] = a_filled
+    let nodes[2] = vrst_filled
+    let nodes[3] = a_max
+    let nodes[4] = a_end
+    let nodes[5] = b_end
+    let nodes[6] = vtp_gate_v
   end
   let run = run + 1
 end
@@ -283,13 +291,13 @@ if cx7_ff > 0
 end
 
 * complete transfer and settled fill
-let vtp_v = vrst_level - vtp_gate_v
+let vtp_v = vrst_level - nodes[6]
 let q0_ideal_fc = cox*4*(vrst_level - vtp_v)*1e3
 let transfer_pct = 100*q0_fc/q0_ideal_fc
-let fill_error_mv = 1e3*(vrst_filled - a_filled)
-let a_open_v = a_open
-let a_max_v = a_max
-let ab_end_mv = 1e3*(a_end - b_end)
+let fill_error_mv = 1e3*(nodes[2] - nodes[1])
+let a_open_v = nodes[0]
+let a_max_v = nodes[3]
+let ab_end_mv = 1e3*(nodes[4] - nodes[5])
 
 print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
 print low_q0_fc low_q3_fc low_q7_fc low_reversals

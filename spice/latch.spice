@@ -30,8 +30,8 @@ xdm11 refcol vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xdm12 refcol vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off m2 drain
 xdm13 refcol vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off m2 drain
 xdm14 refcol vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off m2 drain
-rref refcol refwire 96 $ half of the column wire
-cref refwire vss 24f $ column wire estimate
+* refcol also carries a drawn column wire, about 100 um of 1 um metal2 over a metal1
+* plane on vss that extracts to the column's 24 fF. It is in the extracted netlist only.
 
 * regeneration
 xnp outp outn refcol vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast regeneration, small output load
