@@ -236,14 +236,16 @@ vertical metal4 [expr {$cap_x + 4.32}] [expr {$cap_y + 3.5}] [expr {$vss_top + 0
 horizontal metal4 $vss_top $vss_rail [expr {$cap_x + 4.52}] 0.4
 stack $vss_rail $vss_top 4
 
-# refcol carries a column wire of its own: about 100 um of 1 um metal2 over a metal1 plane
-# on vss, which extracts to the 24 fF estimated for the column. A MIM capacitor in its place
+# refcol carries a column wire of its own: about 130 um of 1 um metal2 over a metal1 plane
+# on vss, trimmed by the length of its last run so that the threshold at tt sits near vthr
+# with the drawn pixel_row on col. A MIM capacitor in its place
 # follows the MIM corners, which the column does not, and put the threshold at ss about
 # 40 mV below the one at tt.
 set wire_left 15.5
 set wire_right 33.5
 set wire_bottom 33.5
-set wire_runs 6
+set wire_runs 7
+set last_run 10
 set wire_top [expr {$wire_bottom + 2 * ($wire_runs - 1)}]
 set plane_x [expr {$wire_left - 1.5}]
 set plane_y [expr {$vss_top + 1.3}]
@@ -255,6 +257,15 @@ via2 $wire_right $track(c,refcol)
 vertical metal2 $wire_right [expr {$track(c,refcol) - 0.2}] $wire_bottom 1.0
 for {set run 0} {$run < $wire_runs} {incr run} {
     set y [expr {$wire_bottom + 2 * $run}]
+    if {$run == $wire_runs - 1 && $run > 0} {
+        # the last run is cut to trim the load, from the end where the previous run turned
+        if {($run - 1) % 2 == 0} {
+            horizontal metal2 $y [expr {$wire_left - 0.5}] [expr {$wire_left + $last_run}] 1.0
+        } else {
+            horizontal metal2 $y [expr {$wire_right - $last_run}] [expr {$wire_right + 0.5}] 1.0
+        }
+        continue
+    }
     horizontal metal2 $y [expr {$wire_left - 0.5}] [expr {$wire_right + 0.5}] 1.0
     if {$run < $wire_runs - 1} {
         set x [expr {$run % 2 == 0 ? $wire_left : $wire_right}]
