@@ -28,12 +28,12 @@ xp15 pd15 colrow tailrow sel1 vrst vdda vdda vdda vdda 0 pixel
 rsel0 vdda sel0 1k
 rsel1 sel1 0 1k
 
-* The column and tail wires of the row, 24 fF and 40 fF in the row's estimate, are
-* lumped at the selected pixel, which is taken as the nearest one.
+* The column and tail wires of the drawn row, 37.4 fF and 59.6 fF as extracted, are lumped
+* at the selected pixel, which is taken as the nearest one.
 rcol colrow col 1.9
-ccol colrow 0 24f
+ccol colrow 0 37.4f
 rtail tailrow tail 0.6
-ctail tailrow 0 40f
+ctail tailrow 0 59.6f
 
 * reset level
 vrstsrc vrstin 0 1.30
@@ -79,8 +79,8 @@ save v(lclk) v(q) v(outp) v(outn) v(vthr) v(vdda) i(vlat)
 
 * Every vector that outlives a run is made here, in the constant plot, because a
 * vector made after a tran stays in that run's plot and is lost with it.
-let low = 1.28
-let high = 1.38
+let low = 1.12
+let high = 1.52
 let resolved = 1
 let level = low
 let test = low
