@@ -7,7 +7,9 @@ vdda1 vdda1 0 {vdd}
 vbuf1 vbuf1 0 {vdd}
 ven1 en1a 0 pwl(0 0 200n 0 200.2n {vdd})
 xen1 en1a 0 0 vddd vddd en1 sky130_fd_sc_hd__buf_1
-xbias1 en1 ib1 vdda1 0 bias
+xbias1 en1 ib1 is1 vdda1 0 bias
+* slew reference diode of the clock generator
+xref1 is1 is1 vdda1 vdda1 sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ibias ammeter
 vam1 ib1 ib1b 0
 vin1 in1a 0 0.6
@@ -18,7 +20,8 @@ xbuf1 in1 vm41 ib1b en1 vbuf1 0 level_buffer
 vdda2 vdda2 0 pwl(0 0 100n 0 1.1u {vdd})
 ven2 en2a 0 {vdd}
 xen2 en2a 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_1
-xbias2 en2 ib2 vdda2 0 bias
+xbias2 en2 ib2 is2 vdda2 0 bias
+xref2 is2 is2 vdda2 vdda2 sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ibias ammeter
 vam2 ib2 ib2b 0
 vin2 in2a 0 0.6

@@ -1,93 +1,227 @@
-column driver with one pixel and the vm4 line
+column driver with one pixel, the clock generator and fifteen idle drivers on the row lines
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* clock and sequencer outputs through kit buffers
+* clock and sequencer outputs through kit buffers, slot k starts at 5 + 20k ns
 vclk clk_src 0 pwl(0 0 5n 0 5.1n {vdd} 15n {vdd} 15.1n 0 25n 0) r=5n
 xbclk clk_src 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
-ven en_src 0 pwl(0 0 0.1n {vdd})
+ven en_src 0 {vdd}
 xben en_src 0 0 vddd vddd en sky130_fd_sc_hd__buf_1
-vsel sel_src 0 pwl(0 0 26.3n 0 26.4n {vdd} 86.3n {vdd} 86.4n 0 106.3n 0 106.4n {vdd} 126.3n {vdd} 126.4n 0 146.3n 0 146.4n {vdd} 166.3n {vdd} 166.4n 0)
+vsel sel_src 0 pwl(0 0 26.3n 0 26.4n {vdd} 46.3n {vdd} 46.4n 0 106.3n 0 106.4n {vdd} 126.3n {vdd} 126.4n 0)
 vfb fb_src 0 pwl(0 0 26.3n 0 26.4n {vdd} 46.3n {vdd} 46.4n 0 66.3n 0 66.4n {vdd} 86.3n {vdd} 86.4n 0 106.3n 0 106.4n {vdd} 126.3n {vdd} 126.4n 0 146.3n 0 146.4n {vdd} 166.3n {vdd} 166.4n 0)
-vrst rst_src 0 pwl(0 0 46.3n 0 46.4n {vdd} 66.3n {vdd} 66.4n 0)
-vgain gain_src 0 pwl(0 0 66.3n 0 66.4n {vdd} 86.3n {vdd} 86.4n 0)
+vrst rst_src 0 pwl(0 0 86.3n 0 86.4n {vdd} 106.3n {vdd} 106.4n 0)
+vgain gain_src 0 pwl(0 0 6.3n 0 6.4n {vdd} 46.3n {vdd} 46.4n 0)
 xbsel sel_src 0 0 vddd vddd sel_in sky130_fd_sc_hd__buf_1
 xbfb fb_src 0 0 vddd vddd fb sky130_fd_sc_hd__buf_1
 xbrst rst_src 0 0 vddd vddd rst sky130_fd_sc_hd__buf_1
 xbgain gain_src 0 0 vddd vddd gain0 sky130_fd_sc_hd__buf_1
+xblow 0 0 0 vddd vddd low sky130_fd_sc_hd__buf_1
 
-* phases from the clock generator, row lines with fifteen other drivers as 2 ff each
-xclk clk en en lclk p1a p2a p3a vdda 0 clock_generator
-rp1 p1a p1 100
-rp2 p2a p2 100
-rp3 p3a p3 100
-cp1 p1 0 70f
-cp2 p2 0 70f
-cp3 p3 0 70f
+* bias for the slew reference
+xbias en ibias islew vdda 0 bias
+rbias vdda ibias 10k
+.nodeset v(xbias.vng)=0.5 v(xbias.vpg)=0.9
+
+xclock clk en en gain0 islew lclk p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vdda 0 clock_generator
 rlclk lclk lclkl 100
 clclk lclkl 0 66f
 
-* vm4 from the level buffer output impedance and its decoupling capacitor
-* upper level is m4's cut-off, vrst less |vtp|, which is 0.56 v at ss and 0.89 v at ff
+* row lines, 240 um in four pieces
+rp1_0 p1 p1_0 25
+cp1_0 p1_0 0 10f
+rp1_1 p1_0 p1_1 25
+cp1_1 p1_1 0 10f
+rp1_2 p1_1 p1_2 25
+cp1_2 p1_2 0 10f
+rp1_3 p1_2 p1_3 25
+cp1_3 p1_3 0 10f
+rp2u_0 p2u p2u_0 25
+cp2u_0 p2u_0 0 10f
+rp2u_1 p2u_0 p2u_1 25
+cp2u_1 p2u_1 0 10f
+rp2u_2 p2u_1 p2u_2 25
+cp2u_2 p2u_2 0 10f
+rp2u_3 p2u_2 p2u_3 25
+cp2u_3 p2u_3 0 10f
+rp2v_0 p2v p2v_0 25
+cp2v_0 p2v_0 0 10f
+rp2v_1 p2v_0 p2v_1 25
+cp2v_1 p2v_1 0 10f
+rp2v_2 p2v_1 p2v_2 25
+cp2v_2 p2v_2 0 10f
+rp2v_3 p2v_2 p2v_3 25
+cp2v_3 p2v_3 0 10f
+rp2s_0 p2s p2s_0 25
+cp2s_0 p2s_0 0 10f
+rp2s_1 p2s_0 p2s_1 25
+cp2s_1 p2s_1 0 10f
+rp2s_2 p2s_1 p2s_2 25
+cp2s_2 p2s_2 0 10f
+rp2s_3 p2s_2 p2s_3 25
+cp2s_3 p2s_3 0 10f
+rp3_0 p3 p3_0 25
+cp3_0 p3_0 0 10f
+rp3_1 p3_0 p3_1 25
+cp3_1 p3_1 0 10f
+rp3_2 p3_1 p3_2 25
+cp3_2 p3_2 0 10f
+rp3_3 p3_2 p3_3 25
+cp3_3 p3_3 0 10f
+rr3_0 r3 r3_0 25
+cr3_0 r3_0 0 10f
+rr3_1 r3_0 r3_1 25
+cr3_1 r3_1 0 10f
+rr3_2 r3_1 r3_2 25
+cr3_2 r3_2 0 10f
+rr3_3 r3_2 r3_3 25
+cr3_3 r3_3 0 10f
+rr4u_0 r4u r4u_0 25
+cr4u_0 r4u_0 0 10f
+rr4u_1 r4u_0 r4u_1 25
+cr4u_1 r4u_1 0 10f
+rr4u_2 r4u_1 r4u_2 25
+cr4u_2 r4u_2 0 10f
+rr4u_3 r4u_2 r4u_3 25
+cr4u_3 r4u_3 0 10f
+rr4_0 r4 r4_0 25
+cr4_0 r4_0 0 10f
+rr4_1 r4_0 r4_1 25
+cr4_1 r4_1 0 10f
+rr4_2 r4_1 r4_2 25
+cr4_2 r4_2 0 10f
+rr4_3 r4_2 r4_3 25
+cr4_3 r4_3 0 10f
+rr5_0 r5 r5_0 25
+cr5_0 r5_0 0 10f
+rr5_1 r5_0 r5_1 25
+cr5_1 r5_1 0 10f
+rr5_2 r5_1 r5_2 25
+cr5_2 r5_2 0 10f
+rr5_3 r5_2 r5_3 25
+cr5_3 r5_3 0 10f
+rvslew_0 vslew vslew_0 25
+cvslew_0 vslew_0 0 10f
+rvslew_1 vslew_0 vslew_1 25
+cvslew_1 vslew_1 0 10f
+rvslew_2 vslew_1 vslew_2 25
+cvslew_2 vslew_2 0 10f
+rvslew_3 vslew_2 vslew_3 25
+cvslew_3 vslew_3 0 10f
+
+* vm4 from the level buffer's output impedance and its decoupling capacitor
+* the upper level is m4's cut-off, vrst less |vtp|, which is 0.56 v at ss and 0.89 v at ff
 .param vm4top = {0.556 + 1.84*(vdd - 1.71)}
 vvm4 vm4_src 0 pwl(0 0.5 88n 0.5 90n {vm4top} 128n {vm4top} 130n 0.1)
 rvm4 vm4_src vm4 1k
 xcvm4 vm4 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 vkick vm4 vm4d 0
 
-xdut sel_in fb rst gain0 p1 p2 p3 vm4d sel g3 g4 g5 vdda 0 column_driver
+* fifteen idle columns, three more in the last quarter with the column under test
+xidle0 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel0 ig3_0 ig4_0 ig5_0 vdda 0 column_driver
+cig4_0 ig4_0 0 38f
+xidle1 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel1 ig3_1 ig4_1 ig5_1 vdda 0 column_driver
+cig4_1 ig4_1 0 38f
+xidle2 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel2 ig3_2 ig4_2 ig5_2 vdda 0 column_driver
+cig4_2 ig4_2 0 38f
+xidle3 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel3 ig3_3 ig4_3 ig5_3 vdda 0 column_driver
+cig4_3 ig4_3 0 38f
+xidle4 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel4 ig3_4 ig4_4 ig5_4 vdda 0 column_driver
+cig4_4 ig4_4 0 38f
+xidle5 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel5 ig3_5 ig4_5 ig5_5 vdda 0 column_driver
+cig4_5 ig4_5 0 38f
+xidle6 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel6 ig3_6 ig4_6 ig5_6 vdda 0 column_driver
+cig4_6 ig4_6 0 38f
+xidle7 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel7 ig3_7 ig4_7 ig5_7 vdda 0 column_driver
+cig4_7 ig4_7 0 38f
+xidle8 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel8 ig3_8 ig4_8 ig5_8 vdda 0 column_driver
+cig4_8 ig4_8 0 38f
+xidle9 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel9 ig3_9 ig4_9 ig5_9 vdda 0 column_driver
+cig4_9 ig4_9 0 38f
+xidle10 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel10 ig3_10 ig4_10 ig5_10 vdda 0 column_driver
+cig4_10 ig4_10 0 38f
+xidle11 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel11 ig3_11 ig4_11 ig5_11 vdda 0 column_driver
+cig4_11 ig4_11 0 38f
+xidle12 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d isel12 ig3_12 ig4_12 ig5_12 vdda 0 column_driver
+cig4_12 ig4_12 0 38f
+xidle13 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d isel13 ig3_13 ig4_13 ig5_13 vdda 0 column_driver
+cig4_13 ig4_13 0 38f
+xidle14 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d isel14 ig3_14 ig4_14 ig5_14 vdda 0 column_driver
+cig4_14 ig4_14 0 38f
 
-* local wire and one pixel
+xdut sel_in fb rst p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d sel g3 g4 g5 vdda 0 column_driver
+
+* local wire and one pixel, pd held at vthr behind 1 kOhm
 rsel sel sell 20
 csel sell 0 2f
 rg3 g3 g3l 20
 cg3 g3l 0 2f
 rg4 g4 g4l 20
-cg4 g4l 0 2f
+cg4 g4l 0 5f
 rg5 g5 g5l 20
 cg5 g5l 0 2f
 vvrst vrst_src 0 1.3
 rvrst vrst_src vrst 200
 rcol vdda col 5k
 rtail tail 0 5k
+xpix pdp col tail sell vrst g3l g4l g5l vdda 0 pixel
+vcharge pdp pd 0
 xpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
-xpix pd col tail sell vrst g3l g4l g5l vdda 0 pixel
+vthr thr 0 1.33
+rhold thr pd 1k
 
-.save v(vdda) v(p1) v(p2) v(p3) v(g3l) v(g4l) v(g5l) v(sell) v(vm4) i(vkick)
+.save v(vdda) v(p1_3) v(p2u_3) v(p2v_3) v(p2s_3) v(p3_3) v(r3_3) v(r4_3) v(r5_3) v(g3l) v(g4l) v(g5l) v(sell) v(vm4) i(vkick) i(vcharge)
 
 .control
-tran 50p 185n
+tran 50p 170n
 
-* settled levels, slot k starts at 5 + 20k ns
-meas tran tp1 when v(p1)=0.9 rise=1 from=25n to=45n
-meas tran tp3 when v(p3)=0.9 rise=1 from=25n to=45n
-meas tran tp2 when v(p2)=0.9 rise=1 from=45n to=65n
-let ta = tp1 + 1.5e-9
-let tb = tp3 + 1.5e-9
-let tc = tp2 + 3e-9
-let td = tp2 + 23e-9
+let vsup = vdda[0]
+let vh = 0.5*vsup
+set vhs = "$&vh"
+let cutoff = 0.556 + 1.84*(vsup - 1.71)
+
+* gain 0 packet in slot 1, vm4 at 0.5 v in slot 3, reset in slot 4
+meas tran tp1 when v(p1_3)=$vhs rise=1 from=25n to=45n
+meas tran tp3 when v(p3_3)=$vhs rise=1 from=25n to=45n
+meas tran tr4 when v(r4_3)=$vhs rise=1 from=85n to=105n
+meas tran tr5 when v(r5_3)=$vhs rise=1 from=85n to=105n
+let ta = tp1 + 1e-9
+let tb = tp3 + 0.5e-9
+let tc = tr5 + 1e-9
 meas tran g3_low find v(g3l) at=ta
 meas tran g5_low find v(g5l) at=tb
-meas tran g4_rst find v(g4l) at=tc
-meas tran g4_gain0 find v(g4l) at=td
-meas tran g3_high find v(g3l) at=43n
-meas tran g5_high find v(g5l) at=43n
-meas tran g4_high find v(g4l) at=43n
-meas tran sel_high find v(sell) at=83n
-meas tran sel_low find v(sell) at=103n
-meas tran vsup find v(vdda) at=43n
+meas tran g4_reset find v(g4l) at=tc
+meas tran g4_gain0 find v(g4l) at=tb
+meas tran g3_reset find v(g3l) at=tc
+meas tran g5_reset find v(g5l) at=tc
+meas tran g3_high find v(g3l) at=64n
+meas tran g5_high find v(g5l) at=64n
+meas tran g4_high find v(g4l) at=64n
+meas tran sel_high find v(sell) at=44n
+meas tran sel_low find v(sell) at=64n
+
+* g4 rise in the gain 0 packet, from p2u's fall at the column to m4's cut-off
+meas tran tpu when v(p2u_3)=$vhs fall=1 from=25n to=45n
+meas tran tcut when v(g4l)=$&cutoff rise=1 from=25n to=45n
+meas tran tp3f when v(p3_3)=$vhs fall=1 from=25n to=45n
+meas tran g4_p3 find v(g4l) at=tp3f
+let g4_rise_ns = 1e9*(tcut - tpu)
+let g4_slew_v_ns = 1e-9*cutoff/(tcut - tpu)
+let p3_margin_v = g4_p3 - cutoff
+
+* g4 rise at the end of the reset, against r3's fall
+meas tran tr3f when v(r3_3)=$vhs fall=1 from=85n to=105n
+meas tran tr5f when v(r5_3)=$vhs fall=1 from=85n to=105n
+meas tran tcutr when v(g4l)=$&cutoff rise=1 from=85n to=105n
+meas tran g4_r3 find v(g4l) at=tr3f
+meas tran g5_r4 find v(g5l) at=tcutr
+let r3_margin_v = g4_r3 - cutoff
+let r5_window_ns = 1e9*(tr5f - tr5)
 
 * g4 against vm4 when p1 falls, at 0.5 v, the upper level and 0.1 v
-let e1 = 1
-let m1 = 0
-let e5 = 1
-let m5 = 0
-let e7 = 1
-let m7 = 0
-meas tran t1 when v(p1)=0.9 fall=1 from=25n to=45n
-meas tran t5 when v(p1)=0.9 fall=1 from=105n to=125n
-meas tran t7 when v(p1)=0.9 fall=1 from=145n to=165n
+meas tran t1 when v(p1_3)=$vhs fall=1 from=65n to=85n
+meas tran t5 when v(p1_3)=$vhs fall=1 from=105n to=125n
+meas tran t7 when v(p1_3)=$vhs fall=1 from=145n to=165n
 meas tran e1 find v(g4l) at=t1
 meas tran m1 find v(vm4) at=t1
 meas tran e5 find v(g4l) at=t5
@@ -103,9 +237,9 @@ if 1000*abs(e7 - m7) > err_mv
 end
 
 * idle slot holds every gate at vdda
-meas tran idle3 min v(g3l) from=88n to=105n
-meas tran idle4 min v(g4l) from=88n to=105n
-meas tran idle5 min v(g5l) from=88n to=105n
+meas tran idle3 min v(g3l) from=128n to=145n
+meas tran idle4 min v(g4l) from=128n to=145n
+meas tran idle5 min v(g5l) from=128n to=145n
 let idle_min = idle3
 if idle4 < idle_min
   let idle_min = idle4
@@ -114,8 +248,13 @@ if idle5 < idle_min
   let idle_min = idle5
 end
 
-* charge that one packet pushes into vm4
-meas tran qk integ i(vkick) from=25n to=45n
+* packets into pd held at vthr, and the kick of the gain 0.5 v packet on vm4
+meas tran q0 integ i(vcharge) from=25n to=45n
+meas tran qv integ i(vcharge) from=65n to=85n
+meas tran qidle integ i(vcharge) from=45n to=65n
+meas tran qk integ i(vkick) from=65n to=85n
+let packet_gain0_fc = 1e15*(q0 - qidle)
+let packet_vm4_fc = 1e15*(qv - qidle)
 let vm4_kick_fc = -1e15*qk
 
 let v = vsup
@@ -135,10 +274,19 @@ end
 if g4_high > v - 0.05
   let passes = passes + 1
 end
-if g4_rst < 0.05
+if g4_reset < 0.05
   let passes = passes + 1
 end
 if g4_gain0 < 0.05
+  let passes = passes + 1
+end
+if g3_reset < 0.05
+  let passes = passes + 1
+end
+if g5_reset < 0.05
+  let passes = passes + 1
+end
+if g5_r4 > v - 0.05
   let passes = passes + 1
 end
 if err_mv < 2
@@ -153,17 +301,23 @@ end
 if sel_low < 0.05
   let passes = passes + 1
 end
-echo "g3_low_v = $&g3_low"
-echo "g3_high_v = $&g3_high"
-echo "g5_low_v = $&g5_low"
-echo "g5_high_v = $&g5_high"
-echo "g4_high_v = $&g4_high"
-echo "g4_reset_low_v = $&g4_rst"
-echo "g4_gain0_low_v = $&g4_gain0"
+if p3_margin_v > 0.2
+  let passes = passes + 1
+end
+if r3_margin_v > 0.2
+  let passes = passes + 1
+end
+echo "g4_rise_ns = $&g4_rise_ns"
+echo "g4_slew_v_ns = $&g4_slew_v_ns"
+echo "p3_margin_v = $&p3_margin_v"
+echo "r3_margin_v = $&r3_margin_v"
+echo "r5_window_ns = $&r5_window_ns"
 echo "g4_vm4_error_mv = $&err_mv"
 echo "idle_min_v = $&idle_min"
+echo "packet_gain0_fc = $&packet_gain0_fc"
+echo "packet_vm4_fc = $&packet_vm4_fc"
 echo "vm4_kick_fc = $&vm4_kick_fc"
 echo "passes = $&passes"
-echo "checks = 11"
+echo "checks = 16"
 .endc
 .end

@@ -34,6 +34,97 @@ the next fill. Full scale is therefore about 38 nA at gain 0 and tt, and the con
 bench sets its photocurrents from that figure. The packet keeps its dependence on the
 overdrive, so the matching budget is unchanged.
 
+Row-wide phases and the column driver
+-------------------------------------
+
+The break-before-make timing of g4 and the order of g3, g4 and g5 are made once in the clock
+generator as ten row-wide lines. Each column driver only gates them with its own fb and rst,
+in 31 MOSFET instances (two inverters for sel, two AOI22 for g3 and g5, NMOS stacks from g4
+to VSS and to vm4, and a pull-up of four switches and one slew PMOS). gain0 enters the clock
+generator, which drives p2v at gains 1 to 7 and p2s at gain 0, so only one of the two lines
+toggles.
+
+========  =============================  ==========================================
+line      effect in the column           window in a slot
+========  =============================  ==========================================
+p1        g3 low when fb                 fill, from tap a to tap d
+p2u       g4 pull-up off when fb         tap a to tap g
+p2v, p2s  g4 to vm4 or VSS when fb       tap b to tap f
+p3        g5 low when fb                 tap e until the packet replica trips
+r3        g3 low when rst                tap a until the reset replica trips
+r4u       g4 pull-up off when rst        tap a rising to tap c falling
+r4        g4 to VSS when rst             tap b, rising to falling
+r5        g5 low when rst                tap c rising to tap a falling
+vslew     gate of every slew PMOS        static, VSS while phase_enable is low
+========  =============================  ==========================================
+
+Taps a to g are RC stages on one edge of the gated clock. The reset windows are longer than
+the clock's high phase, so they are built from the rising and the falling edges of taps a, b
+and c and nest by one gap on each side. They therefore assume a clock duty cycle near 50%.
+
+g4 rises at a slew set by a current. The bias block sinks islew (1.16 uA at ss, 1.94 uA at ff,
+from the operating point) from a PMOS diode in the clock generator, and every column mirrors it
+with 13 unit PMOS (W 0.5 um, L 0.25 um, the diode's size) into the g4 load of M4's gate
+(W·L 4 um²) and about 15 fF of junctions and wire. If M4's area changes, the number of units
+is scaled with the load. The switches sit on the supply side of the slew PMOS, so that the
+mirror's drain can follow g4 down to VSS. A 0.5 pF MIM capacitor holds vslew against the
+coupling of every ramp. It goes to VSS, because one to VDDA carried vslew up with a supply ramp
+and the slew stalled until islew had discharged it. In power-down vslew is clamped to VSS with the diode's supply switched
+off, so every g4 pull-up is fully on with no static current.
+
+p3 and r3 end from replicas of the ramp: four units into a pfet_01v8_lvt gate (W 1.5 um,
+L 1 um) whose channel vanishes near the trip point, read by an inverter skewed high (trip
+about 0.83 V at ss and 1.15 V at ff, from a DC sweep). A MIM load tracked g4 in the wrong
+direction across corners and was replaced.
+
+Slot timing from the clock_start bench (schematic):
+
+================================  ======  ======  ======
+figure                            tt      ss      ff
+================================  ======  ======  ======
+faults                            3       2       1
+clk to p1 rise (ns)               1.35    2.02    0.99
+p1 width (ns)                     2.15    2.85    1.72
+shortest gap (ns)                 0.39    0.52    0.26
+p2u fall to p3 fall (ns)          4.22    5.06    3.75
+r5 width (ns)                     8.97    8.39    9.23
+r3 fall to next clk (ns)          3.44    1.83    4.59
+clk to lclk rise (ns)             9.41    12.52   7.71
+lclk + 2.5 ns to next clk (ns)    8.09    4.98    9.79
+clock generator and lines (uW)    157.75  137.67  188.15
+sixteen drivers (uW)              4.16    3.57    5.65
+================================  ======  ======  ======
+
+Column driver figures from the driver bench (schematic, DUT at the far end of the lines):
+
+=================================  ======  ======  ======
+figure                             tt      ss      ff
+=================================  ======  ======  ======
+MOSFET instances                   31      31      31
+p2u fall to g4 at cut-off (ns)     3.36    3.61    2.87
+mean slew to cut-off (V/ns)        0.21    0.15    0.31
+g4 above cut-off at p3 fall (V)    0.24    0.30    0.30
+g4 above cut-off at r3 fall (V)    0.77    0.80    0.84
+r5 window (ns)                     8.94    8.39    9.22
+g4 against vm4 at p1 fall (mV)     2.12    1.18    3.90
+gain 0 packet, pd at vthr (fC)     18.46   14.13   21.15
+packet at vm4 0.5 V (fC)           4.77    2.38    7.40
+kick on vm4 (fC)                   38.25   34.00   42.22
+checks passed of 16                15      16      15
+=================================  ======  ======  ======
+
+A frame-end reset needs 4 slots at ss. The reset bench (schematic) gives the residue of pd
+against a 12-slot reset with the same release:
+
+=================================  ======  ======  ======
+figure                             tt      ss      ff
+=================================  ======  ======  ======
+slots                              4       4       4
+residue (mV)                       0.14    0.99    0.02
+residue one slot shorter (mV)      0.82    3.64    0.16
+settled level against vrst (mV)    -6.99   -10.49  0.41
+=================================  ======  ======  ======
+
 Design failures
 ---------------
 
@@ -100,13 +191,13 @@ Design failures
      - benches hold rst_n low across two clock edges; the reset test in Icarus comes
        with the logic bench
    * - A reset leaves pd about 30 mV above vrst, near vthr (wakeup bench, tt, 32 mV of
-       reset residue); open
-     - in a reset M5 closes at p3's fall together with g4's rise from VSS, so part of M4's
-       full channel is pushed into pd
-     - tried: M5 opened with p2 alone in a reset (g5 = !(p3·fb + p2·rst)), so that M3 carries
-       the push back to vrst; the driver bench passed, but the wake-up bench then stopped
-       with a time step too small at the first reset from -0.4 V at every corner, and the
-       change was taken back; the wake-up rules stay open
+       reset residue)
+     - in a reset M5 closed at p3's fall together with g4's rise from VSS, so part of M4's
+       full channel was pushed into pd
+     - the reset has its own row-wide windows, r5 closes before r4 and r4u release g4, and
+       r3 holds M3 on until g4 is 0.2 V past cut-off; the first attempt (M5 opened with p2
+       alone in a reset) stopped the wake-up bench and was taken back. The reset bench now
+       gives at most 1 mV against a long reset (table above)
    * - Timestep too small at a pixel's M1 drain, about 90 ns after release (wakeup bench,
        tt and ss)
      - with pd at -0.4 V both M1 and M2 are off and their shared drain floats while the
@@ -127,6 +218,43 @@ Design failures
        the whole wait
      - analog_enable follows the rising-edge copy of the phase enable one slot late, so it
        falls half a slot after phase_enable in every state
+   * - g4 rose at 0.04 V/ns at the end of a reset (driver bench, tt)
+     - two PMOS switches between the slew PMOS and g4 had no headroom while g4 was low
+     - switches on the supply side, the slew PMOS next to g4
+   * - Slew mirror at 2.5:1 instead of 4.5:1 (DC sweep, tt)
+     - a 4.5 um slew PMOS and a 1 um diode fall in different model bins
+     - unit devices of the diode's size, repeated with m
+   * - g4 slew about 2.7 times low at ss (driver bench)
+     - the slew PMOS was in moderate inversion, and 40 mV across the switches cut its current
+     - 1.5 um switches at the supply and more units
+   * - vslew set by leakage, g4 slew varying from slot to slot
+     - the islew port was not connected to the reference diode inside the clock generator
+     - diode drain on islew, closed to vslew through about 10 kOhm of res_high_po
+   * - 0.34 V step on g4 at the start of the ramp (driver bench, ss)
+     - with the switches next to g4, the slew PMOS's drain charged to VDDA and dumped onto g4
+     - switches back on the supply side
+   * - g4 9.7 mV above vm4 when p1 fell (driver bench, tt)
+     - the floating source of the slew PMOS discharged into g4 while g4 sat on vm4
+     - units of L 0.25 um, 1 um switches at that node and 3 um vm4 switches; 1.9 mV at tt, 1.06 mV at ss, 3.49 mV at ff (open)
+   * - Packet replica 1.3 ns behind g4 at ss and ahead at ff (driver bench)
+     - a MIM load moves with the capacitor corner, M4's gate with the oxide and threshold corner
+     - a pfet_01v8_lvt gate as the replica load
+   * - p3 fell 2.3 ns after the replica crossed mid-supply (driver bench, ss)
+     - a weak detector also drove the RC stage of the lclk gap
+     - wider detector, a small inverter in front of the RC stage
+   * - vslew took more than 150 ns to settle in the driver bench
+     - the enable rose at 0.1 ns, so the operating point had the bias off
+     - the driver and reset benches hold the enable high at the operating point
+   * - lclk stuck high at ss (clock_start)
+     - shortening the first RC stage for the ss budget cut the clear pulse, clk to tap a, to about 1.2 ns, too short for 0.42 um clear devices
+     - 1 um clear devices
+   * - r3 rose 0.28 ns after r4 (clock_start, tt)
+     - r3 came only from the reset replica, which is discharged through r4u's line driver
+     - tap a also opens r3, through a NOR with the replica's detector
+   * - 51 and 50 faults at tt and ss (clock_start)
+     - vslew's capacitor went to VDDA, so a supply ramp carried vslew up to about 1.46 V and only
+       islew discharged it; the replicas stalled and r3 stayed open across the clock edges
+     - 0.5 pF to VSS; 3, 2 and 1 faults at tt, ss and ff (open)
 
 Open limits and their attempts
 ------------------------------
@@ -162,6 +290,36 @@ by the packets, and the latch's kick on pd enters that charge when the frame's f
 last decisions differ. The true gain error at ff and this estimate have not been separated
 yet.
 
+Row-wide phases (clock_start and driver benches, schematic): the limits below are not met yet.
+
+- g4 against vm4 when p1 falls is 2.12 mV at tt and 3.90 mV at ff against 2 mV, worst at
+  vm4 = 0.1 V (1.18 mV at ss). The source node of the slew PMOS floats while g4 sits on vm4
+  and discharges into g4 through the vm4 switches. Shorter slew units, 1 um switches at that
+  node and 3 um vm4 switches brought it down from 9.7 mV at tt. The fill at ff is only about
+  1.2 ns from p2v's rise to p1's fall.
+- clock_start counts 3, 2 and 1 faults at tt, ss and ff, down from 51 and 50 before vslew's
+  capacitor was moved from VDDA to VSS (after the supply ramp vslew sat near 1.46 V and fell
+  at islew/1 pF, so the replicas stalled and r3 stayed open over the clock edge). At tt the
+  bench sorts them into two runt or missing pulses and one window open across a clock edge.
+  The slots have not been identified yet; the slots just after the supply ramp and after
+  release, while vslew settles, are the first suspects.
+- The shortest gaps at ff are 0.26 ns (r4u rise to r4 rise) and 0.29 ns (p2v fall to p2u fall)
+  against 0.3 ns.
+- lclk rises 12.52 ns after clk at ss against 12.5 ns.
+- The clock generator and its lines take 158 uW at tt against about 60 uW. Nine lines toggle
+  in every slot, and their wire alone (40 fF each) costs about 58 uW at 50 MHz. The detectors
+  and the slow-input inverters add crowbar current.
+- g4 reaches cut-off 3.4 ns after p2u falls at tt, 3.6 ns at ss and 2.9 ns at ff, at a mean
+  slew of 0.21, 0.15 and 0.31 V/ns, against about 4.5 ns at every corner. islew follows the
+  constant-gm reference (1.16 uA at ss, 1.94 uA at ff), and a slower ss ramp does not fit the
+  lclk limit.
+
+- In power-down with clk running the clock generator leaks 273 nA at ff against about 30 nA,
+  while the sixteen drivers leak 1.7 nA together (clock_leak bench). The likely sources are the
+  two detectors, whose 4 um PMOS sit off with their gate at VDDA, and the reference diode's
+  supply switch, whose leakage runs through the diode to the vslew clamp. They have not been
+  separated by a run yet.
+
 Bench CPU times
 ---------------
 
@@ -175,10 +333,11 @@ latch          51 s          threshold bisection and both polarities
 packet         68 s          the clock pauses while the buffer settles
 packet_max     7 s           a sample; 30 samples take about 3.5 min
 buffer_loop    26 s          sixteen column drivers on the vm4 line
-bias_start     2.5 s
-clock_start    4.7 min       sixteen drivers on the phase lines
+bias_start     4.2 s
+clock_start    4.0 min       sixteen drivers of 31 MOSFETs on ten row-wide lines
 ladder         44 s          not run by CI, as no row uses it
-driver         11 s          not run by CI
+driver         1.8 min       with fifteen idle drivers on the lines; not run by CI
+reset          45 s          five driver and pixel pairs
 clock_leak     33 s at ff    not run by CI
 powerdown      under 1 min   at ff; the analog blocks stay off
 active         14.9 min      2.15 us, wake-up included
@@ -194,3 +353,6 @@ with 2 cores the same run would take more than two hours.
 The whole row holds about 2,050 MOSFETs, 1,540 of them in the sixteen column drivers, and
 takes about 130 time points a slot. One microsecond of the row costs about six CPU
 minutes, so the conversion bench alone sets the length of a CI run.
+
+With column drivers of 31 MOSFETs and a clock generator of 133, the row holds about 1,100
+MOSFETs, 496 of them in the drivers. The whole-row benches have not been run on it yet.
