@@ -110,8 +110,8 @@ rvslew_3 vslew_2 vslew_3 25
 cvslew_3 vslew_3 0 10f
 
 * vm4 from the level buffer's output impedance and its decoupling capacitor
-* the upper level is m4's cut-off, vrst less |vtp|, which is 0.56 v at ss and 0.89 v at ff
-.param vm4top = {0.556 + 1.84*(vdd - 1.71)}
+* the upper level is the gain 7 tap, 0.87 V at ss, 1.05 V at tt and 1.24 V at ff (ladder bench)
+.param vm4top = {1.047 + 2.06*(vdd - 1.8)}
 vvm4 vm4_src 0 pwl(0 0.5 88n 0.5 90n {vm4top} 128n {vm4top} 130n 0.1)
 rvm4 vm4_src vm4 1k
 xcvm4 vm4 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -33,8 +33,8 @@ xm4c g4 rst k4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xm4d k4 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ m4 gate about 38 ff to vss within 1 ns
 
 * g4 to vm4 at gains 1 to 7
-xm4e g4 fb i4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles to vm4 within 0.1% before p1 falls, up to 0.9 v at ff
-xm4f i4 p2v vm4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ settles to vm4 within 0.1% before p1 falls, up to 0.9 v at ff
+xm4e g4 fb i4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes the gain 7 level, 0.87 v at ss and 1.24 v at ff
+xm4f i4 p2v vm4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes the gain 7 level, 0.87 v at ss and 1.24 v at ff
 
 * g4 rise at a set slew
 xm4g u4 rst vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 25 mv at 10 ua keeps the mirror in step
