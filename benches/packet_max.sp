@@ -4,14 +4,18 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * schedule
-* pd is held at vrst until one slot before the packet, which is the third slot.
+* pd is held at vthr until one slot before the packet, which comes once the bias has
+* started and vslew has settled.
 .param slot = 20n
 .param t0 = 10n
-.param tp = {t0 + 2*slot}
+.param tp = {t0 + 12*slot}
 .param edge = 0.2n
 .param vrst_level = 1.30
+.param vthr_level = 1.32
 .csparam slot = {slot}
 .csparam tp = {tp}
+.csparam tstop = {tp + slot + 1n}
+.csparam vhalf = {vdd/2}
 
 * clock enables, static once up
 ven_clock clock_enable_s 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -37,59 +41,24 @@ vvrst vrst_s 0 {vrst_level}
 rvrst vrst_s vrst 200
 xcvrst vrst 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
 * row wire to the far pixel
-rvrst_row vrst vrst_pixel 192
+rvrst_row vrst vrst_pixel 30
 cvrst_row vrst_pixel 0 24f
 
-* clocks
-xclock clk lclk_enable phase_enable lclk_out p1_out p2_out p3_out vdda 0 clock_generator
-rp1_1 p1_out p1_1 25
-cp1_1 p1_1 0 10f
-rp1_2 p1_1 p1_2 25
-cp1_2 p1_2 0 10f
-rp1_3 p1_2 p1_3 25
-cp1_3 p1_3 0 10f
-rp1_4 p1_3 p1_4 25
-cp1_4 p1_4 0 10f
-rp2_1 p2_out p2_1 25
-cp2_1 p2_1 0 10f
-rp2_2 p2_1 p2_2 25
-cp2_2 p2_2 0 10f
-rp2_3 p2_2 p2_3 25
-cp2_3 p2_3 0 10f
-rp2_4 p2_3 p2_4 25
-cp2_4 p2_4 0 10f
-rp3_1 p3_out p3_1 25
-cp3_1 p3_1 0 10f
-rp3_2 p3_1 p3_2 25
-cp3_2 p3_2 0 10f
-rp3_3 p3_2 p3_3 25
-cp3_3 p3_3 0 10f
-rp3_4 p3_3 p3_4 25
-cp3_4 p3_4 0 10f
-rlclk lclk_out lclk 20
-clclk lclk 0 10f
+* clocks, row lines and the bias that sets g4's slew
+ven_analog analog_enable_s 0 pwl(0 0 1n 0 1.1n {vdd})
+ren_analog analog_enable_s analog_enable 1k
+xbias analog_enable ibias islew vdda 0 bias
+rbias vdda ibias 10k $ the level buffer's bias input, off at gain 0
+.include benches/row_lines.spice
+xlines clk lclk_enable phase_enable gain0 islew lclk p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vdda 0 row_lines
 xclatch lclk 0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ latch tail and precharge gates
-
-* other drivers on the phase lines, 2 fF each
-xcp1_1 p1_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp1_2 p1_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp1_3 p1_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp1_4 p1_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
-xcp2_1 p2_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp2_2 p2_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp2_3 p2_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp2_4 p2_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
-xcp3_1 p3_1 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp3_2 p3_2 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp3_3 p3_3 0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ four drivers
-xcp3_4 p3_4 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ three drivers
 
 * vm4 with the buffer off at gain 0, left on its decoupling
 rvm4 vm4 0 1meg
 xcvm4 vm4 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ buffer decoupling, about 5 pF
 
 * driver at the far end of the row lines
-xdriver sel_in fb rst gain0 p1_4 p2_4 p3_4 vm4 sel g3 g4 g5 vdda 0 column_driver
+xdriver sel_in fb rst p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vm4 sel g3 g4 g5 vdda 0 column_driver
 rsel sel sel_l 20
 csel sel_l 0 2f
 rg3 g3 g3_l 20
@@ -110,7 +79,7 @@ xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46 $ about 115 fF
 
 * pd hold, opens one slot before the packet
 .model holdswitch sw vt={vdd/2} vh=0.1 ron=1k roff=1t
-vhold hold 0 {vrst_level}
+vhold hold 0 {vthr_level}
 shold pd hold hold_on 0 holdswitch
 vhold_on hold_on 0 pwl(0 {vdd} {tp-slot} {vdd} {tp-slot+100p} 0)
 
@@ -118,12 +87,25 @@ vhold_on hold_on 0 pwl(0 {vdd} {tp-slot} {vdd} {tp-slot+100p} 0)
 .option method=gear reltol=1e-3 chgtol=1e-16
 
 .control
-save i(vcharge)
-tran 0.1n 71n
+save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g4_l) v(g5_l) v(vrst_pixel)
+tran 0.1n $&tstop
 let b = tp + slot
 let charge = 0
 meas tran charge integ i(vcharge) from=$&tp to=$&b
 let charge_fc = 1e15*charge
-print charge_fc
+
+* where the spread comes from: fill, transfer and g4 when M5 closes
+
+meas tran t_close when v(g3_l)=$&vhalf rise=1 from=$&tp to=$&b
+meas tran t_end when v(g5_l)=$&vhalf rise=1 from=$&tp to=$&b
+meas tran a_filled find v(xpixel.na) at=t_close
+meas tran vrst_filled find v(vrst_pixel) at=t_close
+meas tran a_end find v(xpixel.na) at=t_end
+meas tran b_end find v(xpixel.nb) at=t_end
+meas tran g4_end find v(g4_l) at=t_end
+let fill_error_mv = 1e3*(vrst_filled - a_filled)
+let ab_end_mv = 1e3*(a_end - b_end)
+let g4_end_v = g4_end
+print charge_fc fill_error_mv ab_end_mv g4_end_v
 .endc
 .end

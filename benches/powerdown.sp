@@ -1,10 +1,10 @@
-powerdown: supply current in power-down with clk running, no light and no dark current
+powerdown: supply current after entry into power-down from scanning, clk running, no light and no dark current
 .include benches/row_bench.spice
 vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 3 osr_code = 4 hold_code = 0
-.param down_start = 1 down_end = 1 down_time = 1u
+.param down_start = 0 down_end = 1 down_time = 2.1u
 .param clk_delay = 21n idark = 0 pd_start = 1.3
 .param iph0 = 0
 .param iph1 = 0
@@ -25,12 +25,13 @@ vlight_scale light_scale 0 1
 
 .options klu bypass=1 reltol=2e-3
 
-* entry is at the end of reset (45 ns), the average starts 300 ns later
+* The row wakes up at the end of reset (45 ns) and scans from about 1.4 us. power_down rises
+* after two scan cycles of scanning, and the average starts 500 ns after entry.
 .control
 save i(vdda) i(vddd)
-tran 20n 1.3u
-meas tran supply_current avg i(vdda) from=300n to=1.3u
-meas tran logic_current avg i(vddd) from=300n to=1.3u
+tran 20n 3.6u
+meas tran supply_current avg i(vdda) from=2.6u to=3.6u
+meas tran logic_current avg i(vddd) from=2.6u to=3.6u
 let supply_na = -supply_current*1e9
 let vddd_na = -logic_current*1e9
 print supply_na vddd_na

@@ -82,7 +82,7 @@ foreach entry $packets {
     if {abs($packet - $settled) > $packet_tolerance * $settled} { incr wrong_packets }
 }
 
-# each pixel's last reset before its first valid decision, one slot of the priming round
+# each pixel's last reset before its first valid decision, released in the priming round
 set worst_reset 0.0
 for {set column 0} {$column < 16} {incr column} {
     set own [lsearch -inline -index 1 $records $column]

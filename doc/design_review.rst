@@ -118,3 +118,99 @@ Second review
      - the packet bench measures every packet with pd at vrst + 60 mV and prints the
        gain 7 packet there; a dark run at gain 7 is not built yet
      - packet bench; the dark run is listed in signoff/pending
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was reviewed with its netlists, benches, notes and the packet bench's
+waveforms at tt, and the revised plan was reviewed once more. The status column says what
+this revision of the row does about each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or status
+     - covered by
+   * - C1
+     - tt, pd held at 1.30, 1.33 and 1.36 V: the gain 7 packet is 0.022, -0.021 and
+       -0.080 fC, so the small packets vanish at the level where they are requested
+     - serious
+     - packets measured with pd at vthr and one gain 0 step lower; C_x made small by a
+       2 um long M4 with minimum shared diffusions; vthr at vrst + 20 mV (design notes,
+       DAC operating point)
+     - packet bench at every corner, printing C_x at gains 0, 3 and 7
+   * - C2
+     - tt, gain 0: g4 rises in 0.3 ns, node A takes half of the channel, rises to 2.1 V
+       and returns it to vrst
+     - serious
+     - g4 rises at a slew set by a bias current while M5 is on; p3 ends from a replica of
+       that ramp
+     - packet bench (node A's highest voltage, V_A - V_B when p3 falls, the gain 0 packet
+       against Cox·W·L·(vrst - |Vtp|)); driver bench
+   * - C3
+     - tt, gain 0: the fill ends 7 mV short of vrst when M3 opens
+     - serious
+     - M3 opens before g4 falls and is 1.5/0.35 um
+     - packet bench (node A against vrst when M3 closes); packet_max bench
+   * - C4
+     - tt, wake-up bench: a reset leaves pd 30 mV above vrst
+     - serious
+     - reset windows r3, r4u, r4 and r5 release M5 first, then g4 with M3 on, then M3
+     - reset bench at every corner (reset_residue row)
+   * - C5
+     - 2,050 MOSFETs and 6 CPU-minutes per simulated microsecond; a CI run timed out
+     - serious
+     - ordering moved into the clock generator; each column driver is 31 MOSFETs
+     - MOSFET count printed by every whole-row bench; CPU times in the design notes
+   * - C6
+     - ss and ff: the wake-up bench stops about 90 ns after release
+     - serious
+     - see V4; the bench runs without node shunts
+     - wakeup bench at every corner
+   * - C7
+     - ff: the scan light, set from the ss packet, spans only 0 to 4 counts
+     - serious
+     - the scan bench measures the gain 1 packet on a probe pixel in the wake-up wait of
+       the same run and sets the light from it
+     - scan row and scan_slope row at every corner
+   * - C8
+     - the power-down bench never enters power-down from operation
+     - minor
+     - the bench scans for two scan cycles, enters power-down with clk running, and
+       averages VDDA from 0.5 us after entry over 1 us
+     - powerdown row at ff
+   * - V1
+     - ss: a frame-end reset through three small devices needs about 30 ns, more than a
+       slot, and no bench ran one
+     - serious
+     - rst is a level held over several slots (RESET_SLOTS = 5, four settle at ss); the
+       scan bench fits the second frame, which starts from a frame-end reset
+     - reset bench at every corner; scan bench
+   * - V2
+     - ss: complete transfer and the rest of the slot sum to about 26 ns
+     - serious
+     - the g4 ramp is current-set and p3 ends from its replica; lclk rises 12.5 ns after
+       clk at ss
+     - clock_start bench (every interval and the time left after the latch)
+   * - V3
+     - ss: no vthr - vrst meets both the gain 7 rule and 100:1
+     - serious
+     - vthr = vrst + 20 mV with C_x near 1.3 fF at gain 7; the ladder's replica still
+       puts gain 7 too high at ss (open)
+     - packet bench at every corner
+   * - V4
+     - the wake-up wait runs lclk with floating M1 drains
+     - serious
+     - lclk_enable rises only at the end of the wait, and every pixel is selected during
+       it while the latch stays precharged
+     - wakeup bench at every corner
+   * - V5
+     - the device and CPU budget does not close with 48-device drivers
+     - minor
+     - mode-specific row lines (p2v at gains 1 to 7, p2s at gain 0, reset windows), so
+       the driver is 31 MOSFETs
+     - MOSFET counts and CPU times in the design notes
