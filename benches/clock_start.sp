@@ -313,7 +313,7 @@ cg5_15 g5_15l 0 2f
 xpd15 0 pd15 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
 xpix15 pd15 col tail sel15l vrst g3_15l g4_15l g5_15l vdda_col 0 pixel
 
-.save v(vdda) v(clk) v(p1) v(p2u) v(p2v) v(p2s) v(p3) v(r3) v(r4u) v(r4) v(r5) v(lclk) i(vddcg) i(vddcol)
+.save v(vdda) v(clk) v(phase_enable) v(vslew) v(p1) v(p2u) v(p2v) v(p2s) v(p3) v(r3) v(r4u) v(r4) v(r5) v(lclk) i(vddcg) i(vddcol)
 * klu and device bypass cut the run time by about a third
 .options klu bypass=1
 
@@ -676,6 +676,15 @@ let lclk_rise_ns = 1e9*(lr - tclk)
 let lclk_margin_ns = 20 - lclk_rise_ns - 2.5
 let lclk_fall_ns = 1e9*(lf - tclk) - 20
 
+* vslew after release, last time outside 1% of its level at the end of the run
+meas tran trel when v(phase_enable)=$vhs rise=1 from=1390n to=1400n
+meas tran vslew_end avg v(vslew) from=1665n to=1685n
+let vslew_off = (abs(v(vslew) - vslew_end) gt 0.01*vslew_end)*(time ge trel)*(time lt 1685e-9)
+let vslew_settle_ns = 1e9*(vecmax(vslew_off*time) - trel)
+if vslew_settle_ns < 0
+  let vslew_settle_ns = 0
+end
+
 * supply power while scanning
 meas tran icg avg i(vddcg) from=1445n to=1685n
 meas tran icol avg i(vddcol) from=1445n to=1685n
@@ -711,5 +720,7 @@ echo "lclk_margin_ns = $&lclk_margin_ns"
 echo "lclk_fall_ns = $&lclk_fall_ns"
 echo "clock_power_uw = $&clock_power_uw"
 echo "driver_power_uw = $&driver_power_uw"
+echo "vslew_end_v = $&vslew_end"
+echo "vslew_settle_ns = $&vslew_settle_ns"
 .endc
 .end

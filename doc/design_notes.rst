@@ -62,15 +62,21 @@ Taps a to g are RC stages on one edge of the gated clock. The reset windows are 
 the clock's high phase, so they are built from the rising and the falling edges of taps a, b
 and c and nest by one gap on each side. They therefore assume a clock duty cycle near 50%.
 
-g4 rises at a slew set by a current. The bias block sinks islew (1.16 uA at ss, 1.94 uA at ff,
-from the operating point) from a PMOS diode in the clock generator, and every column mirrors it
-with 13 unit PMOS (W 0.5 um, L 0.25 um, the diode's size) into the g4 load of M4's gate
+g4 rises at a slew set by a current. The bias block sinks islew from a PMOS diode of four
+units in the clock generator, 1.16 uA a unit at ss and 1.94 uA at ff (from the operating point),
+and every column mirrors one unit with 13 unit PMOS (W 0.5 um, L 0.25 um) into the g4 load of M4's gate
 (W·L 4 um²) and about 15 fF of junctions and wire. If M4's area changes, the number of units
 is scaled with the load. The switches sit on the supply side of the slew PMOS, so that the
 mirror's drain can follow g4 down to VSS. A 0.5 pF MIM capacitor holds vslew against the
 coupling of every ramp. It goes to VSS, because one to VDDA carried vslew up with a supply ramp
 and the slew stalled until islew had discharged it. In power-down vslew is clamped to VSS with the diode's supply switched
-off, so every g4 pull-up is fully on with no static current.
+off, so every g4 pull-up is fully on with no static current. The diode has four units, not one, because a single unit at
+1.5 uA recharged vslew with a time constant of about 30 ns after release, and the replicas of the first slots then
+tripped early. The diode closes onto vslew through about 2 kOhm.
+
+The supply switches of the reference diode and of both detectors are pfet_01v8_hvt and open in power-down. With
+their gates at VDDA the detectors' 4 um PMOS and the diode's switch leaked to VSS through the detectors' NMOS and
+the vslew clamp.
 
 p3 and r3 end from replicas of the ramp: four units into a pfet_01v8_lvt gate (W 1.5 um,
 L 1 um) whose channel vanishes near the trip point, read by an inverter skewed high (trip
@@ -82,17 +88,20 @@ Slot timing from the clock_start bench (schematic):
 ================================  ======  ======  ======
 figure                            tt      ss      ff
 ================================  ======  ======  ======
-faults                            3       2       1
-clk to p1 rise (ns)               1.35    2.02    0.99
-p1 width (ns)                     2.15    2.85    1.72
-shortest gap (ns)                 0.39    0.52    0.26
-p2u fall to p3 fall (ns)          4.22    5.06    3.75
-r5 width (ns)                     8.97    8.39    9.23
-r3 fall to next clk (ns)          3.44    1.83    4.59
-clk to lclk rise (ns)             9.41    12.52   7.71
-lclk + 2.5 ns to next clk (ns)    8.09    4.98    9.79
-clock generator and lines (uW)    157.75  137.67  188.15
-sixteen drivers (uW)              4.16    3.57    5.65
+faults                            0       0       1
+clk to p1 rise (ns)               1.36    2.02    0.99
+p1 width (ns)                     2.14    2.78    1.72
+shortest gap (ns)                 0.38    0.47    0.33
+p2u fall to p3 fall (ns)          4.17    5.09    3.46
+r5 width (ns)                     8.96    8.38    9.22
+r3 fall to next clk (ns)          3.53    1.80    4.69
+clk to lclk rise (ns)             9.47    12.53   7.45
+p3 fall to lclk rise (ns)         0.40    0.61    0.29
+lclk + 2.5 ns to next clk (ns)    8.03    4.97    10.05
+vslew at the end (V)              0.838   0.650   1.044
+vslew to 1% after release (ns)    74      77      53
+clock generator and lines (uW)    166.05  143.66  199.45
+sixteen drivers (uW)              4.48    3.81    6.32
 ================================  ======  ======  ======
 
 Column driver figures from the driver bench (schematic, DUT at the far end of the lines):
@@ -101,16 +110,16 @@ Column driver figures from the driver bench (schematic, DUT at the far end of th
 figure                             tt      ss      ff
 =================================  ======  ======  ======
 MOSFET instances                   31      31      31
-p2u fall to g4 at cut-off (ns)     3.36    3.61    2.87
+p2u fall to g4 at cut-off (ns)     3.38    3.66    2.86
 mean slew to cut-off (V/ns)        0.21    0.15    0.31
-g4 above cut-off at p3 fall (V)    0.24    0.30    0.30
-g4 above cut-off at r3 fall (V)    0.77    0.80    0.84
-r5 window (ns)                     8.94    8.39    9.22
-g4 against vm4 at p1 fall (mV)     2.12    1.18    3.90
-gain 0 packet, pd at vthr (fC)     18.46   14.13   21.15
-packet at vm4 0.5 V (fC)           4.77    2.38    7.40
-kick on vm4 (fC)                   38.25   34.00   42.22
-checks passed of 16                15      16      15
+g4 above cut-off at p3 fall (V)    0.20    0.25    0.25
+g4 above cut-off at r3 fall (V)    0.78    0.80    0.83
+r5 window (ns)                     8.91    8.37    9.20
+g4 against vm4 at p1 fall (mV)     1.66    0.88    5.03
+gain 0 packet, pd at vthr (fC)     20.73   16.20   23.55
+packet at vm4 0.5 V (fC)           5.11    2.80    7.48
+kick on vm4 (fC)                   38.50   34.35   41.52
+checks passed of 16                16      16      15
 =================================  ======  ======  ======
 
 A frame-end reset needs 4 slots at ss. The reset bench (schematic) gives the residue of pd
@@ -254,7 +263,42 @@ Design failures
    * - 51 and 50 faults at tt and ss (clock_start)
      - vslew's capacitor went to VDDA, so a supply ramp carried vslew up to about 1.46 V and only
        islew discharged it; the replicas stalled and r3 stayed open across the clock edges
-     - 0.5 pF to VSS; 3, 2 and 1 faults at tt, ss and ff (open)
+     - 0.5 pF to VSS; 3, 2 and 1 faults at tt, ss and ff
+   * - 273 nA from VDDA in power-down at ff (clock_leak)
+     - the two detectors' 4 um PMOS sat off with their gates at VDDA and leaked 122 nA each
+       through the detectors' NMOS, and the diode's supply switch leaked 19 nA through the
+       diode into the vslew clamp (operating point of the clock_leak deck)
+     - pfet_01v8_hvt supply switches, open in power-down, for both detectors and the diode;
+       10.1 nA at ff
+   * - Runt p3 in the first slots after release (clock_start, slot 70 at tt, slots 70 to 72
+       at ss and ff)
+     - vslew is clamped to VSS in power-down and was recharged by one diode unit at 1.5 uA
+       through 10 kOhm, a time constant of about 30 ns. In the first slot it was 0.30 to
+       0.59 V against 0.84 V (tt), so the packet replica tripped early and p3 was 1.8 ns wide
+       against 5.0 ns
+     - a diode of four units at four times the current, closed through 2 kOhm; no runt at any
+       corner
+   * - vslew 18 to 25 mV below its former level with the fourfold islew leg (operating point,
+       tt, ss and ff)
+     - the leg was drawn as one 6 um device, which does not scale with the 1.5 um leg, so each
+       diode unit carried more current than before
+     - four copies of the 1.5 um leg (m = 4); vslew within 1 mV of the former level
+   * - r4u to r4 0.26 ns and p2v to p2u 0.29 ns at ff (clock_start)
+     - r4u rose through a 0.42/0.25 um NMOS in its NOR. The RC part of a tap is only about
+       0.1 ns, so a 3 um longer tap g resistor moved p2u by a few picoseconds
+     - a 0.84/0.15 um NMOS in r4u's NOR and tap b 1 um longer; p2v's line pull-down 1.2 um and
+       a wider p3 pull-down stack, with taps f and g at 15 um each; 0.36 and 0.33 ns at ff
+   * - lclk rose 0.13 ns before p3 fell at ff (clock_start, 5 overlap faults)
+     - the lclk set path (detqb pull-up, mh pull-down, nh pull-up) was shortened to L 0.15 um
+       for the ss budget and became faster than p3's own fall
+     - nh's pull-up back at L 0.25 um, p3's predriver pull-up 1.68 um and its line pull-down
+       1.5 um; 0.29 ns from p3's fall to lclk at ff
+   * - p1 to p3 0.23 ns and p2v to p2u 0.25 ns at ff, lclk 12.84 ns after clk at ss
+       (clock_start)
+     - tap d's slow-input pull-down at L 0.15 um and a faster p2u line driver, meant to move
+       every packet edge after the fill earlier, lengthened p1 at ss by 0.34 ns and moved p2u
+       ahead of its gap; the mechanism was not analysed
+     - taken back
 
 Open limits and their attempts
 ------------------------------
@@ -292,33 +336,28 @@ yet.
 
 Row-wide phases (clock_start and driver benches, schematic): the limits below are not met yet.
 
-- g4 against vm4 when p1 falls is 2.12 mV at tt and 3.90 mV at ff against 2 mV, worst at
-  vm4 = 0.1 V (1.18 mV at ss). The source node of the slew PMOS floats while g4 sits on vm4
+- g4 against vm4 when p1 falls is 5.03 mV at ff against 2 mV (1.66 mV at tt, 0.88 mV at ss),
+  up from 3.90 mV at ff. Tap b, 1 um longer for the r4u to r4 gap, delays p2v's rise into
+  the fill and is the first suspect. g4 is 0.203 V above cut-off when p3 falls at tt, against
+  0.2 V and down from 0.24 V, after the faster p3 fall. The source node of the slew PMOS floats while g4 sits on vm4
   and discharges into g4 through the vm4 switches. Shorter slew units, 1 um switches at that
   node and 3 um vm4 switches brought it down from 9.7 mV at tt. The fill at ff is only about
   1.2 ns from p2v's rise to p1's fall.
-- clock_start counts 3, 2 and 1 faults at tt, ss and ff, down from 51 and 50 before vslew's
-  capacitor was moved from VDDA to VSS (after the supply ramp vslew sat near 1.46 V and fell
-  at islew/1 pF, so the replicas stalled and r3 stayed open over the clock edge). At tt the
-  bench sorts them into two runt or missing pulses and one window open across a clock edge.
-  The slots have not been identified yet; the slots just after the supply ramp and after
-  release, while vslew settles, are the first suspects.
-- The shortest gaps at ff are 0.26 ns (r4u rise to r4 rise) and 0.29 ns (p2v fall to p2u fall)
-  against 0.3 ns.
-- lclk rises 12.52 ns after clk at ss against 12.5 ns.
-- The clock generator and its lines take 158 uW at tt against about 60 uW. Nine lines toggle
+- clock_start counts one fault at ff, a window open across a clock edge, and none at tt and ss.
+  The slot has not been located yet. The same netlist with the lclk set path fully at L 0.15 um
+  had no such fault at ff, so the release slots, where the replicas run on a vslew that is still
+  settling, are the first suspects.
+- lclk rises 12.53 ns after clk at ss against 12.5 ns. The lclk set path at L 0.15 um gave
+  12.35 ns but put lclk ahead of p3's fall at ff, and the remaining cuts of the chain before p2u
+  either close a gap at ff or lengthen the fill.
+- The clock generator and its lines take 166 uW at tt against about 60 uW. Nine lines toggle
   in every slot, and their wire alone (40 fF each) costs about 58 uW at 50 MHz. The detectors
-  and the slow-input inverters add crowbar current.
+  and the slow-input inverters add crowbar current, and the four-unit reference diode adds
+  about 8 uW.
 - g4 reaches cut-off 3.4 ns after p2u falls at tt, 3.6 ns at ss and 2.9 ns at ff, at a mean
   slew of 0.21, 0.15 and 0.31 V/ns, against about 4.5 ns at every corner. islew follows the
-  constant-gm reference (1.16 uA at ss, 1.94 uA at ff), and a slower ss ramp does not fit the
+  constant-gm reference (1.16 uA a unit at ss, 1.94 uA at ff), and a slower ss ramp does not fit the
   lclk limit.
-
-- In power-down with clk running the clock generator leaks 273 nA at ff against about 30 nA,
-  while the sixteen drivers leak 1.7 nA together (clock_leak bench). The likely sources are the
-  two detectors, whose 4 um PMOS sit off with their gate at VDDA, and the reference diode's
-  supply switch, whose leakage runs through the diode to the vslew clamp. They have not been
-  separated by a run yet.
 
 Bench CPU times
 ---------------
@@ -334,7 +373,7 @@ packet         68 s          the clock pauses while the buffer settles
 packet_max     7 s           a sample; 30 samples take about 3.5 min
 buffer_loop    26 s          sixteen column drivers on the vm4 line
 bias_start     4.2 s
-clock_start    4.0 min       sixteen drivers of 31 MOSFETs on ten row-wide lines
+clock_start    4.1 min       sixteen drivers of 31 MOSFETs on ten row-wide lines
 ladder         44 s          not run by CI, as no row uses it
 driver         1.8 min       with fifteen idle drivers on the lines; not run by CI
 reset          45 s          five driver and pixel pairs
@@ -354,5 +393,5 @@ The whole row holds about 2,050 MOSFETs, 1,540 of them in the sixteen column dri
 takes about 130 time points a slot. One microsecond of the row costs about six CPU
 minutes, so the conversion bench alone sets the length of a CI run.
 
-With column drivers of 31 MOSFETs and a clock generator of 133, the row holds about 1,100
+With column drivers of 31 MOSFETs and a clock generator of 135, the row holds about 1,100
 MOSFETs, 496 of them in the drivers. The whole-row benches have not been run on it yet.

@@ -17,7 +17,7 @@ xmaa ma xa vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 p
 xmab ma xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
 xmac na ma vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
 xmad na ma vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
-xrb na xb vss sky130_fd_pr__res_high_po w=0.35 l=12 $ gap
+xrb na xb vss sky130_fd_pr__res_high_po w=0.35 l=13 $ gap
 xcb xb vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ rc node, small to save power
 xmba mb xb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
 xmbb mb xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
@@ -38,16 +38,16 @@ xmdd nd md vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=
 xre nd xe vss sky130_fd_pr__res_high_po w=0.35 l=5 $ gap
 xce xe vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ rc node, small to save power
 xmea me xe vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
-xmeb me xe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
+xmeb me xe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short for the lclk budget
 xmec ne me vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
 xmed ne me vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
-xrf ne xf vss sky130_fd_pr__res_high_po w=0.35 l=18 $ gap, one gate shorter than p3's path
+xrf ne xf vss sky130_fd_pr__res_high_po w=0.35 l=15 $ gap, one gate shorter than p3's path
 xcf xf vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ rc node, small to save power
 xmfa mf xf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
 xmfb mf xf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
 xmfc nf mf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
 xmfd nf mf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
-xrg nf xg vss sky130_fd_pr__res_high_po w=0.35 l=12 $ gap
+xrg nf xg vss sky130_fd_pr__res_high_po w=0.35 l=15 $ gap
 xcg xg vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ rc node, small to save power
 xmga mg xg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
 xmgb mg xg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
@@ -80,7 +80,7 @@ xmpvd p2vb nb mpvs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmpve mpvs mf mpvt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 xmpvf mpvt gain0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 xmpvp p2v p2vb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row line, sixteen 3 um gates
-xmpvn p2v p2vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row line, sixteen 3 um gates
+xmpvn p2v p2vb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ row line, sixteen 3 um gates, falls well ahead of p2u
 xmpsa p2sb nb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
 xmpsb p2sb mf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
 xmpsc p2sb gain0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
@@ -103,15 +103,15 @@ xmr4p r4 r4b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 xmr4n r4 r4b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row line, about 70 ff
 xmr4ua r4ub na u1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xmr4ub u1 nc vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
-xmr4uc r4ub na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
+xmr4uc r4ub na vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast r4u rise, ahead of r4
 xmr4ud r4ub nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
 xmr4up r4u r4ub vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row line, about 70 ff
 xmr4un r4u r4ub vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row line, about 70 ff
 
 * slew reference, held at vss in power-down so that every g4 pull-up is fully on
-xms1 sv enb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, off in power-down
-xms2 islew vslew sv vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode, islew about 1.5 ua, one unit of every slew pmos
-xrs islew vslew vss sky130_fd_pr__res_high_po w=0.35 l=11 $ closes the diode, about 10 kohm
+xms1 sv enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, hvt because its leakage in power-down runs through the diode into the clamp, wide for a small drop at 6 ua
+xms2 islew vslew sv vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode, four units at about 1.5 ua each, so that vslew settles within a slot of release
+xrs islew vslew vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ closes the diode, about 2 kohm
 xms3 vslew enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp in power-down
 xcs vslew vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vslew against the coupling of every g4 ramp, to vss so that a supply ramp leaves it low and the slew fast
 
@@ -120,21 +120,23 @@ xmq1 sq p2u vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xmq2 repq vslew sq vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four units against the column's thirteen
 xmq3 repq p2u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges the replica
 xmq6 vdda repq vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load, a gate of m4's flavour whose channel vanishes near the detector's trip
-xmq4 detq repq vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, skewed high
+xmq7 dq enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector supply, hvt and off in power-down
+xmq4 detq repq dq vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, skewed high
 xmq5 detq repq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ detector, weak
-xmp3a p3b detq vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
+xmp3a p3b detq vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ predriver, fast p3 fall ahead of lclk
 xmp3b p3b ne vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-xmp3c p3b detq mp3s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
-xmp3d mp3s ne vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
+xmp3c p3b detq mp3s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
+xmp3d mp3s ne vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
 xmp3p p3 p3b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row line, about 70 ff
-xmp3n p3 p3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row line, about 70 ff
+xmp3n p3 p3b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ row line, about 70 ff, fast fall ahead of lclk
 
 * g4 replica of a reset, ends r3
 xmk1 sk r4u vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the column's switches
 xmk2 repk vslew sk vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four units against the column's thirteen
 xmk3 repk r4u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges the replica
 xmk6 vdda repk vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load, a gate of m4's flavour whose channel vanishes near the detector's trip
-xmk4 detk repk vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, skewed high
+xmk7 dk enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector supply, hvt and off in power-down
+xmk4 detk repk dk vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, skewed high
 xmk5 detk repk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ detector, weak
 * tap a opens r3 before r4 falls, the replica closes it
 xmr3a r3c detk vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
@@ -145,12 +147,12 @@ xmr3p r3 r3b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.5
 xmr3n r3 r3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row line, about 70 ff
 
 * lclk latch, set a gap after p3 falls and cleared by the clock edge
-xmqb1 detqb detq vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the detector's load small
+xmqb1 detqb detq vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the detector's load small
 xmqb2 detqb detq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the detector's load small
 xrh detqb xh vss sky130_fd_pr__res_high_po w=0.35 l=1 $ gap from p3 fall to lclk
 xch xh vss sky130_fd_pr__cap_mim_m3_1 w=0.6 l=0.6 $ rc node, small to save power
 xmha mh xh vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
-xmhb mh xh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
+xmhb mh xh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in power-down, short for the lclk budget
 xmhc nh mh vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
 xmhd nh mh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
 xml1 lenb lclk_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
