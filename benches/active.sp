@@ -25,7 +25,8 @@ vlight_scale light_scale 0 1
 .param iph14 = {light}
 .param iph15 = {light}
 
-.options klu bypass=1 reltol=2e-3
+* reltol 1e-2 takes 0.4 of the CPU time of 2e-3 on the whole row (design notes)
+.options klu bypass=1 reltol=1e-2
 
 * frames run from about 1.45 us, two scan cycles are averaged
 .control

@@ -314,11 +314,12 @@ xpd15 0 pd15 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
 xpix15 pd15 col tail sel15l vrst g3_15l g4_15l g5_15l vdda_col 0 pixel
 
 .save v(vdda) v(clk) v(phase_enable) v(vslew) v(p1) v(p2u) v(p2v) v(p2s) v(p3) v(r3) v(r4u) v(r4) v(r5) v(lclk) i(vddcg) i(vddcol)
-* klu and device bypass cut the run time by about a third
+* klu and device bypass cut the run time by about a third; a 0.1 ns step keeps the edge checks
+* exact, because at 0.5 ns a window at ff read as open across a clock edge
 .options klu bypass=1
 
 .control
-tran 0.5n 1728n
+tran 0.5n 1728n 0 0.1n
 
 let vsup = vecmax(v(vdda))
 let vh = 0.5*vsup
