@@ -34,7 +34,8 @@ vlow low0 0 0.1 ac 1
 rlow low0 vin {rlow}
 rlad vtap vin {rlad}
 
-xbias en ibias vdda 0 bias
+xbias en ibias islew vdda 0 bias
+rislew vdda islew 100k $ the clock generator's slew reference, not simulated here
 xbuf vin vm4 ibias en vdda 0 level_buffer
 
 * vm4 line, about 240 um
@@ -42,24 +43,25 @@ cnear vm4 0 20f
 rline vm4 far 100
 cfar far 0 20f
 
-* sixteen column drivers on the line, column 0 holding its m4 gate on vm4 as in a packet
+* sixteen column drivers on the line, column 0 holding its m4 gate on vm4 as in a packet,
+* the others with p2u and p2v high and fb low
 vhigh on 0 {vdd}
-xd0 0 on 0 0 0 on 0 far sel0 ga0 gb0 gc0 vdda 0 column_driver
-xd1 0 0 0 0 0 on 0 far sel1 ga1 gb1 gc1 vdda 0 column_driver
-xd2 0 0 0 0 0 on 0 far sel2 ga2 gb2 gc2 vdda 0 column_driver
-xd3 0 0 0 0 0 on 0 far sel3 ga3 gb3 gc3 vdda 0 column_driver
-xd4 0 0 0 0 0 on 0 far sel4 ga4 gb4 gc4 vdda 0 column_driver
-xd5 0 0 0 0 0 on 0 far sel5 ga5 gb5 gc5 vdda 0 column_driver
-xd6 0 0 0 0 0 on 0 far sel6 ga6 gb6 gc6 vdda 0 column_driver
-xd7 0 0 0 0 0 on 0 far sel7 ga7 gb7 gc7 vdda 0 column_driver
-xd8 0 0 0 0 0 on 0 far sel8 ga8 gb8 gc8 vdda 0 column_driver
-xd9 0 0 0 0 0 on 0 far sel9 ga9 gb9 gc9 vdda 0 column_driver
-xd10 0 0 0 0 0 on 0 far sel10 ga10 gb10 gc10 vdda 0 column_driver
-xd11 0 0 0 0 0 on 0 far sel11 ga11 gb11 gc11 vdda 0 column_driver
-xd12 0 0 0 0 0 on 0 far sel12 ga12 gb12 gc12 vdda 0 column_driver
-xd13 0 0 0 0 0 on 0 far sel13 ga13 gb13 gc13 vdda 0 column_driver
-xd14 0 0 0 0 0 on 0 far sel14 ga14 gb14 gc14 vdda 0 column_driver
-xd15 0 0 0 0 0 on 0 far sel15 ga15 gb15 gc15 vdda 0 column_driver
+xd0 0 on 0 0 on on 0 0 0 0 0 0 0 far sel0 ga0 gb0 gc0 vdda 0 column_driver
+xd1 0 0 0 0 on on 0 0 0 0 0 0 0 far sel1 ga1 gb1 gc1 vdda 0 column_driver
+xd2 0 0 0 0 on on 0 0 0 0 0 0 0 far sel2 ga2 gb2 gc2 vdda 0 column_driver
+xd3 0 0 0 0 on on 0 0 0 0 0 0 0 far sel3 ga3 gb3 gc3 vdda 0 column_driver
+xd4 0 0 0 0 on on 0 0 0 0 0 0 0 far sel4 ga4 gb4 gc4 vdda 0 column_driver
+xd5 0 0 0 0 on on 0 0 0 0 0 0 0 far sel5 ga5 gb5 gc5 vdda 0 column_driver
+xd6 0 0 0 0 on on 0 0 0 0 0 0 0 far sel6 ga6 gb6 gc6 vdda 0 column_driver
+xd7 0 0 0 0 on on 0 0 0 0 0 0 0 far sel7 ga7 gb7 gc7 vdda 0 column_driver
+xd8 0 0 0 0 on on 0 0 0 0 0 0 0 far sel8 ga8 gb8 gc8 vdda 0 column_driver
+xd9 0 0 0 0 on on 0 0 0 0 0 0 0 far sel9 ga9 gb9 gc9 vdda 0 column_driver
+xd10 0 0 0 0 on on 0 0 0 0 0 0 0 far sel10 ga10 gb10 gc10 vdda 0 column_driver
+xd11 0 0 0 0 on on 0 0 0 0 0 0 0 far sel11 ga11 gb11 gc11 vdda 0 column_driver
+xd12 0 0 0 0 on on 0 0 0 0 0 0 0 far sel12 ga12 gb12 gc12 vdda 0 column_driver
+xd13 0 0 0 0 on on 0 0 0 0 0 0 0 far sel13 ga13 gb13 gc13 vdda 0 column_driver
+xd14 0 0 0 0 on on 0 0 0 0 0 0 0 far sel14 ga14 gb14 gc14 vdda 0 column_driver
+xd15 0 0 0 0 on on 0 0 0 0 0 0 0 far sel15 ga15 gb15 gc15 vdda 0 column_driver
 xp0 vrow 0 0 sel0 vrow ga0 gb0 gc0 vdda 0 pixel
 xp1 vrow 0 0 sel1 vrow ga1 gb1 gc1 vdda 0 pixel
 xp2 vrow 0 0 sel2 vrow ga2 gb2 gc2 vdda 0 pixel

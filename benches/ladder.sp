@@ -31,7 +31,8 @@ xt7 t7a 0 0 vddd vddd tsel7 sky130_fd_sc_hd__buf_1
 vg0 gain0 0 pwl(0 0 5.2u 0 5.2002u {vdd})
 
 xladder tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 en vtap vrst vdda 0 ladder
-xbias en ibias vdda 0 bias
+xbias en ibias islew vdda 0 bias
+rislew vdda islew 100k $ the clock generator's slew reference, not simulated here
 xbuf vtap vm4 ibias en vdda 0 level_buffer
 
 * vm4 line, about 240 um

@@ -8,9 +8,10 @@ once every 320 ns, and when it is lower the pixel's charge-packet DAC returns on
 of positive charge. The number of packets in a frame of N samples is the pixel's count.
 The pixels hold no amplifier and draw no static current.
 
-All figures in this datasheet are simulated on the schematic with estimated wire loads,
-at the typical corner unless a corner is named. None comes from an extracted layout yet,
-and none from the model.
+All figures in this datasheet are simulated at the typical corner unless a corner is named.
+pixel_row and the latch are drawn, and every bench that holds them simulates their
+extracted netlists (capacitance only); the other blocks are schematics with estimated wire
+loads. Each table says which. None comes from the model, which is not built yet.
 
 Pins
 ----
@@ -60,50 +61,72 @@ Operation
 ---------
 
 A slot is one clk period. At clk's rising edge the sequencer captures q for the pixel of
-the previous slot, asserts that pixel's fb (or rst at the end of its frame), and moves
-sel to the next pixel. The column drivers then run one DAC sequence: p2 puts M4's gate at
-vm4, p1 fills M4's channel from vrst through M3, p3 opens M5, and p2's fall pushes the
-packet into the photodiode. lclk rises after p3 falls, and the latch decides the newly
-selected pixel before the next clk edge.
+the previous slot, asserts that pixel's fb (or holds its rst at the end of its frame), and
+moves sel to the next pixel. The clock generator makes the DAC's ordering once for the row
+as ten row-wide lines, and each column driver only gates them with its own fb and rst.
 
-.. list-table:: DAC phase timing (clock_start bench)
+.. list-table:: Row-wide lines
+   :header-rows: 1
+
+   * - line
+     - in the column whose fb or rst is set
+   * - p1
+     - g3 low, M3 on (fill), with fb
+   * - p2u
+     - g4 pull-up off, with fb; opens before p2v or p2s and closes after them
+   * - p2v, p2s
+     - g4 to vm4 (gains 1 to 7) or to VSS (gain 0), with fb; only the line of the current
+       gain toggles
+   * - p3
+     - g5 low, M5 on (transfer), with fb; ends from a replica of g4's rise
+   * - r3, r4u, r4, r5
+     - the same for a reset, with rst: M3 on first and off last, g4 at VSS, M5 on inside
+   * - vslew
+     - gate of every column's slew PMOS, mirrored from the bias's islew; VSS while the
+       phases are disabled
+
+In a packet, M3 opens, g4 falls to its low level and M4's channel fills from vrst, M3
+closes, M5 opens, and g4 rises at a slew set by islew while M5 is on, so the channel
+empties through node B into the photodiode. p3 falls when a replica of that ramp in the
+clock generator passes its trip level, and lclk rises a fixed gap later. The latch then
+decides the newly selected pixel before the next clk edge.
+
+.. list-table:: Slot timing (clock_start bench, schematic)
    :header-rows: 1
 
    * - interval
      - tt
      - ss
      - ff
-   * - clk rise to p2 rise (ns)
-     - 1.18
-     - 1.69
-     - 0.86
-   * - p2 rise to p3 fall (ns)
-     - 6.90
-     - 9.88
-     - 5.05
+   * - clk rise to p1 rise (ns)
+     - 1.36
+     - 2.02
+     - 0.99
    * - p1 high (ns)
-     - 2.83
-     - 3.83
-     - 2.10
-   * - smallest gap between phase edges (ns)
-     - 0.62
-     - 0.80
-     - 0.43
-   * - p2 fall to p3 fall (ns)
-     - 2.12
-     - 2.96
-     - 1.57
+     - 2.15
+     - 2.85
+     - 1.72
+   * - smallest gap between line edges (ns)
+     - 0.38
+     - 0.47
+     - 0.33
+   * - p2u fall to p3 fall (ns)
+     - 4.22
+     - 5.06
+     - 3.75
    * - clk rise to lclk rise (ns)
-     - 8.34
-     - 11.95
-     - 6.05
+     - 9.47
+     - 12.53
+     - 7.45
 
-Reset uses the same phases. From p2's rise to p3's fall the driver turns M3 and M5 on and
-pulls M4's gate to VSS, so the photodiode settles to vrst. rst is a level. The sequencer
-raises a pixel's rst in the slot after the last sample of its frame, where fb would
-otherwise come, and holds it for five slots (RESET_SLOTS), so in scan mode up to five
-pixels are in reset at once. The phases of the last of those slots end the reset. The last
-sample's decision is still reported. fb and rst are never high together on one pixel.
+A reset uses the reset windows. While rst is high the driver holds M3 and M5 on and g4 at
+VSS for most of each slot, so the photodiode settles toward vrst. At the end of each slot
+M5 closes first, g4 rises with M3 still on, so M4's channel returns to vrst and not to the
+photodiode, and M3 closes last. rst is a level. The sequencer raises a pixel's rst in the
+slot after the last sample of its frame, where fb would otherwise come, and holds it for
+five slots (RESET_SLOTS, four settle to 2 mV at ss), so in scan mode up to five pixels are
+in reset at once. The last of those slots ends the reset. The last sample's decision is
+still reported. fb and rst are never high together on one pixel.
 
 In held mode sel stays on one pixel, which is evaluated in every slot. After the last
 sample of each frame the pixel spends five slots in reset, their decisions are discarded,

@@ -24,15 +24,66 @@ ss 85C  0.533                 0.550                 0.75 V
 
 The overdrive is above 0.5 V at every corner, so M4 keeps W·L = 4 um² at L = 1 um.
 
-Largest packet
---------------
+DAC operating point
+-------------------
 
-The gain 0 packet is 12.3 fC at tt (ladder bench), about half of
-Cox·W·L·(vrst − |Vtp|). ngspice's quasi-static charge model parts M4's channel charge
-between node A and node B when g4 rises, and the half left on node A returns to vrst at
-the next fill. Full scale is therefore about 38 nA at gain 0 and tt, and the conversion
-bench sets its photocurrents from that figure. The packet keeps its dependence on the
-overdrive, so the matching budget is unchanged.
+The DAC was repaired in three steps: g4 now rises at a slew set by a bias current while M5
+is on, so node A drains through M4 into node B and pd instead of returning half of the
+channel to vrst; M3 is 1.5/0.35 um, so the fill settles before p1 falls; and M4 is 2 um by
+2 um with nodes A and B each one uncontacted diffusion shared by two gates, as drawn in
+pixel_row. The choice was made on a pixel whose gates were driven by ideal sources (g3 and
+g5 as steps, g4 falling in 0.3 ns and rising at 0.16 V/ns, pd held through an ammeter),
+in ngspice runs that are not kept. Those runs gave these packets (fC) against g4's low
+level, with pd at vthr = 1.32 V:
+
+=======  =====  =====  =====  =====  =====  =====  =====  =====
+corner   0 V    0.3 V  0.6 V  0.9 V  1.0 V  1.05 V 1.1 V  1.2 V
+=======  =====  =====  =====  =====  =====  =====  =====  =====
+tt       18.4   9.46   2.31   0.369  0.187  0.122  0.075  -0.02
+ss       13.3   4.91   0.675  0.152  0.091  0.067  0.050  0.033
+ff       24.5   15.3   6.41   1.30   0.691  0.498  0.346  0.121
+=======  =====  =====  =====  =====  =====  =====  =====  =====
+
+C_x, the packet's fall per volt of pd, was 5.3 fF at gain 0 and 4.8 fF near gain 7 with
+the first cut's M4 (4 um by 1 um, contacted diffusions), and 2.9 and 2.1 fF with M4 at
+2 um by 2 um and minimum shared diffusions (tt). A longer M4 raises the packet at the same
+C_x, so L is at the plan's 2 um limit and W sets the area for matching.
+
+vthr is 20 mV above vrst. The rule that the gain 7 packet at vthr is at least three times
+C_x·(vthr − vrst) then needs at most 0.08 fC of margin with C_x about 1.3 fF near gain 7
+(ss), well under a gain 7 packet of Q0/128 (0.10 fC at ss), while the 30 mV of the first
+cut left almost nothing at ss. The reset level sits at vrst plus M5's turn-off step, below
+vthr by the step's margin (reset bench).
+
+The packet curve puts the gain 7 level for 100:1 at about 1.03 V at tt, 0.98 V at ss and
+1.16 V at ff. The ladder's replica keeps M4's length (2 um) with its well at its source, so
+that its diode voltage at the ladder's 0.6 uA lands near that level, and the other taps
+keep their fractions, which match the packet's halving per gain within a few percent at tt.
+The replica follows the threshold more strongly than the packet does: its top tap is
+1.047 V at tt, 0.867 V at ss and 1.238 V at ff (ladder bench), so the gain 7 packet at ss
+is about 1/70 of gain 0 by the curve above.
+
+The packet bench runs the real driver at the far end of the row lines, the buffer and the
+ladder, with pd held at a level until one slot before each packet and then floating, as in
+operation. At tt it gives (fC, pd at vthr, schematic, ``signoff sim signoff/cunpixrow.toml packet
+--corner tt``):
+
+=====  =====  =====  =====  =====  =====  =====  ======
+0      1      2      3      4      5      6      7
+=====  =====  =====  =====  =====  =====  =====  ======
+13.86  7.21   3.43   1.40   0.555  0.240  0.108  0.0074
+=====  =====  =====  =====  =====  =====  =====  ======
+
+The range at vthr is 1871 with no reversal, and one gain 0 step lower (pd at vthr - 150 mV)
+the gain 0 packet is 14.68 fC and again no step reverses. C_x is 7.1 fF at gain 0, 3.1 fF at
+gain 3 and near zero at gain 7, whose packet is almost gone. The gain 0 packet is 57% of
+Cox·W·L·(vrst - |Vtp|) = 24.2 fC (|Vtp| 0.563 V from a replica of M4 in the same run). In
+the driver bench, where pd is held by a source through the transfer, the same packet is
+20.7 fC. Node A reaches 1.82 V in the transfer and is still 180 mV above node B when p3
+falls: A rises with g4 through M4's gate capacitance faster than it drains through the
+2 um channel into B, and M5 closes while g4 is only 0.2 to 0.3 V past its cut-off, so the
+charge left under M4's source end returns to vrst at the next fill. The transfer is
+therefore not complete yet (see the open limits below).
 
 Row-wide phases and the column driver
 -------------------------------------
