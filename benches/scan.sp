@@ -38,7 +38,9 @@ rprobe_col vdda probe_col 5k
 rprobe_tail vdda probe_tail 5k
 vprobe_hold probe_hold 0 1.32
 vprobe_charge probe_pd probe_hold 0
-fprobe 0 probe_q vprobe_charge 1
+* the probe's charge is integrated only around its packets, so its leakage at the operating
+* point does not charge the integrator
+bprobe 0 probe_q i=i(vprobe_charge)*u(time-{probe_start-1n})*u({probe_end+19n}-time)
 cprobe_q probe_q 0 1p
 rprobe_q probe_q 0 1t
 blight_scale light_scale 0 v={max(v(probe_q), 0)*1p/4/320n}
@@ -73,7 +75,7 @@ meas tran full_scale find v(light_scale) at=1.2u
 meas tran probe_packet_fc find v(probe_q) at=1.2u
 let sample_ns = 320
 let grid_ns = 20
-let probe_packet_fc = probe_packet_fc*1e12/4
+let probe_packet_fc = probe_packet_fc*1e3/4
 let iph0 = iph0*full_scale
 let iph1 = iph1*full_scale
 let iph2 = iph2*full_scale
