@@ -350,42 +350,67 @@ Design failures
        every packet edge after the fill earlier, lengthened p1 at ss by 0.34 ns and moved p2u
        ahead of its gap; the mechanism was not analysed
      - taken back
+   * - One fault at ff, a window open across a clock edge (clock_start)
+     - the bench's 0.5 ns step: its edge checks interpolate between time points, and the
+       same netlist with a 0.1 ns maximum step shows no fault, with or without device bypass
+     - clock_start runs with a 0.1 ns maximum step; 0 faults at tt, ss and ff
+   * - vm4 line loaded with about 11 uA at ff by a PMOS added to pass the upper vm4 range
+       (driver bench, vm4 kick 259 fC against 42 fC)
+     - the pfet_01v8_lvt at L 0.35 um leaked from g4, held at VDDA by the slew pull-up, into
+       vm4 through drain-induced barrier lowering; at L 1 um the leak went, but with its well
+       at VDDA the device could not pass 0.86 V at ss
+     - the NMOS stack to vm4 is nfet_01v8_lvt (4 um), which passes the gain 7 level at every
+       corner, and the PMOS is gone; the driver stays at 31 MOSFETs
+   * - Latch threshold +49 mV at ss once both pixel_row and the latch were drawn (latch bench)
+     - refcol's drawn wire was sized to the 24 fF column estimate, while the drawn column
+       extracts to 37.4 fF
+     - refcol's wire lengthened to about 130 um and trimmed by its last run; 2.7 mV at tt and
+       -7.2 mV at ss, 2.0 ns at ss
+   * - Light 35 times too high and a time step too small at fb3 (scan bench, all corners)
+     - the probe's charge integrator had a 1 TOhm return, so the probe pixel's leakage at the
+       operating point charged it to 0.95 V before the first packet
+     - the probe's current is integrated only around its four packets; the probe then reads
+       6.81 fC a packet at tt, against 7.21 fC from the packet bench
+   * - Time step too small at fb9 about 107 ns after release (wakeup bench, ss); open
+     - not found yet. The same stop comes at fb4 with reltol 2e-3, so the looser tolerance is
+       not the cause. It falls in the first slots of the all-pixel wait, with every
+       photodiode at -0.4 V, while the bias and vslew are still settling at -20 C
+     - none yet; the wakeup row stays open at ss (signoff/pending)
+   * - buffer_loop and ladder benches stopped with too few nodes (sign-off run)
+     - the benches still used the column driver's and the bias's former ports
+     - both benches on the new ports; 82.1, 82.5 and 81.5 degrees at tt, ss and ff
 
 Open limits and their attempts
 ------------------------------
 
-packet_range and packet_monotonic (packet bench, pd held at vrst + 60 mV): 0 and 1
-reversal at tt, 0 and 2 at ss, 0 and 0 at ff. The gain 5 to 7 packets turn negative. Node
-B, between M4 and M5, is refilled to vrst in every fill and takes C_nb·(pd − vrst) back
-from pd in the transfer, which is more than the gain 7 packet once pd is 30 mV above vrst.
-With pd held at 1.30 V the same bench gives a range of 381 and no reversal, and at vthr
-the gain 7 packet is already -0.005 fC. The same dependence shows at gain 3 in the wake-up
-bench, where packets spread from 0.81 to 1.11 fC as pd moves 20 mV. No fix has been tried
-yet. The candidates are a smaller node B (M4 narrower and longer at the same area), a fill
-level that follows pd, and a reset level above vthr with the dead zone that this brings.
+packet_range and packet_monotonic are met at every corner in the sign-off run of this
+revision (range 1191, 2364 and 12673 at tt, ss and ff, no reversal, pd at vthr). The first
+cut measured at vrst + 60 mV and gave 0 with one or two reversals, because node B took
+C_x·(pd − vrst) back from every packet. The repair that met them is the one described under
+"DAC operating point". The gain 7 packet is now very small (0.005 fC at ss), far below the
+1/100 to 1/200 window that the plan aims at, because the transfer is still incomplete at the
+highest taps and the replica sits high.
 
-gain_mismatch (packet_max, 30 samples at tt): σ/mean 2.21% against 1.5%. M4's threshold
-spread is 7.3 mV against the 5.45 mV of the budget, correlated with the charge at -0.55.
-M3 and M5 correlate weakly, and the three together explain 48% of the variance. No fix has
-been tried yet; a larger M4 (the budget's area is at its lower end) is the first candidate.
+gain_mismatch (packet_max, 30 fixed-seed samples at tt, schematic): three recorded attempts,
+all above the 1.5% limit.
 
-wakeup at ss and ff: the bench stops with a time step too small at a pixel's M1 drain in
-the first reset from -0.4 V, about 90 ns after release. Runs of the bench at ss, each
-stopped at 0.4 us: gear with a 1 TOhm shunt on every node stopped; the same with gmin of
-1e-10 stopped; with the default reltol of 1e-3 stopped; with itl4 = 200 it got past the
-reset but had not reached 0.4 us after 20 CPU minutes; with a 1 GOhm shunt it also got
-past, but that shunt puts 1.3 nA on every photodiode, as much as the light, and is not
-used. At tt the bench runs (4.25 scan cycles, 17 violations of the wake-up rules).
+1. First cut (M4 4 um by 1 um, fast g4 edge): 2.21%. M4's threshold spread was 7.3 mV against
+   the 5.45 mV of the budget, and M3, M5 and the A/B split explained much of the rest.
+2. M4 2 um by 2 um with shared minimum diffusions, M3 1.5/0.35 um, g4 rising on a current
+   set by thirteen slew units per column, p3 ending from the clock generator's replica ramp:
+   4.47% (``signoff sim signoff/cunpixrow.toml packet_max --corner tt``).
+3. The same with the four-unit slew reference of the revised clock generator: 4.01% (sign-off
+   run). Across the samples the charge follows g4's level when M5 closes, which spreads from
+   0.72 to 1.56 V (packet_max prints it): where a column's ramp is slow against the replica,
+   M5 closes before M4's channel is empty. The spread is carried by the thirteen slew units
+   of the column (0.5/0.25 um each) against the replica's own units, not by M4.
 
-scan_slope (scan bench, sign-off run): 14.6% at tt, 2.8% at ss and 39% at ff against 10%,
-while the fit error is 0.53, 0.45 and 0.50 counts. The photocurrents are set from the ss
-packet, so the counts of one 16-sample frame span only 1 to 7 at tt and 0 to 4 at ff. The
-packet behind the expected slope is the charge into the photodiodes over the frame divided
-by the packets, and the latch's kick on pd enters that charge when the frame's first and
-last decisions differ. The true gain error at ff and this estimate have not been separated
-yet.
+The next step is to end p3 with margin that covers the ramp's spread (a detector tripping
+near VDDA, or larger slew units that match the replica), and to make the transfer complete
+before M5 closes; then M4's own spread (about 0.8% by the budget) should dominate.
 
-Row-wide phases (clock_start and driver benches, schematic): the limits below are not met yet.
+Row-wide phases (clock_start and driver benches, schematic): these targets of the plan are
+not met yet. None of them is a row of the specification.
 
 - g4 against vm4 when p1 falls is 5.03 mV at ff against 2 mV (1.66 mV at tt, 0.88 mV at ss),
   up from 3.90 mV at ff. Tap b, 1 um longer for the r4u to r4 gap, delays p2v's rise into
@@ -394,13 +419,10 @@ Row-wide phases (clock_start and driver benches, schematic): the limits below ar
   and discharges into g4 through the vm4 switches. Shorter slew units, 1 um switches at that
   node and 3 um vm4 switches brought it down from 9.7 mV at tt. The fill at ff is only about
   1.2 ns from p2v's rise to p1's fall.
-- clock_start counts one fault at ff, a window open across a clock edge, and none at tt and ss.
-  The slot has not been located yet. The same netlist with the lclk set path fully at L 0.15 um
-  had no such fault at ff, so the release slots, where the replicas run on a vslew that is still
-  settling, are the first suspects.
-- lclk rises 12.53 ns after clk at ss against 12.5 ns. The lclk set path at L 0.15 um gave
-  12.35 ns but put lclk ahead of p3's fall at ff, and the remaining cuts of the chain before p2u
-  either close a gap at ff or lengthen the fill.
+- lclk rises 12.50 ns after clk at ss in the sign-off run (12.53 ns in the 0.5 ns step run),
+  at the 12.5 ns budget. The lclk set path at L 0.15 um gave 12.35 ns but put lclk ahead of
+  p3's fall at ff, and the remaining cuts of the chain before p2u either close a gap at ff or
+  lengthen the fill. The smallest gap at ff is 0.29 ns in the sign-off run against 0.3 ns.
 - The clock generator and its lines take 166 uW at tt against about 60 uW. Nine lines toggle
   in every slot, and their wire alone (40 fF each) costs about 58 uW at 50 MHz. The detectors
   and the slow-input inverters add crowbar current, and the four-unit reference diode adds
