@@ -32,7 +32,7 @@ benches/sequencer_io.spice: scripts/sequencer_io.tcl
 benches/sequencer_cosim.sv: scripts/sequencer_io.tcl
 	tclsh $< verilog > $@
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	rm -f $@
 	$(MAGIC) $< < /dev/null
 	test -s $@

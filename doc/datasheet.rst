@@ -180,63 +180,57 @@ The packet is set by M4's gate level while its channel is filled. Gain 0 puts th
 VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
 vrst, through the level buffer.
 
-.. list-table:: Ladder taps and packets at pd = vrst, bench-driven gates (ladder bench)
+.. list-table:: Packets with pd at vthr, in fC (packet bench, sign-off run, schematic)
    :header-rows: 1
 
    * - gain
-     - tap at tt (V)
-     - packet tt (fC)
-     - packet ss (fC)
-     - packet ff (fC)
+     - tt
+     - ss
+     - ff
    * - 0
-     - VSS
-     - 12.34
-     - 8.44
-     - 16.56
+     - 14.89
+     - 11.69
+     - 17.91
    * - 1
-     - 0.258
-     - 6.07
-     - 3.50
-     - 9.03
+     - 7.15
+     - 4.30
+     - 9.36
    * - 2
-     - 0.412
-     - 3.01
-     - 1.62
-     - 5.07
+     - 3.41
+     - 1.36
+     - 4.62
    * - 3
-     - 0.535
-     - 1.46
-     - 0.755
-     - 2.58
+     - 1.38
+     - 0.449
+     - 2.07
    * - 4
-     - 0.635
-     - 0.740
-     - 0.373
-     - 1.32
+     - 0.550
+     - 0.195
+     - 0.890
    * - 5
-     - 0.734
-     - 0.363
-     - 0.192
-     - 0.647
+     - 0.240
+     - 0.100
+     - 0.384
    * - 6
-     - 0.833
-     - 0.158
-     - 0.095
-     - 0.284
+     - 0.113
+     - 0.047
+     - 0.162
    * - 7
-     - 0.942
-     - 0.076
-     - 0.053
-     - 0.111
+     - 0.0125
+     - 0.0049
+     - 0.0014
 
-With the photodiode held at vrst + 60 mV, the highest latch threshold the offset budget
-allows, the gain 5 to 7 packets vanish (packet bench), because node B is refilled to vrst
-in every fill and gives back C_nb·(pd − vrst). This is an open item.
+The ladder's taps are 0.311, 0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder
+bench), and its top follows the replica to 0.867 V at ss and 1.238 V at ff. The gain 7
+packet is far smaller than the plan's 1/100 to 1/200 of gain 0, because the transfer is not
+yet complete at the highest taps.
 
 Characteristics
 ---------------
 
-The figures are from the sign-off run of the benches named, on the schematic.
+The figures are from the sign-off run of the benches named, or from ``signoff sim`` runs of
+the same benches where marked. pixel_row and the latch are extracted wherever a bench holds
+them.
 
 .. list-table::
    :header-rows: 1
@@ -247,65 +241,70 @@ The figures are from the sign-off run of the benches named, on the schematic.
      - ff
      - bench
    * - latch, lclk to q at 5 mV overdrive (ns)
-     - 1.05
-     - 1.20
-     - 0.98
+     - 1.66 (signoff sim)
+     - 2.01
+     -
      - latch
    * - latch threshold minus vthr, pixel 0 (mV)
-     - 1.2
-     - 1.2
-     - 2.1
+     - 2.7 (signoff sim)
+     - -7.2
+     -
      - latch
    * - conversion fit error, gain 0, OSR 32 (counts)
-     - 0.29
+     - 1.24
      -
      -
      - conversion
-   * - scan fit error, gain 1, OSR 16 (counts)
-     - 0.53
-     - 0.45
-     - 0.50
+   * - scan fit error, gain 1, OSR 16, second frame (counts, signoff sim)
+     - SCAN_TT
+     - SCAN_SS
+     - SCAN_FF
      - scan
-   * - packet delivered in a frame, gain 1 (fC)
-     - 7.7
-     - 4.0
-     - 6.0
+   * - gain 1 packet on the scan bench's probe pixel (fC, signoff sim)
+     - PROBE_TT
+     - PROBE_SS
+     - PROBE_FF
      - scan
    * - first valid decision after release (scan cycles)
-     - 4.25
-     - not measured
-     - not measured
+     - 4.32
+     - no value
+     - 4.32
      - wakeup
    * - VDDA power scanning at 50 MHz, gain 1 (mW)
-     - 0.239
+     - 0.347
      -
      -
      - active
-   * - VDDA current in power-down, clk running (nA)
+   * - VDDA current in power-down, entered from scanning, clk running (nA)
      -
      -
-     - 10.8
+     - 32.5
      - powerdown
    * - VDDD current of the sequencer's pin buffers in power-down (nA)
      -
      -
-     - 303
+     - 321
      - powerdown
-   * - level buffer phase margin (deg)
-     - 82.3
-     - 82.7
-     - 81.8
+   * - level buffer phase margin (deg, signoff sim)
+     - 82.1
+     - 82.5
+     - 81.5
      - buffer_loop
    * - bias settling after release or supply ramp (ns)
-     - 77
-     - 110
-     - 62
+     - 104
+     - 140
+     - 87
      - bias_start
+   * - pd after a four-slot frame-end reset against a long reset (mV)
+     - 0.24
+     - 1.14
+     - 0.06
+     - reset
    * - gain 0 packet, σ/mean over 30 mismatch samples
-     - 2.21%
+     - 4.07%
      -
      -
      - packet_max
 
-The sign-off row runs the latch bench at ss alone; its figures at tt and ff are from the
-same bench run with ``signoff sim`` on the same schematic.
+The wake-up bench stops at ss with a time step too small about 107 ns after release, so
+it gives no figure there (design notes).

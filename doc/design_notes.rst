@@ -65,25 +65,26 @@ is about 1/70 of gain 0 by the curve above.
 
 The packet bench runs the real driver at the far end of the row lines, the buffer and the
 ladder, with pd held at a level until one slot before each packet and then floating, as in
-operation. At tt it gives (fC, pd at vthr, schematic, ``signoff sim signoff/cunpixrow.toml packet
---corner tt``):
+operation. The sign-off run gives (fC, pd at vthr, schematic):
 
-=====  =====  =====  =====  =====  =====  =====  ======
-0      1      2      3      4      5      6      7
-=====  =====  =====  =====  =====  =====  =====  ======
-13.86  7.21   3.43   1.40   0.555  0.240  0.108  0.0074
-=====  =====  =====  =====  =====  =====  =====  ======
+======  =====  =====  =====  =====  =====  =====  =====  ======
+corner  0      1      2      3      4      5      6      7
+======  =====  =====  =====  =====  =====  =====  =====  ======
+tt      14.89  7.15   3.41   1.38   0.550  0.240  0.113  0.0125
+ss      11.69  4.30   1.36   0.449  0.195  0.100  0.047  0.0049
+ff      17.91  9.36   4.62   2.07   0.890  0.384  0.162  0.0014
+======  =====  =====  =====  =====  =====  =====  =====  ======
 
-The range at vthr is 1871 with no reversal, and one gain 0 step lower (pd at vthr - 150 mV)
-the gain 0 packet is 14.68 fC and again no step reverses. C_x is 7.1 fF at gain 0, 3.1 fF at
-gain 3 and near zero at gain 7, whose packet is almost gone. The gain 0 packet is 57% of
-Cox·W·L·(vrst - |Vtp|) = 24.2 fC (|Vtp| 0.563 V from a replica of M4 in the same run). In
-the driver bench, where pd is held by a source through the transfer, the same packet is
-20.7 fC. Node A reaches 1.82 V in the transfer and is still 180 mV above node B when p3
-falls: A rises with g4 through M4's gate capacitance faster than it drains through the
-2 um channel into B, and M5 closes while g4 is only 0.2 to 0.3 V past its cut-off, so the
-charge left under M4's source end returns to vrst at the next fill. The transfer is
-therefore not complete yet (see the open limits below).
+The range at vthr is 1191, 2364 and 12673, with no reversal, and one gain 0 step lower
+(pd at vthr - 150 mV) no step reverses either. C_x is 7.2, 5.6 and 7.0 fF at gain 0 and
+2.8 to 3.4 fF at gain 3, and near zero at gain 7, whose packet is almost gone. The gain 0
+packet is 61 to 62% of Cox·W·L·(vrst - |Vtp|) (24.2 fC at tt, |Vtp| 0.563 V from a replica
+of M4 in the same run). In the driver bench, where pd is held by a source through the
+transfer, the same packet is 20.7 fC at tt. Node A reaches 1.65 to 1.81 V in the transfer
+and is still 89 to 166 mV above node B when p3 falls: A rises with g4 through M4's gate
+capacitance faster than it drains through the 2 um channel into B, and M5 closes while g4 is
+only 0.2 to 0.3 V past its cut-off, so the charge left under M4's source end returns to vrst
+at the next fill. The transfer is therefore not complete yet (see the open limits below).
 
 Row-wide phases and the column driver
 -------------------------------------
@@ -435,36 +436,40 @@ not met yet. None of them is a row of the specification.
 Bench CPU times
 ---------------
 
-User CPU time of one run at tt on one thread, from ``time signoff sim``.
+CPU time of one run on one thread in this revision, from ``time signoff sim`` or, where
+marked, from the process's CPU time during the sign-off run. The whole-row benches hold
+1,065 MOSFETs (their own count, printed by every whole-row run), of which 496 are in the
+sixteen column drivers and 135 in the clock generator.
 
-=============  ============  ==========================================
-bench          CPU at tt     note
-=============  ============  ==========================================
-vtp            1 s
-latch          51 s          threshold bisection and both polarities
-packet         68 s          the clock pauses while the buffer settles
-packet_max     7 s           a sample; 30 samples take about 3.5 min
-buffer_loop    26 s          sixteen column drivers on the vm4 line
-bias_start     4.2 s
-clock_start    4.1 min       sixteen drivers of 31 MOSFETs on ten row-wide lines
-ladder         44 s          not run by CI, as no row uses it
-driver         1.8 min       with fifteen idle drivers on the lines; not run by CI
-reset          45 s          five driver and pixel pairs
-clock_leak     33 s at ff    not run by CI
-powerdown      under 1 min   at ff; the analog blocks stay off
-active         14.9 min      2.15 us, wake-up included
-wakeup         15.3 min      2.3 us from -0.4 V, before gear integration
-scan           47.6 min      6.7 us; run before the sequencer fix above
-conversion     about 73 min  11.8 us, wall time in the sign-off run beside the other benches
-=============  ============  ==========================================
+=============  ===============  ==================================================
+bench          CPU              note
+=============  ===============  ==================================================
+vtp            1 s              tt
+latch          1.6 min          tt; threshold bisection on the extracted latch and row
+packet         13.3 min         tt; three transients (pd at vthr, +30 mV, -150 mV)
+packet_max     1.1 min          tt, one sample; 30 samples take 33 CPU minutes
+buffer_loop    26 s             tt
+bias_start     4 s              tt
+clock_start    about 8 min      tt, 0.1 ns maximum step (4.1 min at 0.5 ns)
+driver         2.0 min          tt; not run by CI
+reset          45 s             tt
+clock_leak     21 s             ff; not run by CI
+active         16.8 min         tt, 2.15 us, at reltol 2e-3
+conversion     about 37 min     tt, 11.8 us at reltol 1e-2 (sign-off run)
+scan           SCAN_CPU         11.8 us at reltol 1e-2, each corner
+=============  ===============  ==================================================
 
-The sign-off run of ``bash .ci/run`` on a clean clone took 75.8 minutes of wall time and
-262 CPU minutes on 8 cores, with the conversion bench as the longest run. On a machine
-with 2 cores the same run would take more than two hours.
+A profile of 0.6 us of the active bench at tt (``rusage all``) shows where the time goes.
+At reltol 2e-3 it took 236 s of analysis for 6,223 time points, 1,750 of them rejected, and
+4.7 Newton iterations a point, with 72% of the time in device evaluation; the same with the
+drawn blocks as schematics took 220 s, so extraction is not the cost. The row now takes
+about 10,400 time points a microsecond against about 8,000 for the first cut, so halving the
+MOSFETs did not halve the time. At reltol 5e-3 the same profile took 130 s and at 1e-2
+94 s, and the whole-row benches run at 1e-2. That tolerance is the cost lever used here; the
+rejected points, from the sharp row-wide edges and the slew ramps, are the next one.
 
-The whole row holds about 2,050 MOSFETs, 1,540 of them in the sixteen column drivers, and
-takes about 130 time points a slot. One microsecond of the row costs about six CPU
-minutes, so the conversion bench alone sets the length of a CI run.
-
-With column drivers of 31 MOSFETs and a clock generator of 135, the row holds about 1,100
-MOSFETs, 496 of them in the drivers. The whole-row benches have not been run on it yet.
+The sign-off run of cunpixrow.toml on the working tree before the last bench fixes took 45
+minutes of wall time and 174 CPU minutes on 8 cores, with the conversion bench as the
+longest run; its three scan runs stopped early and the buffer bench did not start, so a full
+run takes about 110 CPU minutes more. The first landing took 75.8 minutes of wall time and
+262 CPU minutes.

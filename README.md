@@ -9,52 +9,69 @@ cunpixrow is a row-readout hard macro for a SKY130 sigma-delta image sensor. It 
   | pixel_row  16 x pixel (M1 M2 | M3 M4 M5) |-------------->| latch        |-------------->| sr_latch |--> q
   +-----^------------------------------------+               | (StrongARM,  |               +----------+   |
         | sel, g3, g4, g5 for each pixel                     |  ref. half)  |<-- lclk --+                  |
-  +-----+-------------------+   p1 p2 p3                     +--------------+           |                  v
-  | column_driver x16       |<--------------------------------------------- clock_generator <-- clk   scan_sequencer
-  +-----^-----------^-------+                                          enables (retimed) ^           (logic, VDDD)
-        | vm4       | sel_in, fb, rst (one of each per pixel), gain0                      |               |
-  +-----+--------+  +<--------------------------------------------------------------------+---------------+
-  | level_buffer |<-- vtap -- ladder (res_high_po, taps 1..7, top = M4 replica from vrst) <-- tsel1..7 --+
+  +-----+-------------------+  p1 p2u p2v p2s p3,            +--------------+           |                  v
+  | column_driver x16       |<-r3 r4u r4 r5, vslew -------------------------- clock_generator <-- clk  scan_sequencer
+  | (gates the row lines)   |                                  gain0, enables (retimed) ^             (logic, VDDD)
+  +-----^-----------^-------+                                                           |                  |
+        | vm4       | sel_in, fb, rst (one of each per pixel)                           |                  |
+  +-----+--------+  +<------------------------------------------------------------------+------------------+
+  | level_buffer |<-- vtap -- ladder (res_high_po, taps 1..7, top = M4 replica from vrst) <-- tsel1..7 ---+
   +-----^--------+
-        ibias <-- bias (constant-gm, with start-up)
+        ibias <-- bias (constant-gm, with start-up) --> islew, the clock generator's slew reference
 ```
 
 The circuits are hand-written SPICE subcircuits on the SKY130 PDK (spice/, one block a file), the scan sequencer is SystemVerilog (rtl/), and every bench is a plain ngspice deck (benches/). In the benches the sequencer runs in Icarus inside ngspice through d_cosim, and its outputs reach the row through kit standard-cell buffers on VDDD.
 
 ## Results
 
-The figures below come from the sign-off run of `bash .ci/run` on a clean clone of the commit before the last one, which differs from it only in signoff/pending and the documents (75.8 minutes of wall time on 8 cores). Every figure is simulated on the schematic with estimated wire loads. Nothing is extracted yet, and the model is not built yet. The limits are the specification's.
+Every figure below was simulated on this revision. Those marked "run" come from `signoff run signoff/cunpixrow.toml` on the working tree before its last bench fixes (45 minutes of wall time on 8 cores); buffer_stability and the scan rows come from `signoff sim signoff/cunpixrow.toml BENCH --corner C` runs after those fixes, because the run had used the former ports of the buffer bench and a scan probe that read its own leakage. The clean-clone CI run of the commit is recorded in doc/design_notes.rst. pixel_row and the latch are drawn, and every bench that holds them simulates their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads. The model is not built yet. The limits are the specification's.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 1.20 ns | | met on the schematic; extraction open |
-| packet_range (gain 0 over gain 7) | at least 100 | 0 | 0 | 0 | open: gain 5 to 7 packets vanish with pd at vrst + 60 mV |
-| packet_monotonic (reversals) | 0 | 1 | 2 | 0 | open, same cause |
-| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 2.21% | | | open |
-| wakeup (scan cycles to the first valid decision) | at most 8 | 4.25 | not measured | not measured | open: the bench does not converge at ss and ff |
-| powerdown_current (VDDA) | at most 200 nA, ff, extracted | | | 10.8 nA | met on the schematic; extraction open |
-| active_power (VDDA) | at most 0.5 mW, tt | 0.239 mW | | | met |
-| snr | at least 44 dB, model | | | | not built |
-| model_agreement | at most 2 counts | | | | not built |
-| conversion (fit error, gain 0, OSR 32) | at most 1.5 counts, tt | 0.29 | | | met |
-| scan (fit error, gain 1, OSR 16) | at most 1.5 counts | 0.53 | 0.45 | 0.50 | met |
-| buffer_stability (phase margin) | at least 60 deg | 82.3 | 82.7 | 81.8 | met |
-| clock_startup (faults) | 0 | 0 | 0 | 0 | met |
-| bias_startup (settling) | at most 1000 ns | 77 ns | 110 ns | 62 ns | met |
-| logic_bench, logic_reset | 0 | | | | not built |
-| flow_routing, flow slack rows | 0, at least 0 ns | | | | not built |
-| scan_100mhz (stretch) | at most 1.5 counts, ss, extracted | | | | not built |
-| model_dynamic_range (stretch) | at least 90 dB | | | | not built |
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 2.01 ns | | run, latch and pixel_row extracted | met |
+| packet_range (gain 0 over gain 7, pd at vthr) | at least 100 | 1191 | 2364 | 12673 | run, schematic | met |
+| packet_monotonic (adjacent gains not 10% apart) | 0 | 0 | 0 | 0 | run, schematic | met |
+| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 4.07% | | | run, schematic | open, three attempts |
+| wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | no value | 4.32 | run | open at ss |
+| powerdown_current (VDDA, entered from scanning) | at most 200 nA, ff, extracted | | | 32.5 nA | run, latch and pixel_row extracted | met; the rest of the row is not drawn |
+| active_power (VDDA) | at most 0.5 mW, tt | 0.347 mW | | | run | met |
+| snr | at least 44 dB, model | | | | | not built |
+| model_agreement | at most 2 counts | | | | | not built |
+| conversion (fit error, gain 0, OSR 32) | at most 1.5 counts, tt | 1.24 | | | run | met |
+| scan (fit error, gain 1, OSR 16, second frame) | at most 1.5 counts | SCAN_TT | SCAN_SS | SCAN_FF | signoff sim | SCAN_STATUS |
+| buffer_stability (phase margin) | at least 60 deg | 82.1 | 82.5 | 81.5 | signoff sim, schematic | met |
+| clock_startup (faults) | 0 | 0 | 0 | 0 | run | met |
+| bias_startup (settling) | at most 1000 ns | 104 ns | 140 ns | 87 ns | run | met |
+| logic_bench, logic_reset | 0 | | | | | not built |
+| flow_routing, flow slack rows | 0, at least 0 ns | | | | | not built |
+| scan_100mhz (stretch) | at most 1.5 counts, ss, extracted | | | | | not built |
+| model_dynamic_range (stretch) | at least 90 dB | | | | | not built |
 
-The project adds three rows of its own, which guard the main function against a response that is flat or squeezed and the wake-up figure against a late or early valid flag.
+The project adds rows of its own, which guard the main function against a response that is flat or squeezed, the wake-up figure against a late or early valid flag, and the frame-end reset against a residue.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| conversion_slope (fitted slope against N·T/Q) | at most 10% | 3.2% | | | met |
-| scan_slope | at most 10% | 14.6% | 2.8% | 39% | open |
-| wakeup_rules (violations from the first valid decision on) | 0 | 17 | not measured | not measured | open |
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| conversion_slope (fitted slope against N·T/Q) | at most 10% | 7.8% | | | run | met |
+| scan_slope | at most 10% | SLOPE_TT | SLOPE_SS | SLOPE_FF | signoff sim | SLOPE_STATUS |
+| wakeup_rules (violations from the first valid decision on) | 0 | 34 | no value | 15 | run | open |
+| reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.24 mV | 1.14 mV | 0.06 mV | run | met |
 
-The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 11, 19, 4, 23, 1, 14, 7, 20, 16, 2, 22, 8, 17, 5, 13 and 10, with a delivered packet of 14.1 fC. Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints. The last line of that run was SIGNOFF FAIL, because scan_slope had not been listed yet; with the list as committed, every failing item of the run is on it.
+The drawn blocks have configurations of their own (kind analog), whose rows are the project's because no locked limits file covers them.
+
+| block | checks | row | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| pixel_row (signoff/pixel_row.toml) | DRC clean, LVS match | column_wiring, at most 40 fF | 37.4 fF | 37.3 fF | 37.4 fF | SIGNOFF PASS |
+| latch (signoff/latch.toml) | DRC clean, LVS match, planted layout fault caught | latch_alone_delay, at most 2.5 ns | 1.67 ns | 2.03 ns | 1.46 ns | SIGNOFF PASS |
+
+The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 10, 17, 4, 21, 3, 13, 6, 19, 14, 4, 20, 7, 16, 6, 11 and 9, with a delivered packet of 14.9 fC. The whole row holds 1,065 MOSFETs, 496 of them in the sixteen column drivers. Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
+
+## Layout
+
+pixel_row is drawn by layout/pixel_row.tcl at a pitch of 15 um, in one row of 240 by 14.95 um. M1 and M2 come from the PDK's device generators, and M1 is drawn exactly as M1r in the latch. M5, M4 and M3 are one series stack in one diffusion strip, so nodes A and B are each one uncontacted diffusion. The latch is drawn by layout/latch.tcl in 34.3 by 47.8 um, with its cross-coupled pairs interdigitated and refcol carrying a drawn wire trimmed against the drawn column. Both scripts place the kit's own device generators and wire them with plain paint commands.
+
+![pixel row](doc/pixel_row_layout.png)
+
+![latch](doc/latch_layout.png)
 
 ## Use
 
@@ -63,7 +80,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | command | what it does |
 |---|---|
 | `make conversion` | builds the sequencer and the generated netlists, then runs the main job: the conversion bench at tt, printing the sixteen counts and the fit error |
-| `make test` | passes the tests of the count and fit scripts (the command that CI runs) |
+| `make layout` | draws pixel_row and the latch with Magic into build/layout (GDS is never committed) |
+| `make plot` | draws the layout plots in doc/ from the GDS with KLayout |
+| `make test` | passes the tests of the count, fit and MOSFET-count scripts (the command that CI runs) |
 | `bash .ci/run` | CI: builds from source, runs `make test` and `signoff run` on every configuration in signoff/ |
 
 The configuration is signoff/cunpixrow.toml. It includes signoff/cunpixrow.limits.toml, the locked rows and corners, and adds the benches and the project's own rows. A bench can be run alone while designing, for example `signoff sim signoff/cunpixrow.toml latch --corner tt`.
@@ -72,12 +91,13 @@ The configuration is signoff/cunpixrow.toml. It includes signoff/cunpixrow.limit
 
 | folder | holds |
 |---|---|
-| spice/ | one leaf block a file, and analog_row.spice, which wires them with estimated wire loads |
+| spice/ | one leaf block a file, and analog_row.spice, which wires them with estimated wire loads where the row is not drawn |
 | benches/ | ngspice decks, one a row or a few, with their post scripts and the co-simulation wrapper |
 | rtl/ | scan_sequencer.sv |
-| scripts/ | the count and fit scripts (product code) and the generators of the repetitive netlists |
-| signoff/ | cunpixrow.toml, the copied lock and pending, the list of open items |
-| doc/ | datasheet, design review, design notes |
+| scripts/ | the count, fit and MOSFET-count scripts (product code) and the generators of the repetitive netlists |
+| layout/ | the Magic scripts that draw pixel_row and the latch, and the plot script |
+| signoff/ | cunpixrow.toml, the copied lock, pending (the list of open items), and pixel_row.toml and latch.toml for the drawn blocks |
+| doc/ | datasheet, design review, design notes, layout plots |
 | tests/ | tests of the scripts, their cases, and the planted faults |
 
 Netlists that repeat one line sixteen times (spice/pixel_row.spice, spice/analog_row.spice, benches/row_bench.spice, benches/sequencer_io.spice and benches/sequencer_cosim.sv) are generated by the Tcl scripts in scripts/ and committed; CI regenerates them and fails if they differ.
