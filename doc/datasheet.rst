@@ -256,14 +256,14 @@ them.
      -
      - conversion
    * - scan fit error, gain 1, OSR 16, second frame (counts, signoff sim)
-     - SCAN_TT
-     - SCAN_SS
-     - SCAN_FF
+     - 0.98
+     - 0.77
+     - 1.31
      - scan
    * - gain 1 packet on the scan bench's probe pixel (fC, signoff sim)
-     - PROBE_TT
-     - PROBE_SS
-     - PROBE_FF
+     - 6.79
+     - 3.04
+     - 7.87
      - scan
    * - first valid decision after release (scan cycles)
      - 4.32

@@ -406,7 +406,16 @@ all above the 1.5% limit.
    M5 closes before M4's channel is empty. The spread is carried by the thirteen slew units
    of the column (0.5/0.25 um each) against the replica's own units, not by M4.
 
-The next step is to end p3 with margin that covers the ramp's spread (a detector tripping
+scan_slope (scan bench, ``signoff sim`` at each corner, schematic with pixel_row and the latch
+extracted): 7.0% at tt, 8.1% at ss and 33.3% at ff against 10%, while the fit error is 0.98,
+0.77 and 1.31 counts. The scan bench now sets its light from the gain 1 packet of a probe
+pixel held at vthr (6.79, 3.04 and 7.87 fC), so the counts span 1 to 12 at tt, but at ff the
+row's pixels take 9.66 fC a packet in the fitted frame, because they sit below vthr when
+their packets land and C_x adds to each, and the counts span only 3 to 10. The fitted slope
+falls a third short of the one the delivered packets predict. The first cut gave 39% at ff
+with its light set from the ss packet; one attempt so far.
+
+The next step for gain_mismatch is to end p3 with margin that covers the ramp's spread (a detector tripping
 near VDDA, or larger slew units that match the replica), and to make the transfer complete
 before M5 closes; then M4's own spread (about 0.8% by the budget) should dominate.
 
@@ -456,7 +465,7 @@ reset          45 s             tt
 clock_leak     21 s             ff; not run by CI
 active         16.8 min         tt, 2.15 us, at reltol 2e-3
 conversion     about 37 min     tt, 11.8 us at reltol 1e-2 (sign-off run)
-scan           SCAN_CPU         11.8 us at reltol 1e-2, each corner
+scan           about 40 min         11.8 us at reltol 1e-2, each corner
 =============  ===============  ==================================================
 
 A profile of 0.6 us of the active bench at tt (``rusage all``) shows where the time goes.

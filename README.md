@@ -38,7 +38,7 @@ Every figure below was simulated on this revision. Those marked "run" come from 
 | snr | at least 44 dB, model | | | | | not built |
 | model_agreement | at most 2 counts | | | | | not built |
 | conversion (fit error, gain 0, OSR 32) | at most 1.5 counts, tt | 1.24 | | | run | met |
-| scan (fit error, gain 1, OSR 16, second frame) | at most 1.5 counts | SCAN_TT | SCAN_SS | SCAN_FF | signoff sim | SCAN_STATUS |
+| scan (fit error, gain 1, OSR 16, second frame) | at most 1.5 counts | 0.98 | 0.77 | 1.31 | signoff sim | met |
 | buffer_stability (phase margin) | at least 60 deg | 82.1 | 82.5 | 81.5 | signoff sim, schematic | met |
 | clock_startup (faults) | 0 | 0 | 0 | 0 | run | met |
 | bias_startup (settling) | at most 1000 ns | 104 ns | 140 ns | 87 ns | run | met |
@@ -52,7 +52,7 @@ The project adds rows of its own, which guard the main function against a respon
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | conversion_slope (fitted slope against N·T/Q) | at most 10% | 7.8% | | | run | met |
-| scan_slope | at most 10% | SLOPE_TT | SLOPE_SS | SLOPE_FF | signoff sim | SLOPE_STATUS |
+| scan_slope | at most 10% | 7.0% | 8.1% | 33.3% | signoff sim | open at ff |
 | wakeup_rules (violations from the first valid decision on) | 0 | 34 | no value | 15 | run | open |
 | reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.24 mV | 1.14 mV | 0.06 mV | run | met |
 
