@@ -34,7 +34,7 @@ The analog macro (spice/analog_row.spice) has these pins. The scan sequencer
      - reset and DAC fill level, 1.30 V
    * - vthr
      - analog in
-     - latch threshold, vrst + 30 mV
+     - latch threshold, vrst + 20 mV (1.32 V)
    * - clk
      - in
      - slot clock, 50 MHz

@@ -482,3 +482,9 @@ minutes of wall time and 174 CPU minutes on 8 cores, with the conversion bench a
 longest run; its three scan runs stopped early and the buffer bench did not start, so a full
 run takes about 110 CPU minutes more. The first landing took 75.8 minutes of wall time and
 262 CPU minutes.
+
+The clean-clone run of ``bash .ci/run`` on commit 7142bfd, with an empty HOME on 8 cores,
+took 55.7 minutes of wall time and 293 CPU minutes. Its verdicts were SIGNOFF OPEN for
+cunpixrow (every failing item on signoff/pending) and SIGNOFF PASS for latch and pixel_row.
+signoff starts the benches in the order of the locked rows, so the three scan runs, about
+40 CPU minutes each, began about 12 minutes in and set the length of the run.

@@ -53,7 +53,7 @@ First review
    * - R6
      - reset below threshold by 100 mV makes a dead zone of 67 gain 7 packets
      - minor
-     - vthr = vrst + 30 mV
+     - vthr = vrst + 30 mV in the first cut, vrst + 20 mV since the review of that cut (V3)
      - conversion and scan rows with the dimmest pixel at 2% of full scale
    * - R7
      - lclk runt when the enable falls just after clk rises
