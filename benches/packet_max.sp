@@ -95,7 +95,6 @@ meas tran charge integ i(vcharge) from=$&tp to=$&b
 let charge_fc = 1e15*charge
 
 * where the spread comes from: fill, transfer and g4 when M5 closes
-
 meas tran t_close when v(g3_l)=$&vhalf rise=1 from=$&tp to=$&b
 meas tran t_end when v(g5_l)=$&vhalf rise=1 from=$&tp to=$&b
 meas tran a_filled find v(xpixel.na) at=t_close

@@ -83,6 +83,14 @@ proc mosfets::tally {lines definitions {memo {}}} {
     return $total
 }
 
+# MOSFETs of one subcircuit as the deck defines it
+proc mosfets::subcircuit {deck root name} {
+    lassign [parse $deck $root {} {} 1] definitions top
+    set name [string tolower $name]
+    if {![dict exists $definitions $name]} { error "$deck: no subcircuit $name" }
+    return [tally [dict get $definitions $name] $definitions]
+}
+
 proc mosfets::count {deck root} {
     # the first line of a deck is its title
     lassign [parse $deck $root {} {} 1] definitions top

@@ -21,6 +21,15 @@ test mosfets-known {two inverters, an included nand and one primitive, continuat
     mosfets::count [case mosfets_deck.sp] $root
 } 9
 
+test mosfets-subcircuit {one subcircuit, including an included one} {
+    list [mosfets::subcircuit [case mosfets_deck.sp] $root inverter] \
+        [mosfets::subcircuit [case mosfets_deck.sp] $root nand]
+} {2 4}
+
+test mosfets-missing-subcircuit {a subcircuit the deck does not define fails} -body {
+    mosfets::subcircuit [case mosfets_deck.sp] $root column_driver
+} -returnCodes error -match glob -result {*no subcircuit column_driver*}
+
 test mosfets-missing-include {an include that cannot be found fails} -body {
     mosfets::count [case mosfets_missing.sp] $root
 } -returnCodes error -match glob -result {*cannot find*}
