@@ -1,7 +1,7 @@
 BUILD := build
 COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl layout plot conversion test clean
+.PHONY: all rtl layout plot conversion test clean crossings
 
 GENERATED := spice/pixel_row.spice spice/analog_row.spice benches/sequencer_io.spice benches/sequencer_cosim.sv benches/row_bench.spice
 
@@ -61,3 +61,26 @@ spice/analog_row.spice: scripts/analog_row.tcl
 
 benches/row_bench.spice: scripts/row_bench.tcl
 	tclsh $< > $@
+
+# crossings of the locked corners, outside CI
+CROSSINGS := ss_85c ff_1v71_85c ff_m20c ff_rc_high ss_rc_low
+
+# longest first, so that make -j2 ends sooner
+CROSSING_BENCHES := clock_start driver latch ladder reset buffer_loop clock_leak bias_start vtp
+
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(corner).log))
+
+crossings: $(CROSSING_RUNS)
+	tclsh scripts/crossings.tcl $(CROSSING_RUNS) > $(BUILD)/crossings/table.txt; \
+	status=$$?; cat $(BUILD)/crossings/table.txt; exit $$status
+
+# A failed run still writes its log, with its exit status, so that the other runs go on and
+# the table shows the failure.
+.SECONDEXPANSION:
+$(BUILD)/crossings/%.log: SHELL := /bin/bash
+$(BUILD)/crossings/%.log: benches/$$(basename $$*).sp benches/crossings.toml signoff/cunpixrow.toml signoff/cunpixrow.limits.toml $(wildcard spice/*.spice) $(LAYOUTS)
+	mkdir -p $(dir $@)
+	status=0; /usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S" -o $@.time \
+	  signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	  -D crossing=$(subst .,,$(suffix $*)) > $@.tmp 2>&1 || status=$$?; \
+	echo "exit = $$status" >> $@.tmp; cat $@.time >> $@.tmp; rm -f $@.time; mv $@.tmp $@

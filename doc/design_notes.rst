@@ -36,13 +36,13 @@ g5 as steps, g4 falling in 0.3 ns and rising at 0.16 V/ns, pd held through an am
 in ngspice runs that are not kept. Those runs gave these packets (fC) against g4's low
 level, with pd at vthr = 1.32 V:
 
-=======  =====  =====  =====  =====  =====  =====  =====  =====
-corner   0 V    0.3 V  0.6 V  0.9 V  1.0 V  1.05 V 1.1 V  1.2 V
-=======  =====  =====  =====  =====  =====  =====  =====  =====
-tt       18.4   9.46   2.31   0.369  0.187  0.122  0.075  -0.02
-ss       13.3   4.91   0.675  0.152  0.091  0.067  0.050  0.033
-ff       24.5   15.3   6.41   1.30   0.691  0.498  0.346  0.121
-=======  =====  =====  =====  =====  =====  =====  =====  =====
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+corner   0 V     0.3 V   0.6 V   0.9 V   1.0 V   1.05 V  1.1 V   1.2 V
+=======  ======  ======  ======  ======  ======  ======  ======  ======
+tt       18.4    9.46    2.31    0.369   0.187   0.122   0.075   -0.02
+ss       13.3    4.91    0.675   0.152   0.091   0.067   0.050   0.033
+ff       24.5    15.3    6.41    1.30    0.691   0.498   0.346   0.121
+=======  ======  ======  ======  ======  ======  ======  ======  ======
 
 C_x, the packet's fall per volt of pd, was 5.3 fF at gain 0 and 4.8 fF near gain 7 with
 the first cut's M4 (4 um by 1 um, contacted diffusions), and 2.9 and 2.1 fF with M4 at
@@ -185,6 +185,99 @@ residue (mV)                       0.14    0.99    0.02
 residue one slot shorter (mV)      0.82    3.64    0.16
 settled level against vrst (mV)    -6.99   -10.49  0.41
 =================================  ======  ======  ======
+
+Corner crossings
+----------------
+
+The locked corners pair slow devices with the cold end, low supply and high passives, and fast
+devices with the hot end, high supply and low passives. Each block's shortest bench was also
+run once at the five crossings below by ``make -j2 crossings``, outside CI. The corners are
+defined in benches/crossings.toml, which includes the sign-off configuration, so CI does not
+run them. ``signoff sim --at`` can set only vdd, temp and deck parameters (``--at res=high`` is
+refused), so passives against transistors need corners of their own.
+
+===========  =======  ======  =====  ========
+corner       devices  VDDA    temp   res, cap
+===========  =======  ======  =====  ========
+ss_85c       ss       1.71 V  85 C   high
+ff_1v71_85c  ff       1.71 V  85 C   low
+ff_m20c      ff       1.89 V  -20 C  low
+ff_rc_high   ff       1.89 V  85 C   high
+ss_rc_low    ss       1.71 V  -20 C  low
+===========  =======  ======  =====  ========
+
+The figures are from the schematic with estimated wire loads, except in the latch bench, where
+pixel_row and the latch are extracted (capacitance only). A limit in parentheses is a rule of
+these notes, not a row.
+
+===========================================  ===================  ========  ===========  =======  ==========  =========
+bench, figure                                limit (row)          ss_85c    ff_1v71_85c  ff_m20c  ff_rc_high  ss_rc_low
+===========================================  ===================  ========  ===========  =======  ==========  =========
+bias_start, settling (ns)                    1000 max             128.6     93.8         81.7     98.9        117.7
+                                             (bias_startup)
+clock_start, faults                          0 (clock_startup)    0         **32**       0        0           0
+clock_start, clk to p1 rise (ns)                                  1.80      1.20         1.02     1.09        1.83
+clock_start, shortest gap (ns)                                    0.50      0.34         0.30     0.32        0.37
+clock_start, lclk + 2.5 ns to next clk (ns)                       6.01      9.60         9.68     7.40        7.97
+buffer_loop, phase margin (deg)              60 min               82.6      81.5         81.2     82.3        81.6
+                                             (buffer_stability)
+ladder, gain 0 over gain 7, pd at 1.30 V     none                 32.0      31.7         28.3     31.9        26.6
+ladder, reversals                            none                 0         0            0        0           0
+latch, lclk to q (ns)                        2.5 max              2.30      1.61         1.24     1.46        2.01
+                                             (latch_delay)
+latch, threshold (mV)                                             -5.5      6.1          11.0     19.6        -9.1
+reset, residue after four slots (mV)         2 max                **2.10**  0.05         0.01     0.06        0.97
+                                             (reset_residue)
+reset, residue after three slots (mV)                             6.46      0.37         0.09     0.41        3.64
+driver, checks passed of 16                  (16)                 15        15           14       15          15
+driver, g4 against vm4 at p1 fall (mV)       (2 max)              17.1      17.3         707      246         844
+driver, g4 above cut-off at p3 fall (V)      (0.2 min)            0.26      0.37         0.04     0.20        0.21
+driver, gain 0 packet, pd held (fC)                               19.7      23.5         19.9     26.1        13.6
+clock_leak, power-down current (nA)          part of 200 max      1.2       16.2         -2.9     14.1        6.7
+                                             (powerdown_current)
+vtp, abs(Vtp) at 100 nA/sq (V)               (0.8 max, for        0.550     0.376        0.605    0.413       0.744
+                                             0.5 V overdrive)
+===========================================  ===================  ========  ===========  =======  ==========  =========
+
+The ladder bench holds pd at 1.30 V through 1 kOhm, so its range is not the packet_range figure
+(pd at vthr, packet bench). It gives 27.8 at ss and 30.8 at ff (``signoff sim ... ladder``,
+schematic), so no crossing moves it out of that band. One run of every bench at every crossing
+took 62 CPU minutes and 31 minutes of wall time on two cores. clock_start takes 6.0 to 6.8 CPU
+minutes a run, driver 1.6 to 2.0, latch 1.4 to 1.7 and ladder about 1.2. Each of the others
+takes less than a minute.
+
+Two rows are missed at a crossing, and two driver figures need a reading:
+
+- clock_startup at ff_1v71_85c: all 32 faults are edge faults. p1 rises 1.20 ns after clk,
+  while the bench keeps every phase low for 1.5 ns after clk at 1.71 V. That is the time it
+  allows fb, rst and sel to settle at the columns, and it is scaled with supply alone (0.7 ns
+  at 1.89 V), which fits only the locked pairing of slow devices with low supply. The delay
+  to p1 comes from a res_high_po and MIM stage and from the devices, so it is shortest with
+  fast devices and low passives. Whether the phases really open before the column lines settle
+  depends on the sequencer's clock to output at ff and 1.71 V, which no bench measures yet.
+- reset_residue at ss_85c: 2.10 mV against 2 mV after four slots, from the pixel that starts
+  low, against 0.99 mV at ss (-20 C). Why the reset through M3, M4 and M5 settles more slowly
+  at 85 C is not separated yet. The sequencer holds rst for five slots (RESET_SLOTS), one more
+  than the row's bench.
+- driver, g4 against vm4: the large errors are at the upper level (gain 7 tap) and are not
+  caused by the crossings. The same bench gives 487 mV at ss on this revision
+  (``signoff sim signoff/cunpixrow.toml driver --corner ss``, schematic, 15 checks of 16), not
+  the 0.88 mV of the column driver table above, and g4 is still at 1.34 V when p1 falls.
+  Copies of that deck with measures of p2v and g4 added show that the lvt NMOS stack brings g4
+  from VDDA to the 0.86 V level only by the end of p2v, because it has little gate drive at
+  that level. Low passives shorten the part of p2v before p1 falls (0.86 ns at ss_rc_low
+  against 1.77 ns at ss), so g4 is still at 1.70 V when p1 falls there.
+- driver, g4 above cut-off at p3 fall: the bench takes M4's cut-off as 0.556 V +
+  1.84·(VDDA - 1.71 V), which is vrst - abs(Vtp) only at the locked pairing. With abs(Vtp)
+  from the vtp bench at the same crossing, the cut-off is 0.750 V at ss_85c, 0.924 V at
+  ff_1v71_85c and 0.695 V at ff_m20c. g4 then stands 0.07 V, 0.00 V and 0.24 V above it when
+  p3 falls. So the 0.04 V at ff_m20c is a bench limit, whereas M5 closes with M4 barely off at
+  ff_1v71_85c and ss_85c. The gain 0 packet at ff_1v71_85c (23.5 fC) is still close to the
+  23.55 fC at ff.
+
+The latch meets its row at every crossing, and ss_85c is its slowest case (2.30 ns, against
+2.01 ns at ss). clock_leak and bias_start stay far from their limits, and the buffer's phase
+margin does not fall below 81 degrees.
 
 Design failures
 ---------------

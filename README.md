@@ -83,6 +83,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws pixel_row and the latch with Magic into build/layout (GDS is never committed) |
 | `make plot` | draws the layout plots in doc/ from the GDS with KLayout |
 | `make test` | passes the tests of the count, fit and MOSFET-count scripts (the command that CI runs) |
+| `make -j2 crossings` | runs each block's shortest bench at the five corner crossings of benches/crossings.toml, outside CI, and prints their figures and rows (62 CPU minutes, 31 minutes on two cores) |
 | `bash .ci/run` | CI: builds from source, runs `make test` and `signoff run` on every configuration in signoff/ |
 
 The configuration is signoff/cunpixrow.toml. It includes signoff/cunpixrow.limits.toml, the locked rows and corners, and adds the benches and the project's own rows. A bench can be run alone while designing, for example `signoff sim signoff/cunpixrow.toml latch --corner tt`.
