@@ -7,8 +7,8 @@ vddd vddd 0 {vdd}
 * Gain k is set just after the clock edge at sk and measured in the slot from pkk.
 * The clock runs for the two slots before each packet and the one after it, and pauses
 * while the buffer settles. Idle slots move no charge onto vm4 or pd.
-* pd is held at a level until one slot before each packet: at vthr, 30 mV above it to find
-* C_x, and one gain 0 step below it.
+* pd is held at a level until one slot before each packet: at vthr, and one gain 0 step
+* below it, whose difference gives C_x.
 .param slot = 20n
 .param t0 = 20n
 .param settle_first = 1500n
@@ -197,15 +197,14 @@ ivtp vtp_gate 0 100n
 
 .control
 save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g5_l) v(vrst_pixel) v(vtp_gate)
-let levels = vector(3)
+let levels = vector(2)
 let levels[0] = vthr_level
-let levels[1] = vthr_level + 30m
-let levels[2] = vthr_level - 150m
-let q = vector(24)
+let levels[1] = vthr_level - 150m
+let q = vector(16)
 let nodes = vector(7)
 let starts = vector(8)
 let run = 0
-while run < 3
+while run < 2
   let level = levels[run]
   alter vhold dc = $&level
   tran 2n $&tstop
@@ -260,13 +259,13 @@ let q4_fc = q[4]
 let q5_fc = q[5]
 let q6_fc = q[6]
 let q7_fc = q[7]
-let low_q0_fc = q[16]
-let low_q3_fc = q[19]
-let low_q7_fc = q[23]
-* C_x: the packet's fall per volt of pd above vthr
-let cx0_ff = (q[0] - q[8])/30m
-let cx3_ff = (q[3] - q[11])/30m
-let cx7_ff = (q[7] - q[15])/30m
+let low_q0_fc = q[8]
+let low_q3_fc = q[11]
+let low_q7_fc = q[15]
+* C_x: the packet's fall per volt of pd, between the two levels
+let cx0_ff = (q[8] - q[0])/150m
+let cx3_ff = (q[11] - q[3])/150m
+let cx7_ff = (q[15] - q[7])/150m
 
 * no range unless the gain 7 packet is positive
 let range_ratio = 0
@@ -280,7 +279,7 @@ while k < 7
   if q[k+1] > 0.9*q[k]
     let reversals = reversals + 1
   end
-  if q[k+17] > 0.9*q[k+16]
+  if q[k+9] > 0.9*q[k+8]
     let low_reversals = low_reversals + 1
   end
   let k = k + 1

@@ -8,7 +8,7 @@ vddd vddd 0 {vdd}
 * started and vslew has settled.
 .param slot = 20n
 .param t0 = 10n
-.param tp = {t0 + 12*slot}
+.param tp = {t0 + 8*slot}
 .param edge = 0.2n
 .param vrst_level = 1.30
 .param vthr_level = 1.32
@@ -88,7 +88,7 @@ vhold_on hold_on 0 pwl(0 {vdd} {tp-slot} {vdd} {tp-slot+100p} 0)
 
 .control
 save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g4_l) v(g5_l) v(vrst_pixel)
-tran 0.1n $&tstop
+tran 1n $&tstop
 let b = tp + slot
 let charge = 0
 meas tran charge integ i(vcharge) from=$&tp to=$&b

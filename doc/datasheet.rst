@@ -131,8 +131,9 @@ still reported. fb and rst are never high together on one pixel.
 In held mode sel stays on one pixel, which is evaluated in every slot. After the last
 sample of each frame the pixel spends five slots in reset, their decisions are discarded,
 and its next frame starts in the slot after, so a held frame of N samples takes N + 5
-slots. Entering or leaving held mode resets all sixteen pixels through the wake-up wait
-below.
+slots. The other fifteen pixels stay in reset for as long as the row is held, so none of
+them floats towards the forward-bias level of a bright photodiode. Entering or leaving held
+mode resets all sixteen pixels through the wake-up wait below.
 
 In power-down the enables are low: nothing on VDDA toggles although clk keeps running,
 the latch stays precharged and the drivers hold every gate at its off level. sel, fb and
@@ -171,7 +172,8 @@ column line at VDDA, so no M1 drain floats while a photodiode sits near −0.4 V
 lasts 48 slots (WAKE_SLOTS). In the priming round that follows, each pixel's rst falls
 after the slot in which the scan passes it, and the decisions of that round are discarded.
 Frames start in the next round, and bit_valid stays low until then. A held row has a
-priming round of one slot on the held pixel, after which every rst falls together.
+priming round of one slot on the held pixel, after which its rst falls and the others'
+stay high.
 
 Packet and gain
 ---------------
@@ -265,9 +267,9 @@ them.
      - 3.04
      - 7.87
      - scan
-   * - first valid decision after release (scan cycles)
+   * - first valid decision after release (scan cycles, signoff sim)
      - 4.32
-     - no value
+     - 4.32
      - 4.32
      - wakeup
    * - VDDA power scanning at 50 MHz, gain 1 (mW)
@@ -306,5 +308,3 @@ them.
      -
      - packet_max
 
-The wake-up bench stops at ss with a time step too small about 107 ns after release, so
-it gives no figure there (design notes).

@@ -465,11 +465,40 @@ Design failures
        operating point charged it to 0.95 V before the first packet
      - the probe's current is integrated only around its four packets; the probe then reads
        6.81 fC a packet at tt, against 7.21 fC from the packet bench
-   * - Time step too small at fb9 about 107 ns after release (wakeup bench, ss); open
-     - not found yet. The same stop comes at fb4 with reltol 2e-3, so the looser tolerance is
-       not the cause. It falls in the first slots of the all-pixel wait, with every
-       photodiode at -0.4 V, while the bias and vslew are still settling at -20 C
-     - none yet; the wakeup row stays open at ss (signoff/pending)
+   * - Time step too small at fb9 about 107 ns after release (wakeup bench, ss; fb4 at
+       reltol 2e-3)
+     - every photodiode stalled at -0.100 V on its way up from -0.4 V. Above FCS·PHP (0.1 V
+       forward for pw2nd_05v5) ngspice computes the sidewall charge with the bottom
+       junction's F1, so the 46 um perimeter adds a charge step of about 0.6 fC at that
+       point, and the small reset current at ss and -20 C could not carry pd across it. The
+       fb pins were only the first nodes to fail the convergence test. A lone photodiode
+       charged with 5 uA from -0.4 V stalls at the same level
+     - the row bench's photodiodes have their sidewall folded into the area (131.9 um²,
+       perimeter 0), which keeps the capacitance of 130 um² and 46 um within 0.1% from 1.0
+       to 1.4 V at tt and ss. The wake-up bench now gives 4.32 scan cycles at tt, ss and ff
+       with 32, 30 and 24 rule violations; the same decks with the former photodiodes gave
+       4.32 cycles with 34 (tt) and 15 (ff) violations, and settled gain 3 packets of 1.02
+       and 1.83 fC against 1.06 and 2.15 fC now. The shift at ff is not explained yet
+   * - Conversion fit error 3.23 counts and slope 27% short at tt (conversion bench, after
+       the row bench's clock source took tanh edges)
+     - not separated by a run. The likely cause is that the sequencer sees clk through an
+       adc_bridge, which samples only at accepted time points, so without the pulse source's
+       breakpoints its edges land up to a time step late against the row-wide phases, which
+       the clock generator takes from the analog clk
+     - the pulse source was restored; the saving it promised (a third of the time points)
+       needs a clock edge that both halves see at the same instant
+   * - lclk pulsed in every slot of the wake-up wait while lclk_enable was low (wakeup bench,
+       tt and ss)
+     - the enable held only q of the lclk latch clear, while the set pair (ne and nh) still
+       pulled qb low, so lclk followed ne and nh
+     - a third NMOS gated by lclk_enable in the set stack and a PMOS that holds qb high
+       while disabled
+   * - In held mode the fifteen pixels that are not held floated with sel and rst low, so a
+       bright one could reach -0.4 V with its M1 drain floating (design review, C6)
+     - the priming round of a held row released every rst at once
+     - the held row's priming round releases only the held pixel, and the others stay in
+       reset until the row leaves held mode; an Icarus testbench of the sequencer alone (not
+       committed) gave no error in held mode, scan at osr 0 and 1 and wake-up
    * - buffer_loop and ladder benches stopped with too few nodes (sign-off run)
      - the benches still used the column driver's and the bias's former ports
      - both benches on the new ports; 82.1, 82.5 and 81.5 degrees at tt, ss and ff
@@ -557,6 +586,7 @@ driver         2.0 min          tt; not run by CI
 reset          45 s             tt
 clock_leak     21 s             ff; not run by CI
 active         16.8 min         tt, 2.15 us, at reltol 2e-3
+wakeup         10.2 min         tt, 2.3 us at reltol 1e-2; 9.7 min at ss, 12.1 min at ff
 conversion     about 37 min     tt, 11.8 us at reltol 1e-2 (sign-off run)
 scan           about 40 min         11.8 us at reltol 1e-2, each corner
 =============  ===============  ==================================================
@@ -567,8 +597,21 @@ At reltol 2e-3 it took 236 s of analysis for 6,223 time points, 1,750 of them re
 drawn blocks as schematics took 220 s, so extraction is not the cost. The row now takes
 about 10,400 time points a microsecond against about 8,000 for the first cut, so halving the
 MOSFETs did not halve the time. At reltol 5e-3 the same profile took 130 s and at 1e-2
-94 s, and the whole-row benches run at 1e-2. That tolerance is the cost lever used here; the
-rejected points, from the sharp row-wide edges and the slew ramps, are the next one.
+94 s, and the whole-row benches run at 1e-2. That tolerance is the cost lever used here.
+
+A second profile, 0.6 us of the scan deck at tt on one thread, took 89.8 s of analysis for
+2,319 time points (429 rejected) and 13,598 Newton iterations. A third of the accepted points
+fall within 1 ns after a clock edge, where the breakpoints of the clock source and of the
+sequencer's output bridges restart the time step. The run did not change with trtol at 1 or
+14, itl4 at 30 or abstol at 1e-11 and 1e-10, so neither the truncation error nor Newton
+failures reject those points. Without device bypass it took 93.1 s against 67.3 s with it,
+gear took 60% longer than the trapezoidal rule, and the 59 kit buffers at the sequencer's
+outputs take about a fifth of the analysis (69.7 s with the bridges wired straight to the
+pins, a measurement only). A clock with tanh edges of the same 100 ps and no breakpoints
+cut the points to 1,510 and the analysis to 67.3 s, but the conversion bench then gave 3.23
+counts and a slope 27% short at tt (failures below), so the pulse source stays. The kit's
+MOSFET models use rbodymod = 1, three internal body nodes a device, which is why the row
+solves 6,458 equations for 1,065 MOSFETs.
 
 The sign-off run of cunpixrow.toml on the working tree before the last bench fixes took 45
 minutes of wall time and 174 CPU minutes on 8 cores, with the conversion bench as the

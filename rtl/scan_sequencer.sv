@@ -99,9 +99,10 @@ module scan_sequencer #(
             else reset_next[i] = '0;
         end
 
-        // the priming round releases each pixel after its own slot, a held row all at once
+        // the priming round releases each pixel after its own slot; in held mode only the held
+        // pixel is released, and the others stay in reset so that none floats towards -0.4 V
         if (!priming) reset_hold_next = reset_hold;
-        else if (held) reset_hold_next = '0;
+        else if (held) reset_hold_next = ~(16'b1 << column);
         else reset_hold_next = reset_hold & ~(16'b1 << column);
 
         for (int i = 0; i < 16; i++) rst_next[i] = reset_next[i] != '0 || reset_hold_next[i];
