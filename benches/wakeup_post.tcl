@@ -52,7 +52,8 @@ set clk_delay_ns [expr {$slot_ns + 1.0}]
 set first_ns [expr {$clk_delay_ns + ($first - 1) * $slot_ns}]
 puts "first_valid_cycles = [expr {($first_ns - $release_ns) / $cycle_ns}]"
 
-# settled packet: median of the packets in the last scan cycle
+# settled packet: median of the packets after the first valid scan cycle, whose packets all
+# start from the reset level; a single cycle can hold only one or two packets at ff
 set packets {}
 foreach record $records {
     lassign $record slot column start bit
@@ -61,8 +62,8 @@ foreach record $records {
         lappend packets [list $slot $column $packet]
     }
 }
-set late [lmap entry $packets {expr {[lindex $entry 0] > $last_slot - 16 ? [lindex $entry 2] : [continue]}}]
-if {[llength $late] < 3} { fail "too few packets in the last scan cycle to settle on" }
+set late [lmap entry $packets {expr {[lindex $entry 0] >= $first + 16 ? [lindex $entry 2] : [continue]}}]
+if {[llength $late] < 3} { fail "too few packets after the first valid scan cycle to settle on" }
 set late [lsort -real $late]
 set settled [lindex $late [expr {[llength $late] / 2}]]
 puts "packet_fc = [expr {$settled * 1e15}]"

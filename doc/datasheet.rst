@@ -167,8 +167,11 @@ rst are all low.
      - first decision of the first frame captured, bit_valid rises
      -
 
-During the wait every pixel's M2 is on and the latch stays precharged, which holds the
-column line at VDDA, so no M1 drain floats while a photodiode sits near −0.4 V. The wait
+During the wait every pixel's M2 is on and lclk_enable is low, so no M1 drain floats while
+a photodiode sits near −0.4 V. In this revision the clock generator still pulses lclk in
+every slot of the wait, because lclk_enable holds only one side of its lclk latch; the
+latch then evaluates and precharges the column line once a slot, and the decisions are
+discarded (design notes). The wait
 lasts 48 slots (WAKE_SLOTS). In the priming round that follows, each pixel's rst falls
 after the slot in which the scan passes it, and the decisions of that round are discarded.
 Frames start in the next round, and bit_valid stays low until then. A held row has a
@@ -267,9 +270,9 @@ them.
      - 3.04
      - 7.87
      - scan
-   * - first valid decision after release (scan cycles, signoff sim)
+   * - first valid decision after release (scan cycles)
      - 4.32
-     - 4.32
+     - no value
      - 4.32
      - wakeup
    * - VDDA power scanning at 50 MHz, gain 1 (mW)
@@ -308,3 +311,5 @@ them.
      -
      - packet_max
 
+The wake-up bench stops at ss with a time step too small about 107 ns after release, so
+it gives no figure there (design notes).

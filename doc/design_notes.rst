@@ -9,12 +9,12 @@ nothing has been extracted yet.
 M4 threshold
 ------------
 
-|Vtp| of pfet_01v8_lvt was measured at M4's size (W = 4 um, L = 1 um) and bias (source at
+\|Vtp\| of pfet_01v8_lvt was measured at M4's size (W = 4 um, L = 1 um) and bias (source at
 vrst = 1.30 V, well at VDDA, drain at 1.2 V) by ``signoff sim signoff/cunpixrow.toml vtp``,
 before M4 was sized. The constant-current figure is taken at 100 nA per square.
 
 ======  ====================  ====================  =================
-corner  |Vtp|, BSIM vth (V)   |Vtp|, 100 nA/sq (V)  overdrive at vrst
+corner  -Vtp, BSIM vth (V)    -Vtp, 100 nA/sq (V)   overdrive at vrst
 ======  ====================  ====================  =================
 tt      0.573                 0.586                 0.71 V
 ss      0.738                 0.744                 0.56 V
@@ -76,9 +76,12 @@ ff      17.91  9.36   4.62   2.07   0.890  0.384  0.162  0.0014
 ======  =====  =====  =====  =====  =====  =====  =====  ======
 
 The range at vthr is 1191, 2364 and 12673, with no reversal, and one gain 0 step lower
-(pd at vthr - 150 mV) no step reverses either. C_x is 7.2, 5.6 and 7.0 fF at gain 0 and
-2.8 to 3.4 fF at gain 3, and near zero at gain 7, whose packet is almost gone. The gain 0
-packet is 61 to 62% of Cox·W·L·(vrst - |Vtp|) (24.2 fC at tt, |Vtp| 0.563 V from a replica
+(pd at vthr - 150 mV) no step reverses either. C_x above vthr (pd at vthr + 30 mV) was
+7.2, 5.6 and 7.0 fF at gain 0 and 2.8 to 3.4 fF at gain 3, and near zero at gain 7, whose
+packet is almost gone. The bench now takes C_x between its two levels, vthr and one gain 0
+step below, where packets are requested, and drops the run above vthr: 5.0 fF at gain 0,
+2.6 fF at gain 3 and 0.02 fF at gain 7 at tt (packet bench, schematic, same packets). The gain 0
+packet is 61 to 62% of Cox·W·L·(vrst - \|Vtp\|) (24.2 fC at tt, \|Vtp\| 0.563 V from a replica
 of M4 in the same run). In the driver bench, where pd is held by a source through the
 transfer, the same packet is 20.7 fC at tt. Node A reaches 1.65 to 1.81 V in the transfer
 and is still 89 to 166 mV above node B when p3 falls: A rises with g4 through M4's gate
@@ -473,12 +476,13 @@ Design failures
        point, and the small reset current at ss and -20 C could not carry pd across it. The
        fb pins were only the first nodes to fail the convergence test. A lone photodiode
        charged with 5 uA from -0.4 V stalls at the same level
-     - the row bench's photodiodes have their sidewall folded into the area (131.9 um²,
-       perimeter 0), which keeps the capacitance of 130 um² and 46 um within 0.1% from 1.0
-       to 1.4 V at tt and ss. The wake-up bench now gives 4.32 scan cycles at tt, ss and ff
-       with 32, 30 and 24 rule violations; the same decks with the former photodiodes gave
-       4.32 cycles with 34 (tt) and 15 (ff) violations, and settled gain 3 packets of 1.02
-       and 1.83 fC against 1.06 and 2.15 fC now. The shift at ff is not explained yet
+     - open. With the row bench's photodiodes' sidewall folded into the area (131.9 um²,
+       perimeter 0, the capacitance of 130 um² and 46 um within 0.1% from 1.0 to 1.4 V at
+       tt and ss) the wake-up bench gave 4.32 scan cycles at tt, ss and ff with 32, 30 and
+       24 rule violations; the same decks with the former photodiodes gave 4.32 cycles with
+       34 (tt) and 15 (ff) violations, and settled gain 3 packets of 1.02 and 1.83 fC
+       against 1.06 and 2.15 fC. The shift at ff is not explained. The change is held back
+       with the lclk fix above, for the conversion and scan figures given there
    * - Conversion fit error 3.23 counts and slope 27% short at tt (conversion bench, after
        the row bench's clock source took tanh edges)
      - not separated by a run. The likely cause is that the sequencer sees clk through an
@@ -487,12 +491,31 @@ Design failures
        the clock generator takes from the analog clk
      - the pulse source was restored; the saving it promised (a third of the time points)
        needs a clock edge that both halves see at the same instant
+   * - Wake-up post script stopped with too few packets to settle on (wakeup bench, ff, with
+       the lclk fix)
+     - at ff the gain 3 packet is about 27% of the bench's light in a scan cycle, so the last
+       cycle held only two packets, and the figure came and went with the decisions
+     - the settled packet is the median of every packet after the first valid scan cycle
+       (with the lclk fix and the folded photodiodes, tt, ss, ff: 1.09, 0.34 and 1.86 fC,
+       33, 31 and 15 violations; without them at ff: 1.83 fC and 14 violations)
    * - lclk pulsed in every slot of the wake-up wait while lclk_enable was low (wakeup bench,
        tt and ss)
      - the enable held only q of the lclk latch clear, while the set pair (ne and nh) still
        pulled qb low, so lclk followed ne and nh
-     - a third NMOS gated by lclk_enable in the set stack and a PMOS that holds qb high
-       while disabled
+     - open. A third NMOS gated by lclk_enable in the set stack and a PMOS that holds qb
+       high while disabled keep lclk low (clock_start 0 faults at tt, ss and ff, lclk 9.52,
+       12.51 and 7.57 ns after clk). It is held back together with the photodiode change
+       below, because with both the conversion bench gave 1.90 counts and a slope 9.9%
+       short at tt and the scan bench 1.53 counts at ff (limits 1.5 counts), and 1.69
+       counts and 11.5% with the threshold filter of the scan_slope attempts added
+   * - g4 still 0.49 V above the gain 7 level when p1 falls (driver bench, ss, 15 checks of
+       16); open
+     - p2v rises in about 1.1 ns into sixteen 4 um lvt gates, the fb, p2v stack conducts only
+       once p2v is near VDDA, and it then pulls g4 at about 30 uA with 0.1 V of overdrive
+     - a transmission gate from g4 to vm4 behind a local fb and p2v gate (36 MOSFETs) settled
+       g4 to 0.3 mV at ss, but gain 6 became 98% of gain 5 at ss (packet_monotonic missed),
+       range fell to 351 at tt and the lvt PMOS leaked about 8 nA a driver at ff, so it was
+       not taken
    * - In held mode the fifteen pixels that are not held floated with sel and rst low, so a
        bright one could reach -0.4 V with its M1 drain floating (design review, C6)
      - the priming round of a held row released every rst at once
@@ -535,7 +558,32 @@ pixel held at vthr (6.79, 3.04 and 7.87 fC), so the counts span 1 to 12 at tt, b
 row's pixels take 9.66 fC a packet in the fitted frame, because they sit below vthr when
 their packets land and C_x adds to each, and the counts span only 3 to 10. The fitted slope
 falls a third short of the one the delivered packets predict. The first cut gave 39% at ff
-with its light set from the ss packet; one attempt so far.
+with its light set from the ss packet (first attempt).
+
+A run of the scan deck at ff that wrote pd, vthr and pixel 4's gates (ngspice on the deck
+that ``signoff sim`` wrote, 6.6 us, schematic) shows where the response is squeezed. In every
+precharge the latch's tail rises and couples through M1's Cgs onto every photodiode: pd4
+steps from 1.301 V to 1.357 V at the clock edge and returns when lclk rises, while M1r's
+gate, held by the bench's 10 kOhm and 0.8 pF, moves by 5 mV. The dim pixel 4 sat at 1.301
+to 1.307 V, below vthr, for 3 us without a packet, and the bright pixel 3 fell to 1.19 to
+1.22 V before its packets came. Both photodiodes also charge upwards by about 0.8 nA with no
+packet, a current from the pixel's side at 85 C. Over a frame the dim pixels take about
+25 fC more than their light and the bright ones about 5 fC less, which is the 33% slope.
+
+The second attempt gave M1r's gate the photodiode's own impedance, so that the tail's kick
+lands on both inputs alike: an RC between vthr and M1r (1.3 MOhm and 150 fF as ideal
+elements in a copy of the ff deck, 11.8 us). It gave 1.36 counts and 40.6% at ff, worse, so
+it was not taken. A product version (res_xhigh_po of about 1 MOhm and a MIM capacitor of
+the photodiode's 115 fF, between the vthr pin and M1r), run with the lclk fix and the folded
+photodiodes of the design failures above (``signoff sim``, schematic), gave scan 0.79, 0.63
+and 1.46 counts with scan_slope 5.0%, 2.3% and 15.6% at tt, ss and ff, but conversion 1.69
+counts and a slope 11.5% short at tt, while a copy of the conversion deck with the same
+filter had given 0.95 counts and 8.3%. So the fit figures of these benches move by more than
+half a count between netlists that differ only in where the filter sits, and the filter was
+set aside with the lclk fix (third attempt, 15.6% at ff). The ideal filter made ff worse and
+the product filter made it better, so the kick does not act through the reference's
+capacitance alone; the part of it that depends on pd (M1's Cgs and the drain node between
+M1 and M2) is the next suspect.
 
 The next step for gain_mismatch is to end p3 with margin that covers the ramp's spread (a detector tripping
 near VDDA, or larger slew units that match the replica), and to make the transfer complete
@@ -577,18 +625,18 @@ bench          CPU              note
 =============  ===============  ==================================================
 vtp            1 s              tt
 latch          1.6 min          tt; threshold bisection on the extracted latch and row
-packet         13.3 min         tt; three transients (pd at vthr, +30 mV, -150 mV)
-packet_max     1.1 min          tt, one sample; 30 samples take 33 CPU minutes
+packet         5.8 min          tt; two transients (pd at vthr and vthr - 150 mV)
+packet_max     21 min           tt, 30 samples; packet 8 slots in (was 12)
 buffer_loop    26 s             tt
 bias_start     4 s              tt
-clock_start    about 8 min      tt, 0.1 ns maximum step (4.1 min at 0.5 ns)
+clock_start    4.3 min          tt, 0.1 ns maximum step
 driver         2.0 min          tt; not run by CI
 reset          45 s             tt
 clock_leak     21 s             ff; not run by CI
 active         16.8 min         tt, 2.15 us, at reltol 2e-3
-wakeup         10.2 min         tt, 2.3 us at reltol 1e-2; 9.7 min at ss, 12.1 min at ff
-conversion     about 37 min     tt, 11.8 us at reltol 1e-2 (sign-off run)
-scan           about 40 min         11.8 us at reltol 1e-2, each corner
+wakeup         8.5 min          tt, 2.3 us at reltol 1e-2 with gear; 7.9 min at ss
+conversion     35.5 to 39 min   tt, 11.8 us at reltol 1e-2
+scan           35 to 36 min     11.8 us at reltol 1e-2, each corner
 =============  ===============  ==================================================
 
 A profile of 0.6 us of the active bench at tt (``rusage all``) shows where the time goes.

@@ -19,10 +19,10 @@ First review
      - fix
      - covered by
    * - R1
-     - gain 0 at tt: M4 as pfet_01v8 has |Vtp| of about 1.1 V, leaving 0.1 V of overdrive
+     - gain 0 at tt: M4 as pfet_01v8 has \|Vtp\| of about 1.1 V, leaving 0.1 V of overdrive
        and a 1.7 fC packet with 3.5% mismatch
      - serious
-     - M3 to M5 are pfet_01v8_lvt, vrst is 1.30 V, M4 is 4 um by 1 um; |Vtp| measured
+     - M3 to M5 are pfet_01v8_lvt, vrst is 1.30 V, M4 is 4 um by 1 um; \|Vtp\| measured
        before sizing (design notes)
      - vtp bench at every corner; packet bench (gain 0 packet at every corner);
        gain_mismatch row through packet_max
@@ -150,7 +150,7 @@ this revision of the row does about each finding.
      - g4 rises at a slew set by a bias current while M5 is on; p3 ends from a replica of
        that ramp
      - packet bench (node A's highest voltage, V_A - V_B when p3 falls, the gain 0 packet
-       against Cox·W·L·(vrst - |Vtp|)); driver bench
+       against Cox·W·L·(vrst - \|Vtp\|)); driver bench
    * - C3
      - tt, gain 0: the fill ends 7 mV short of vrst when M3 opens
      - serious
@@ -206,8 +206,9 @@ this revision of the row does about each finding.
      - the wake-up wait runs lclk with floating M1 drains
      - serious
      - lclk_enable rises only at the end of the wait, and every pixel is selected during
-       it while the latch stays precharged
-     - wakeup bench at every corner
+       it. The clock generator still pulses lclk in the wait, because the enable holds
+       only one side of its lclk latch; the fix is run and held back (design notes)
+     - wakeup bench at every corner; open at ss (signoff/pending)
    * - V5
      - the device and CPU budget does not close with 48-device drivers
      - minor

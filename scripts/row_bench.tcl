@@ -49,12 +49,9 @@ foreach prefix {sel_in fb rst} { puts "+ [join [names $prefix]]" }
 puts "+ [join [names tsel 7 1]] q qb vdda 0 analog_row"
 puts ""
 puts "* photodiodes with photocurrent and dark current, charge into each through an ammeter"
-puts "* the sidewall is folded into the area because ngspice steps the sidewall charge by about 0.6 fC"
-puts "* where the junction passes 0.1 V forward, and a photodiode released from -0.4 V must cross it."
-puts "* 131.9 um2 without perimeter has the capacitance of 130 um2 and 46 um within 0.1% from 1.0 to 1.4 V"
 for {set i 0} {$i < 16} {incr i} {
     puts "vcharge$i pd$i diode$i 0"
-    puts "xdiode$i 0 diode$i sky130_fd_pr__diode_pw2nd_05v5 area=131.9 perim=0"
+    puts "xdiode$i 0 diode$i sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46"
     puts "blight$i diode$i 0 i={iph$i}*v(light_scale)"
     puts "idark$i diode$i 0 {idark}"
 }

@@ -24,15 +24,15 @@ The circuits are hand-written SPICE subcircuits on the SKY130 PDK (spice/, one b
 
 ## Results
 
-Every figure below was simulated on this revision. Those marked "run" come from `signoff run signoff/cunpixrow.toml` on the working tree before its last bench fixes (45 minutes of wall time on 8 cores); buffer_stability and the scan rows come from `signoff sim signoff/cunpixrow.toml BENCH --corner C` runs after those fixes, because the run had used the former ports of the buffer bench and a scan probe that read its own leakage. The wake-up rows come from `signoff sim` runs after the row bench's photodiodes took their sidewall into the area, which let the wake-up bench finish at ss. The active, conversion, powerdown and scan figures were simulated with the former photodiodes (130 um² with 46 um of perimeter). The clean-clone CI run of the commit is recorded in doc/design_notes.rst. pixel_row and the latch are drawn, and every bench that holds them simulates their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads. The model is not built yet. The limits are the specification's.
+The figures below come from simulations of the netlists of this revision. Those marked "run" come from a `signoff run signoff/cunpixrow.toml` of the same whole-row netlists and benches (an earlier commit; the clean-clone CI run of commit 7142bfd gave the same figures), and those marked "signoff sim" from `signoff sim signoff/cunpixrow.toml BENCH --corner C` runs of this revision where a bench changed. The clean-clone CI run of this revision is recorded in doc/design_notes.rst. pixel_row and the latch are drawn, and every bench that holds them simulates their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads. The model is not built yet. The limits are the specification's.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
 | latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 2.01 ns | | run, latch and pixel_row extracted | met |
 | packet_range (gain 0 over gain 7, pd at vthr) | at least 100 | 1191 | 2364 | 12673 | run, schematic | met |
 | packet_monotonic (adjacent gains not 10% apart) | 0 | 0 | 0 | 0 | run, schematic | met |
-| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 4.07% | | | run, schematic | open, three attempts |
-| wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | 4.32 | 4.32 | signoff sim | met |
+| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 4.36% | | | signoff sim, schematic | open, three attempts |
+| wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | no value | 4.32 | run | open at ss |
 | powerdown_current (VDDA, entered from scanning) | at most 200 nA, ff, extracted | | | 32.5 nA | run, latch and pixel_row extracted | met; the rest of the row is not drawn |
 | active_power (VDDA) | at most 0.5 mW, tt | 0.347 mW | | | run | met |
 | snr | at least 44 dB, model | | | | | not built |
@@ -53,7 +53,7 @@ The project adds rows of its own, which guard the main function against a respon
 |---|---|---|---|---|---|---|
 | conversion_slope (fitted slope against N·T/Q) | at most 10% | 7.8% | | | run | met |
 | scan_slope | at most 10% | 7.0% | 8.1% | 33.3% | signoff sim | open at ff |
-| wakeup_rules (violations from the first valid decision on) | 0 | 32 | 30 | 24 | signoff sim | open |
+| wakeup_rules (violations from the first valid decision on) | 0 | 33 | no value | 14 | signoff sim | open |
 | reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.24 mV | 1.14 mV | 0.06 mV | run | met |
 
 The drawn blocks have configurations of their own (kind analog), whose rows are the project's because no locked limits file covers them.
