@@ -672,3 +672,12 @@ took 55.7 minutes of wall time and 293 CPU minutes. Its verdicts were SIGNOFF OP
 cunpixrow (every failing item on signoff/pending) and SIGNOFF PASS for latch and pixel_row.
 signoff starts the benches in the order of the locked rows, so the three scan runs, about
 40 CPU minutes each, began about 12 minutes in and set the length of the run.
+
+The clean-clone run of ``bash .ci/run`` on commit 5ee8bb5, with an empty HOME on 8 cores,
+took 54.3 minutes of wall time and 290 CPU minutes (289 user, 1.3 system), against 45 and
+150. Its verdicts were SIGNOFF OPEN for cunpixrow (every failing item on signoff/pending)
+and SIGNOFF PASS for latch and pixel_row, with 20 script tests passed. Its figures at the
+worst corner of each row are those of the README: conversion 1.24 counts, scan 1.31 counts,
+gain_mismatch 4.36%, powerdown 32.5 nA, active 0.347 mW. The cuts to the packet benches did
+not show in the total, because the three scan runs took about 40 CPU minutes each there
+against 35 to 36 alone.
