@@ -199,7 +199,8 @@ ivtp vtp_gate 0 100n
 save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g5_l) v(vrst_pixel) v(vtp_gate)
 let levels = vector(2)
 let levels[0] = vthr_level
-let levels[1] = vthr_level - 150m
+let low_step = 150m
+let levels[1] = vthr_level - low_step
 let q = vector(16)
 let nodes = vector(7)
 let starts = vector(8)
@@ -263,9 +264,9 @@ let low_q0_fc = q[8]
 let low_q3_fc = q[11]
 let low_q7_fc = q[15]
 * C_x: the packet's fall per volt of pd, between the two levels
-let cx0_ff = (q[8] - q[0])/150m
-let cx3_ff = (q[11] - q[3])/150m
-let cx7_ff = (q[15] - q[7])/150m
+let cx0_ff = (q[8] - q[0])/low_step
+let cx3_ff = (q[11] - q[3])/low_step
+let cx7_ff = (q[15] - q[7])/low_step
 
 * no range unless the gain 7 packet is positive
 let range_ratio = 0

@@ -14,7 +14,7 @@ set shown {
     vtp {vtp_cc}
 }
 
-proc read_log {path} {
+proc read_log {path bench corner} {
     set run [dict create status "" cpu "" figures {} rows {}]
     set channel [open $path]
     set user ""
@@ -33,7 +33,7 @@ proc read_log {path} {
     close $channel
 
     # signoff sim shortens its line of figures, so they are read from the deck's own log
-    if {[dict exists $run folder] && [regexp {([^/]+)\.([^./]+)\.log$} $path -> bench corner]} {
+    if {[dict exists $run folder]} {
         set deck_log [file join [dict get $run folder] $bench $corner run.log]
         if {[file readable $deck_log]} {
             set channel [open $deck_log]
@@ -68,7 +68,7 @@ foreach path $argv {
         puts stderr "crossings: no figures are chosen for bench $bench"
         exit 2
     }
-    if {[catch {read_log $path} run]} {
+    if {[catch {read_log $path $bench $corner} run]} {
         puts [format "%-12s %-12s %-5s %6s  %s" $bench $corner - - "no log"]
         incr failures
         continue

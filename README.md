@@ -31,7 +31,7 @@ The figures below come from simulations of the netlists of this revision. Those 
 | latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 2.01 ns | | run, latch and pixel_row extracted | met |
 | packet_range (gain 0 over gain 7, pd at vthr) | at least 100 | 1191 | 2364 | 12673 | run, schematic | met |
 | packet_monotonic (adjacent gains not 10% apart) | 0 | 0 | 0 | 0 | run, schematic | met |
-| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 4.36% | | | signoff sim, schematic | open, three attempts |
+| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 4.36% | | | CI run of 5ee8bb5, schematic | open, three attempts |
 | wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | no value | 4.32 | run | open at ss |
 | powerdown_current (VDDA, entered from scanning) | at most 200 nA, ff, extracted | | | 32.5 nA | run, latch and pixel_row extracted | met; the rest of the row is not drawn |
 | active_power (VDDA) | at most 0.5 mW, tt | 0.347 mW | | | run | met |
@@ -53,7 +53,7 @@ The project adds rows of its own, which guard the main function against a respon
 |---|---|---|---|---|---|---|
 | conversion_slope (fitted slope against N·T/Q) | at most 10% | 7.8% | | | run | met |
 | scan_slope | at most 10% | 7.0% | 8.1% | 33.3% | signoff sim | open at ff |
-| wakeup_rules (violations from the first valid decision on) | 0 | 33 | no value | 14 | signoff sim | open |
+| wakeup_rules (violations from the first valid decision on) | 0 | 33 | no value | 14 | CI run of 5ee8bb5, schematic | open |
 | reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.24 mV | 1.14 mV | 0.06 mV | run | met |
 
 The drawn blocks have configurations of their own (kind analog), whose rows are the project's because no locked limits file covers them.
