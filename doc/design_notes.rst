@@ -681,3 +681,24 @@ worst corner of each row are those of the README: conversion 1.24 counts, scan 1
 gain_mismatch 4.36%, powerdown 32.5 nA, active 0.347 mW. The cuts to the packet benches did
 not show in the total, because the three scan runs took about 40 CPU minutes each there
 against 35 to 36 alone.
+
+The sign-off run's own logs of that CI run give each bench's share. The three scan runs and
+the conversion run took 2,550 to 2,683 s each, together about 175 of the 290 CPU minutes.
+The thirty packet_max samples took 34 to 49 s each (about 22 minutes), the three packet runs
+about 24 minutes, the three clock_start runs about 22 minutes and the wake-up runs about 26
+minutes. Every whole-row run spends about 50 s before its transient in subcircuit and
+parameter expansion of the kit's MOSFET wrappers (``rusage all``: 39.6 s expansion and 10.8 s
+parsing for a deck of 232,725 lines).
+
+A fourth attempt at the whole-row time looked at the breakpoints themselves. Runs of the
+first 2.2 us of the scan deck at tt (the deck that the sign-off run wrote, in ngspice alone
+without the configuration's num_threads, so on ngspice's default of two threads, figures not
+compared) gave 10,502 time points, 2,255 of them rejected, and 468 s of
+analysis. In steady scanning there are about 83 accepted points a slot, 29% of them in the
+half nanosecond after each clock edge. ``.options minbreak`` at 50 ps and 200 ps changed
+nothing (the same 10,502 points), 300 ps clock edges instead of 100 ps cut the analysis by 4%,
+and 300 ps edges on the sequencer's output bridges by 2%. Neither was taken, because neither
+brings the run near its budget, and the edges are the bench's real-edge sources. The time
+points follow the row's own switching (nine row-wide lines and the latch in every slot), not
+the sources' breakpoints, so the CI budget of 150 CPU minutes is not reachable with this
+row by simulator settings. It stays listed with these four attempts.

@@ -103,9 +103,9 @@ Second review
      - at one third of full scale the count rounds up by the starting offset, so the
        error is 0.67 count and the SNR 42 dB
      - serious
-     - not built yet: the SNR script and the model come later, with the count defined as
-       ones minus a fixed half count
-     - listed in signoff/pending
+     - fixed in the count convention: a frame's count is its ones less half a count, in
+       scripts/count.tcl for the conversion and scan benches and in scripts/snr.tcl
+     - tests of both scripts (make test); the snr row comes with the model
    * - S4
      - the wake-up figure ignored bit_valid, so a late or early valid flag passed
      - serious

@@ -60,7 +60,18 @@ proc stream::frames {records samples} {
     return $frames
 }
 
-# ones among the samples of frame k of every pixel
+# A frame's count is its ones less half a count. An incremental modulator that starts each
+# frame below threshold leaves between N x and N x + 1 ones, so the half count centres the
+# quantization error on the ideal count N x.
+proc stream::count {frame} {
+    set ones 0
+    foreach record $frame {
+        incr ones [lindex $record 3]
+    }
+    return [expr {$ones - 0.5}]
+}
+
+# count of frame k of every pixel
 proc stream::counts {records samples {frame 0}} {
     set frames [frames $records $samples]
     set counts {}
@@ -68,11 +79,7 @@ proc stream::counts {records samples {frame 0}} {
         if {![dict exists $frames $column] || [llength [dict get $frames $column]] <= $frame} {
             error "pixel $column: the stream ends before frame $frame is complete"
         }
-        set count 0
-        foreach record [lindex [dict get $frames $column] $frame] {
-            incr count [lindex $record 3]
-        }
-        lappend counts $count
+        lappend counts [count [lindex [dict get $frames $column] $frame]]
     }
     return $counts
 }
