@@ -78,6 +78,8 @@ let power_sum = 0
 let runs = 0
 let delay_up = -1
 let delay_down = -1
+let rise_od = -1
+let fall_od = -1
 
 * search range check
 while index < 2
@@ -163,6 +165,34 @@ if qlevel < half
 end
 let power_sum = power_sum - current * 2 * half
 let runs = runs + 1
+
+* delay against overdrive, the slower of the two directions
+foreach overdrive 2 10 20 50
+  let rise_od = -1
+  let fall_od = -1
+  let level = threshold + 0.1
+  let test = threshold - $overdrive * 1e-3
+  alterparam pdfirst = $&level
+  alterparam pdtest = $&test
+  reset
+  tran 10p 30n
+  let rise_delay = -1
+  meas tran rise_delay trig v(lclk) val=$&half td=17n rise=1 targ v(q) val=$&half td=17n rise=1
+  let rise_od = rise_delay
+  let level = threshold - 0.1
+  let test = threshold + $overdrive * 1e-3
+  alterparam pdfirst = $&level
+  alterparam pdtest = $&test
+  reset
+  tran 10p 30n
+  let fall_delay = -1
+  meas tran fall_delay trig v(lclk) val=$&half td=17n rise=1 targ v(q) val=$&half td=17n fall=1
+  let fall_od = fall_delay
+  if (rise_od > 0) and (fall_od > 0) and (resolved > 0)
+    let delay_ns_od$overdrive = 1e9 * max(rise_od, fall_od)
+    print delay_ns_od$overdrive
+  end
+end
 
 * figures
 if (delay_up > 0) and (resolved > 0)

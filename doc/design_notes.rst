@@ -702,3 +702,14 @@ brings the run near its budget, and the edges are the bench's real-edge sources.
 points follow the row's own switching (nine row-wide lines and the latch in every slot), not
 the sources' breakpoints, so the CI budget of 150 CPU minutes is not reachable with this
 row by simulator settings. It stays listed with these four attempts.
+
+Planted faults
+--------------
+
+The second circuit fault (tests/faults/ladder_tap_select.patch) wires the gain 6 select
+switches of the ladder to tap 5, a copy-and-paste slip. In the packet bench at tt (``signoff
+sim``, schematic) it moved the gain 6 packet from 0.113 fC to 0.235 fC, 95% of the gain 5
+packet, and gave one reversal, so packet_monotonic fails. The model takes its packet at each
+gain from the same ladder. A first candidate, the tap 6 to tap 5 segment drawn at 17.9 um
+instead of 179 um, left gain 6 at 90.1% of gain 5 at tt, caught only by 0.1%, and was not
+taken.
