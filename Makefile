@@ -1,7 +1,7 @@
 BUILD := build
 COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl layout plot conversion test clean crossings
+.PHONY: all rtl layout plot conversion test clean crossings flow figures datasheet-plots model-records
 
 GENERATED := spice/pixel_row.spice spice/analog_row.spice benches/sequencer_io.spice benches/sequencer_cosim.sv benches/row_bench.spice
 
@@ -52,9 +52,14 @@ conversion: all
 
 test: all
 	tclsh tests/run.tcl
+	tclsh tests/model.tcl
 
 clean:
 	rm -rf $(BUILD)
+
+# the scan sequencer through the kit's OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 spice/analog_row.spice: scripts/analog_row.tcl
 	tclsh $< > $@
@@ -84,3 +89,27 @@ $(BUILD)/crossings/%.log: benches/$$(basename $$*).sp benches/crossings.toml sig
 	  signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 	  -D crossing=$(subst .,,$(suffix $*)) > $@.tmp 2>&1 || status=$$?; \
 	echo "exit = $$status" >> $@.tmp; cat $@.time >> $@.tmp; rm -f $@.time; mv $@.tmp $@
+
+# datasheet plots: figures collects from the sign-off run in build/signoff/cunpixrow (RUN
+# names it), and datasheet-plots draws them from the collected file with matplotlib
+PLOT_PYTHON ?= python3
+RUN ?= an unnamed sign-off run
+
+figures:
+	mkdir -p doc/plots
+	$(PLOT_PYTHON) doc/plots.py collect "$(RUN)" $(BUILD)/signoff/cunpixrow > doc/plots/figures.txt.new
+	mv doc/plots/figures.txt.new doc/plots/figures.txt
+
+datasheet-plots:
+	$(PLOT_PYTHON) doc/plots.py plot doc/plots/figures.txt doc
+
+# records of the model too long for CI, from the parameters of a characterisation at tt
+MODEL_PARAMS ?= $(BUILD)/model_tt/spec/model/tt/model.params
+
+$(BUILD)/model_tt/spec/model/tt/model.params: | all
+	signoff sim signoff/cunpixrow.toml model --corner tt --out $(BUILD)/model_tt
+
+model-records: $(MODEL_PARAMS) rtl/scan_sequencer.sv model/cunpixrow_model.sv model/model_tb.sv model/runs.tcl model/records.tcl
+	mkdir -p $(BUILD)/model_records
+	tclsh model/records.tcl $(MODEL_PARAMS) $(BUILD)/model_records
+	cat $(BUILD)/model_records/records.txt

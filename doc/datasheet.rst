@@ -8,10 +8,58 @@ once every 320 ns, and when it is lower the pixel's charge-packet DAC returns on
 of positive charge. The number of packets in a frame of N samples is the pixel's count.
 The pixels hold no amplifier and draw no static current.
 
-All figures in this datasheet are simulated at the typical corner unless a corner is named.
-pixel_row and the latch are drawn, and every bench that holds them simulates their
-extracted netlists (capacitance only); the other blocks are schematics with estimated wire
-loads. Each table says which. None comes from the model, which is not built yet.
+.. code-block:: text
+
+     photodiodes pd0..pd15            vrst                vthr
+          |                            |                   |
+    +-----v----------------------------v-+  col, tail  +---v----------+ outp, outn +----------+
+    | pixel_row  16 x (M1 M2 | M3 M4 M5) |------------>| latch        |----------->| sr_latch |--> q
+    +-----^------------------------------+             | (ref. half)  |            +----------+
+          | sel, g3, g4, g5 per pixel                  +------^-------+
+    +-----+---------------------+  row-wide lines             | lclk
+    | column_driver x16         |<------------------ clock_generator <-- clk, enables
+    +-----^-------------^-------+                             ^
+          | vm4         | sel_in, fb, rst                     | islew
+    +-----+--------+    +<-- scan_sequencer (VDDD)       +----+----+
+    | level_buffer |<-- ladder <-- tsel1..7              |  bias   |
+    +--------------+                                     +---------+
+
+Every figure below names its corner, its view (schematic with estimated wire loads,
+extracted, or model) and the run that made it. pixel_row and the latch are drawn, and every
+bench that holds them simulates their extracted netlists (capacitance only); the other
+blocks are schematics with estimated wire loads.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 25 40
+
+   * - quantity
+     - range
+     - note
+   * - VDDA, VDDD
+     - 1.71 to 1.89 V
+     - 1.8 V devices only; the corners pair 1.71 V with -20 C and 1.89 V with 85 C
+   * - temperature
+     - -20 to 85 C
+     -
+   * - clk
+     - 50 MHz
+     - one slot of 20 ns, sixteen slots a scan cycle of 320 ns
+   * - vrst
+     - 1.30 V
+     - reset and fill level, from a source of at most 200 Ohm with 0.8 pF at the pin
+   * - vthr
+     - vrst + 20 mV
+     - latch threshold, through 10 kOhm with 0.8 pF at the pin
+   * - photodiode
+     - 120 to 150 fF at 1.3 V
+     - pw2nd junction of about 130 um² (bench model), dark current 1 pA in the benches
+   * - full scale
+     - one gain 0 packet per 320 ns
+     - 46.5 nA for the 14.9 fC gain 0 packet at tt; in held mode one packet per 20 ns
 
 Pins
 ----
@@ -56,6 +104,59 @@ The analog macro (spice/analog_row.spice) has these pins. The scan sequencer
    * - vdda, vss
      - supply
      - 1.71 to 1.89 V
+
+The scan sequencer (rtl/scan_sequencer.sv) has these ports. It is synthesised with the
+kit's standard cells and runs on VDDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 10 57
+
+   * - port
+     - width
+     - direction
+     - function
+   * - clk
+     - 1
+     - in
+     - slot clock, 50 MHz
+   * - rst_n
+     - 1
+     - in
+     - asynchronous reset; the row starts powered down and wakes up
+   * - power_down
+     - 1
+     - in
+     - 1 = power-down, synchronised in two stages
+   * - q
+     - 1
+     - in
+     - decision of the slot, from the SR latch
+   * - gain
+     - 3
+     - in
+     - packet setting, 0 = largest
+   * - osr
+     - 3
+     - in
+     - frame length 16·2^osr samples (osr 0 to 4, 4 after reset)
+   * - hold, hold_column
+     - 1, 4
+     - in
+     - held mode and its pixel
+   * - sel, fb, rst
+     - 16 each
+     - out
+     - to sel_in, fb and rst of the row
+   * - analog_enable, lclk_enable, phase_enable, gain0, tsel
+     - 1, 1, 1, 1, 7
+     - out
+     - to the row
+   * - bit_out, bit_column, bit_valid, frame_start
+     - 1, 4, 1, 1
+     - out
+     - decision stream: one decision a slot, frame_start on the first sample of
+       bit_column's frame
 
 Operation
 ---------
@@ -135,7 +236,12 @@ slots. The other fifteen pixels stay in reset for as long as the row is held, so
 them floats towards the forward-bias level of a bright photodiode. Entering or leaving held
 mode resets all sixteen pixels through the wake-up wait below.
 
-In power-down the enables are low: nothing on VDDA toggles although clk keeps running,
+Power modes and wake-up
+-----------------------
+
+The row has two modes. Scanning, it draws its VDDA power from the clock generator, the
+level buffer, the ladder and the bias, and the pixels draw no static current. In power-down
+the enables are low: nothing on VDDA toggles although clk keeps running,
 the latch stays precharged and the drivers hold every gate at its off level. sel, fb and
 rst are all low.
 
@@ -177,6 +283,20 @@ after the slot in which the scan passes it, and the decisions of that round are 
 Frames start in the next round, and bit_valid stays low until then. A held row has a
 priming round of one slot on the held pixel, after which its rst falls and the others'
 stay high.
+
+.. image:: wakeup.png
+   :alt: wake-up sequence
+
+Count convention
+----------------
+
+A pixel's count is the number of ones among the N samples of one frame, less half a count.
+Each frame starts from a reset below the threshold, so an incremental modulator leaves
+between N·x and N·x + 1 ones for a light x of full scale, and the half count centres the
+quantization error on the ideal count N·x. The count script (scripts/count.tcl), the
+conversion and scan benches and the SNR script (scripts/snr.tcl) use this convention. The
+conversion and scan fits are not changed by it, because a constant offset drops out of a
+least-squares line.
 
 Packet and gain
 ---------------

@@ -482,7 +482,14 @@ Design failures
        24 rule violations; the same decks with the former photodiodes gave 4.32 cycles with
        34 (tt) and 15 (ff) violations, and settled gain 3 packets of 1.02 and 1.83 fC
        against 1.06 and 2.15 fC. The shift at ff is not explained. The change is held back
-       with the lclk fix above, for the conversion and scan figures given there
+       with the lclk fix above, for the conversion and scan figures given there. Run apart
+       (``signoff sim``, schematic), the folded photodiodes alone gave conversion 0.89 counts
+       (slope 8.4%) at tt and scan 1.51 counts (slope 31.9%) at ff, and the lclk fix alone
+       gave conversion 1.93 counts (slope 10.3%) and scan 1.88 counts (slope 24.4%) at ff.
+       Both moved single pixels' counts by one or two, the dimmest most (pixel 9 of the
+       conversion bench from 4 to 2 counts with the lclk fix), so the fit figures are set by
+       the frame's starting offset of each pixel, which the latch's kick on the floating
+       photodiodes makes depend on the row's state when frames start
    * - Conversion fit error 3.23 counts and slope 27% short at tt (conversion bench, after
        the row bench's clock source took tanh edges)
      - not separated by a run. The likely cause is that the sequencer sees clk through an
@@ -584,6 +591,20 @@ set aside with the lclk fix (third attempt, 15.6% at ff). The ideal filter made 
 the product filter made it better, so the kick does not act through the reference's
 capacitance alone; the part of it that depends on pd (M1's Cgs and the drain node between
 M1 and M2) is the next suspect.
+
+A reading of the same diagnostic run, not yet checked by a run of its own, points at the
+reference's 10 kOhm. The tail's rise in precharge kicks every photodiode up by about 56 mV at
+ff and M1r's gate by the same, but M1r's gate decays back to vthr through 10 kOhm and 107 fF
+(1.07 ns) during the 10 ns of precharge, while the photodiode has no such path. When lclk
+rises and the tail falls, pd returns to its level and M1r's gate drops about 56 mV below vthr
+and recovers only within the decision. The pixel then reads high by up to the kick, which
+matches the dim pixel that sat 15 mV below vthr for 3 us without a packet. A threshold that
+sits low lets pd fall further before its packet, and a packet grows by C_x for every volt
+that pd sits lower, so bright pixels get larger packets and fewer counts, which is the
+squeeze. Both attempts with a larger resistance kept a reference whose mean is pinned to
+vthr over the slot, so they moved the same offset rather than removing it. Removing the
+kick itself (a tail precharged to a level that keeps M1's channel, or a tail that does not
+swing the full supply) is the candidate for the next attempt; it changes the drawn latch.
 
 The next step for gain_mismatch is to end p3 with margin that covers the ramp's spread (a detector tripping
 near VDDA, or larger slew units that match the replica), and to make the transfer complete

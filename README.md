@@ -42,10 +42,12 @@ The figures below come from simulations of the netlists of this revision. Those 
 | buffer_stability (phase margin) | at least 60 deg | 82.1 | 82.5 | 81.5 | signoff sim, schematic | met |
 | clock_startup (faults) | 0 | 0 | 0 | 0 | run | met |
 | bias_startup (settling) | at most 1000 ns | 104 ns | 140 ns | 87 ns | run | met |
-| logic_bench, logic_reset | 0 | | | | | not built |
-| flow_routing, flow slack rows | 0, at least 0 ns | | | | | not built |
+| logic_bench, logic_reset (check failures, unknown outputs after reset) | 0 | 0, 0 | | | signoff sim, RTL in Icarus around the row model | met |
+| flow_routing, flow slack rows (5% derate) | 0, at least 0 ns | 0 violations, setup 3.589 and 4.634 ns, hold 0.571 and 0.117 ns (slow, fast) | | | signoff sim, routed | met |
 | scan_100mhz (stretch) | at most 1.5 counts, ss, extracted | | | | | not built |
 | model_dynamic_range (stretch) | at least 90 dB | | | | | not built |
+
+The scan sequencer runs on VDDD, so it is not part of the VDDA rows. The flow times it with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.69 mW with the slow Liberty and 1.05 mW with the fast one. The leakage is 8.5 nW with the fast Liberty and 11.6 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C (flow bench, routed).
 
 The project adds rows of its own, which guard the main function against a response that is flat or squeezed, the wake-up figure against a late or early valid flag, and the frame-end reset against a residue.
 
@@ -82,7 +84,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make conversion` | builds the sequencer and the generated netlists, then runs the main job: the conversion bench at tt, printing the sixteen counts and the fit error |
 | `make layout` | draws pixel_row and the latch with Magic into build/layout (GDS is never committed) |
 | `make plot` | draws the layout plots in doc/ from the GDS with KLayout |
-| `make test` | passes the tests of the count, fit and MOSFET-count scripts (the command that CI runs) |
+| `make flow` | runs the scan sequencer through the kit's OpenROAD flow on two threads in build/flow, and prints route violations, the slack at the slow and fast corners with a 5% derate, power and leakage (8 minutes) |
+| `make test` | passes the tests of the count, fit and MOSFET-count scripts and of the real-number model (the command that CI runs) |
+| `make model-records` | characterises the row at tt once (the model bench, about 22 CPU minutes), then runs the model alone for the records that CI does not make: counts against light at every gain, SNR against light at gain 0 and the dynamic range, written to build/model_records/records.txt |
 | `make -j2 crossings` | runs each block's shortest bench at the five corner crossings of benches/crossings.toml, outside CI, and prints their figures and rows (62 CPU minutes, 31 minutes on two cores) |
 | `bash .ci/run` | CI: builds from source, runs `make test` and `signoff run` on every configuration in signoff/ |
 
@@ -95,6 +99,8 @@ The configuration is signoff/cunpixrow.toml. It includes signoff/cunpixrow.limit
 | spice/ | one leaf block a file, and analog_row.spice, which wires them with estimated wire loads where the row is not drawn |
 | benches/ | ngspice decks, one a row or a few, with their post scripts and the co-simulation wrapper |
 | rtl/ | scan_sequencer.sv |
+| tb/ | the sequencer's testbench around the row model, its reset test, and run.tcl, which runs both |
+| flow/ | configuration, constraints and run script of the sequencer's OpenROAD flow |
 | scripts/ | the count, fit and MOSFET-count scripts (product code) and the generators of the repetitive netlists |
 | layout/ | the Magic scripts that draw pixel_row and the latch, and the plot script |
 | signoff/ | cunpixrow.toml, the copied lock, pending (the list of open items), and pixel_row.toml and latch.toml for the drawn blocks |
