@@ -305,7 +305,7 @@ The packet is set by M4's gate level while its channel is filled. Gain 0 puts th
 VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
 vrst, through the level buffer.
 
-.. list-table:: Packets with pd at vthr, in fC (packet bench, sign-off run, schematic)
+.. list-table:: Packets with pd at vthr, in fC (packet bench, CI run of 2e0687e, schematic)
    :header-rows: 1
 
    * - gain
@@ -345,91 +345,297 @@ vrst, through the level buffer.
      - 0.0049
      - 0.0014
 
+.. image:: packet_gain.png
+   :alt: packet against gain at each corner
+
 The ladder's taps are 0.311, 0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder
 bench), and its top follows the replica to 0.867 V at ss and 1.238 V at ff. The gain 7
 packet is far smaller than the plan's 1/100 to 1/200 of gain 0, because the transfer is not
 yet complete at the highest taps.
 
+Real-number model
+-----------------
+
+model/cunpixrow_model.sv is a SystemVerilog real-number model of the row with the pins of
+the analog macro that the sequencer drives (clk, the enables, gain0, tsel, sel, fb and rst)
+and q. Each photodiode integrates its photocurrent and dark current on C_pd, with photon
+shot noise drawn in each slot. Once a slot, after the clock generator's lclk delay, a pixel
+whose fb is set receives the packet Q(gain) - C_x(gain)·(pd - vthr), measured with pd at
+vthr, and the latch compares the selected pixel's pd with vthr plus its offset and its
+input-referred noise and sets q after its delay. A pixel whose rst is set returns to vrst
+plus M5's turn-off step plus kT/C noise when the reset releases. Light is set with the task
+set_photocurrent(column, amps), and the parameters are read from the file named by
++model_params. Every noise source draws from one seeded generator (+seed).
+
+The model bench (model/characterise.tcl) makes the parameters at each corner from block
+simulations in the same run: the packet bench for Q and C_x at every gain, the latch bench
+for the offset and delay, the reset bench for the turn-off step, an .ac run for C_pd, and
+.noise runs for the reset's kT/C noise and the latch's input-referred noise. ngspice has no
+periodic noise analysis, so the two noise figures are estimates from .noise. The bench then
+runs the model with the sequencer for the SNR at one third of full scale (gain 0, 256
+samples, 64 frames), for the dynamic range (full scale at gain 0 over the light of 0 dB SNR
+at gain 7, dark count removed), and for one pixel held at mid-scale for 128 decisions,
+whose count it compares with a whole-row transistor run in held mode at the same corner and
+light.
+
 Characteristics
 ---------------
 
-The figures are from the sign-off run of the benches named, or from ``signoff sim`` runs of
-the same benches where marked. pixel_row and the latch are extracted wherever a bench holds
-them.
+Every row of the specification and the project's own rows, from the clean-clone CI run of
+commit 2e0687e (``bash .ci/run``). The view says what was simulated: "schematic" is the
+row's schematics with estimated wire loads, with pixel_row and the latch extracted
+(capacitance only) wherever a bench holds them; "model" is the real-number model on
+parameters from block simulations of the same run. The flow rows time the sequencer with
+the kit's ss Liberty at 1.60 V and -40 C and its ff Liberty at 1.95 V and -40 C. Open rows
+and their reasons are listed in signoff/pending and in the design notes. The plots are
+drawn by doc/plots.py from doc/plots/figures.txt, which that script collected from the same
+run (``make figures``, ``make datasheet-plots``).
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 14 9 9 9 15 14
 
-   * - parameter
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - view
+     - status
+   * - latch_delay: lclk to q at 5 mV overdrive
+     - at most 2.5 ns, ss
+     -
+     - 2.01 ns
+     -
+     - pixel_row and latch extracted
+     - met
+   * - packet_range: gain 0 over gain 7, pd at vthr
+     - at least 100
+     - 1191
+     - 2364
+     - 12673
+     - schematic
+     - met
+   * - packet_monotonic: adjacent gains not 10% apart
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - gain_mismatch: σ/mean of the gain 0 packet, 30 samples
+     - at most 1.5%
+     - 4.36%
+     -
+     -
+     - schematic
+     - missed, three attempts
+   * - wakeup: scan cycles to the first valid decision
+     - at most 8
+     - 4.32
+     - no value
+     - 4.32
+     - schematic
+     - no value at ss
+   * - powerdown_current: VDDA, dark current excluded
+     - at most 200 nA, ff
+     -
+     -
+     - 32.5 nA
+     - pixel_row and latch extracted
+     - met
+   * - active_power: VDDA scanning at 50 MHz
+     - at most 0.5 mW, tt
+     - 0.347 mW
+     -
+     -
+     - schematic
+     - met
+   * - snr: one third of full scale, gain 0, 256 samples
+     - at least 44 dB
+     - 52.8 dB
+     - 40.2 dB
+     - 54.2 dB
+     - model
+     - missed at ss
+   * - model_agreement: held pixel, 128 decisions
+     - at most 2 counts
+     - 2
+     - 1
+     - 4
+     - model and transistors
+     - missed at ff
+   * - conversion: fit error, gain 0, OSR 32
+     - at most 1.5 counts, tt
+     - 1.24
+     -
+     -
+     - schematic
+     - met
+   * - scan: fit error, gain 1, OSR 16
+     - at most 1.5 counts
+     - 0.98
+     - 0.77
+     - 1.31
+     - schematic
+     - met
+   * - buffer_stability: phase margin
+     - at least 60 deg
+     - 82.1
+     - 82.5
+     - 81.5
+     - schematic
+     - met
+   * - clock_startup: faults
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
+   * - bias_startup: settling
+     - at most 1000 ns
+     - 104 ns
+     - 140 ns
+     - 87 ns
+     - schematic
+     - met
+   * - logic_bench: check failures
+     - 0
+     - 0
+     -
+     -
+     - RTL around the model
+     - met
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - RTL
+     - met
+   * - flow_routing: route violations
+     - 0
+     - 0
+     -
+     -
+     - routed
+     - met
+   * - flow setup slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 3.589, 4.634
+     -
+     -
+     - routed
+     - met
+   * - flow hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.571, 0.117
+     -
+     -
+     - routed
+     - met
+   * - model_dynamic_range (stretch)
+     - at least 90 dB
+     - 104.1 dB
+     - no value
+     - no value
+     - model
+     - stretch
+   * - scan_100mhz (stretch)
+     - at most 1.5 counts, ss
+     -
+     -
+     -
+     -
+     - not built
+   * - conversion_slope (own row)
+     - at most 10%
+     - 7.8%
+     -
+     -
+     - schematic
+     - met
+   * - scan_slope (own row)
+     - at most 10%
+     - 7.0%
+     - 8.1%
+     - 33.3%
+     - schematic
+     - missed at ff, three attempts
+   * - reset_residue (own row)
+     - at most 2 mV
+     - 0.24 mV
+     - 1.14 mV
+     - 0.06 mV
+     - schematic
+     - met
+   * - wakeup_rules (own row)
+     - 0
+     - 33
+     - no value
+     - 14
+     - schematic
+     - missed
+
+Other figures of the same run, at the corner named:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 12 12 14
+
+   * - figure
      - tt
      - ss
      - ff
      - bench
-   * - latch, lclk to q at 5 mV overdrive (ns)
-     - 1.66 (signoff sim)
-     - 2.01
-     -
-     - latch
    * - latch threshold minus vthr, pixel 0 (mV)
-     - 2.7 (signoff sim)
+     - 2.7
      - -7.2
-     -
-     - latch
-   * - conversion fit error, gain 0, OSR 32 (counts)
-     - 1.24
-     -
-     -
-     - conversion
-   * - scan fit error, gain 1, OSR 16, second frame (counts, signoff sim)
-     - 0.98
-     - 0.77
-     - 1.31
-     - scan
-   * - gain 1 packet on the scan bench's probe pixel (fC, signoff sim)
-     - 6.79
-     - 3.04
-     - 7.87
-     - scan
-   * - first valid decision after release (scan cycles)
-     - 4.32
-     - no value
-     - 4.32
-     - wakeup
-   * - VDDA power scanning at 50 MHz, gain 1 (mW)
-     - 0.347
-     -
-     -
-     - active
-   * - VDDA current in power-down, entered from scanning, clk running (nA)
+     - 16.7
+     - model (latch step)
+   * - C_pd (fF)
+     - 116.9
+     - 131.5
+     - 99.9
+     - model (.ac)
+   * - reset kT/C noise, estimate from .noise (uV rms)
+     - 168
+     - 143
+     - 201
+     - model (.noise)
+   * - latch input-referred noise, estimate from .noise (uV rms)
+     - 404
+     - 354
+     - 474
+     - model (.noise)
+   * - held pixel at mid-scale, transistors and model (counts of 128)
+     - 64.5, 62.5
+     - 63.5, 62.5
+     - 65.5, 61.5
+     - model (held step)
+   * - sequencer power at 50 MHz, VDDD (mW)
+     - 0.69 (ss Liberty), 1.05 (ff Liberty)
      -
      -
-     - 32.5
-     - powerdown
-   * - VDDD current of the sequencer's pin buffers in power-down (nA)
+     - flow
+   * - sequencer leakage, VDDD, ff Liberty at 1.95 V and 100 C
+     - 11.6 uW
      -
      -
-     - 321
-     - powerdown
-   * - level buffer phase margin (deg, signoff sim)
-     - 82.1
-     - 82.5
-     - 81.5
-     - buffer_loop
-   * - bias settling after release or supply ramp (ns)
-     - 104
-     - 140
-     - 87
-     - bias_start
-   * - pd after a four-slot frame-end reset against a long reset (mV)
-     - 0.24
-     - 1.14
-     - 0.06
-     - reset
-   * - gain 0 packet, σ/mean over 30 mismatch samples
-     - 4.07%
-     -
-     -
-     - packet_max
+     - flow
 
-The wake-up bench stops at ss with a time step too small about 107 ns after release, so
-it gives no figure there (design notes).
+.. image:: latch_overdrive.png
+   :alt: latch delay against overdrive
+
+.. image:: conversion.png
+   :alt: counts against light
+
+Layout
+------
+
+.. image:: pixel_row_layout.png
+   :alt: pixel_row layout
+
+.. image:: latch_layout.png
+   :alt: latch layout

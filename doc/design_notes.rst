@@ -734,3 +734,111 @@ packet, and gave one reversal, so packet_monotonic fails. The model takes its pa
 gain from the same ladder. A first candidate, the tap 6 to tap 5 segment drawn at 17.9 um
 instead of 179 um, left gain 6 at 90.1% of gain 5 at tt, caught only by 0.1%, and was not
 taken.
+
+Real-number model
+-----------------
+
+The model (model/cunpixrow_model.sv) takes every parameter from the characterisation that
+model/characterise.tcl runs at the same corner through the sign-off header and netlist: the
+packet bench's own deck for the packets with pd at vthr and C_x at every gain, the latch
+bench for the threshold and delay, the reset bench for M5's turn-off step, an .ac run for
+C_pd and .noise runs (without KLU) for the reset's kT/C and the latch's input-referred
+noise. The two noise figures are estimates from .noise, because ngspice has no periodic
+noise analysis. The same command runs the whole row in held mode on transistors (pixel 0 held
+at gain 0, OSR 128 samples, half a gain 0 packet of light per slot, benches/held.sp) and
+compares its count with the model's at the same light.
+
+Characterisation of the first cut (``signoff sim`` of the model bench, one run a corner,
+pixel_row and the latch extracted, the rest schematic):
+
+=========================  =========  =========  =========
+parameter                  tt         ss         ff
+=========================  =========  =========  =========
+gain 0 packet (fC)         14.887     11.695     17.908
+gain 7 packet (fC)         0.0125     0.00495    0.00141
+C_x at gain 0 (fF)         5.02       5.48       5.61
+C_pd (fF)                  116.9      131.5      99.9
+latch offset (mV)          2.72       -7.24      16.69
+latch delay (ns)           1.66       2.01       1.46
+M5 turn-off step (mV)      2.32       -4.56      15.86
+kT/C, .noise (uV rms)      168        143        201
+latch, .noise (uV rms)     404        354        474
+CPU of the command (min)   19.7       18.0       19.0
+=========================  =========  =========  =========
+
+Failures met while building it:
+
+- Both pd levels of the packet measured in one transient gave gain 5 to 7 packets of 0.11,
+  -0.03 and -0.14 fC, because node B keeps the previous packet's level and is not refilled
+  at high gains. The packet step runs the packet bench's two transients, as the bench does.
+- The model's C_x term first offset the packet at vthr by -2·C_x·(vthr - vrst). The formula
+  takes the packet measured at vthr as its reference now, and a test of the model (tests/
+  model.tcl, model-cx) catches the old form.
+- A missing dynamic range made the whole command exit non-zero, which lost the held-mode
+  figures at ss and ff. Only that figure is left out now, with its reason on stderr, so its
+  stretch row shows no value.
+
+Three rows miss at one corner each in these runs (one attempt each, listed in
+signoff/pending):
+
+- snr at ss: every one of the 64 frames holds 85 ones at one third of full scale, a count of
+  84.5 against the ideal 85.33, so the figure is a gain error, not noise. C_x (5.5 fF) makes
+  a packet delivered below vthr about 1.1% larger than the full-scale packet measured at
+  vthr, and the latch offset of -7.2 mV keeps pd a further 7 mV down.
+- model_agreement at ff: the held transistor pixel counts 65.5 against the model's 61.5
+  (64.5 and 62.5 at tt, 63.5 and 62.5 at ss, counts as ones less half a count, CI run of
+  2e0687e). In the transistor run the held pixel takes 17.6 fC a
+  packet at ff against 17.9 fC from the packet bench, packets shrink when they follow each
+  other, and about 0.6 fC reaches the held photodiode in each slot without a packet at tt.
+  The held bitstream on transistors is irregular at tt and ff (runs such as 1100 and 0000
+  at mid-scale, where the model gives 1010) and a clean 1010 at ss. Two tt runs whose light
+  differed by 0.05% gave 66 and 65 counts, so the held figure also carries about one count
+  of simulator noise at reltol 1e-2. lclk rises only 0.4 ns (tt) and 0.25 ns (ff) after g5
+  crosses 0.9 V in the packet bench, against 0.6 ns at ss, which is the first suspect for
+  the packets that follow each other.
+- model_dynamic_range (stretch) at ss and ff: the gain 7 dark count fills the frame (256 of
+  256), because C_pd·(vthr + offset - vrst - turn-off step) is 2.3 fC at ss and 2.1 fC at ff
+  against gain 7 packets of 4.9 aC and 1.4 aC. At tt the dark count at gain 7 is 202 of 256
+  and the dynamic range 104.1 dB.
+
+The records of ``make model-records`` (the model alone on the tt parameters of one model
+bench run, 1.5 CPU minutes, counts then taken with the dark count removed) were: at gain 0
+up to 5 counts below ideal near full scale (the C_x gain error); the worst distance from
+ideal at gains 1 to 6 of 3.0, 2.0, 2.0, 2.5, 4.5 and 15.0 counts; gain 7 saturated at 54
+counts above dark; SNR at gain 0 of 13.2, 21.1, 32.6, 45.3, 35.4 and 32.6 dB at 0.01, 0.03,
+0.1, 1/3, 0.6 and 0.9 of full scale; dynamic range 104.1 dB. The records remove the
+measured dark count, so the half count of the datasheet's convention drops out of them,
+while the snr row takes the counts as the convention gives them.
+
+Sequencer logic and flow
+------------------------
+
+tb/sequencer_tb.sv drives the sequencer with the row model in every mode and checks its
+outputs against the rules of the datasheet. One run covered 34,018 decisions, 15,868
+packets, 458 whole frames (26 in held mode) and 28 wake-up waits with no failure, and each
+of these changes to a scratch copy of the sequencer was caught: the phase enable retimed on
+the rising edge, a reset window one slot short, discarded decisions reported, the wake-up
+wait one slot short and the other pixels released in held mode. The reset test caught
+missing resets on bit_column and phase_enable. Icarus 13's $isunknown returned 1 for a fully
+known vector (16'h0010), so both benches test for unknowns with a reduction XOR. The planted
+logic fault (fb for the pixel selected in the same slot) gave 16,814 failures.
+
+The flow (flow/run.sh, the kit's OpenROAD flow on sky130hd, 155 flip-flops) times the slow
+corner with the kit's ss Liberty at 1.60 V and -40 C and the fast corner with its ff Liberty
+at 1.95 V and -40 C, because the kit has no Liberty at 1.71 or 1.89 V; both lie outside the
+row's corners. Its outputs carry a generic output delay of 4 ns, so the 1.5 ns from clk to
+the drivers that the slot budget allows at ss is not constrained by it. The worst setup path
+is phase_enable, a flip-flop on the falling edge that drives an output. The flow's power
+report at 50 MHz with OpenSTA's default activity gives 0.69 mW (ss Liberty) and 1.05 mW (ff
+Liberty), and the leakage with ff at 1.95 V and 100 C is 11.6 uW, about 6 uA of VDDD.
+
+The clean-clone run of ``bash .ci/run`` on commit 2e0687e, with an empty HOME on 8 cores,
+took 63.8 minutes of wall time and 364 CPU minutes (362 user, 2 system), against the 45
+minutes and 200 CPU minutes of the budget. Its verdicts were SIGNOFF OPEN for cunpixrow
+(every failing item on signoff/pending) and SIGNOFF PASS for latch and pixel_row, with 49
+script tests and 11 model tests passed and the three planted faults of cunpixrow caught. The
+spec group took 2,963 s and the faults group 738 s, almost all of it the ladder fault's three
+packet runs. Of the new benches, the model bench took 1,403 to 1,506 s a corner, the flow
+542 s (on two threads) and the logic bench about 20 s; the three scan runs (2,580 to 2,622 s)
+and the conversion run (2,468 s) were again the longest, and they started about 12 minutes
+into the run.

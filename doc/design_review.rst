@@ -105,7 +105,8 @@ Second review
      - serious
      - fixed in the count convention: a frame's count is its ones less half a count, in
        scripts/count.tcl for the conversion and scan benches and in scripts/snr.tcl
-     - tests of both scripts (make test); the snr row comes with the model
+     - tests of both scripts (make test); snr row on the model bench (52.8, 40.2 and
+       54.2 dB at tt, ss and ff in the CI run of 2e0687e, open at ss)
    * - S4
      - the wake-up figure ignored bit_valid, so a late or early valid flag passed
      - serious

@@ -84,6 +84,7 @@ def plot(path, out):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     label, figures = read(path)
     note = f"{label}, schematic and extracted as in the datasheet"
@@ -126,6 +127,8 @@ def plot(path, out):
     if len(points) < 3:
         sys.exit("plot: too few latch delays at ss")
     axes.semilogx([p[0] for p in points], [p[1] for p in points], "o-")
+    axes.set_xticks([p[0] for p in points], [str(p[0]) for p in points])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.axhline(2.5, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("overdrive (mV)")
     axes.set_ylabel("lclk to q (ns)")

@@ -24,39 +24,42 @@ The circuits are hand-written SPICE subcircuits on the SKY130 PDK (spice/, one b
 
 ## Results
 
-The figures below come from simulations of the netlists of this revision. Those marked "run" come from a `signoff run signoff/cunpixrow.toml` of the same whole-row netlists and benches (an earlier commit; the clean-clone CI run of commit 7142bfd gave the same figures), and those marked "signoff sim" from `signoff sim signoff/cunpixrow.toml BENCH --corner C` runs of this revision where a bench changed. The clean-clone CI run of this revision is recorded in doc/design_notes.rst. pixel_row and the latch are drawn, and every bench that holds them simulates their extracted netlists (capacitance only); the other blocks are schematics with estimated wire loads. The model is not built yet. The limits are the specification's.
+Every figure below comes from the clean-clone CI run of commit 2e0687e (`bash .ci/run`, empty HOME, 8 cores), which ended with SIGNOFF OPEN for cunpixrow (every failing item is in signoff/pending) and SIGNOFF PASS for latch and pixel_row. The view says what was simulated. "Schematic" means the blocks' schematics with estimated wire loads, with pixel_row and the latch extracted (capacitance only) wherever a bench holds them; "model" means the real-number model on parameters from block simulations at the same corner in the same run. The limits are the specification's.
 
-| row | limit | tt | ss | ff | source | status |
+| row | limit | tt | ss | ff | view | status |
 |---|---|---|---|---|---|---|
-| latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 2.01 ns | | run, latch and pixel_row extracted | met |
-| packet_range (gain 0 over gain 7, pd at vthr) | at least 100 | 1191 | 2364 | 12673 | run, schematic | met |
-| packet_monotonic (adjacent gains not 10% apart) | 0 | 0 | 0 | 0 | run, schematic | met |
-| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 4.36% | | | CI run of 5ee8bb5, schematic | open, three attempts |
-| wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | no value | 4.32 | run | open at ss |
-| powerdown_current (VDDA, entered from scanning) | at most 200 nA, ff, extracted | | | 32.5 nA | run, latch and pixel_row extracted | met; the rest of the row is not drawn |
-| active_power (VDDA) | at most 0.5 mW, tt | 0.347 mW | | | run | met |
-| snr | at least 44 dB, model | | | | | not built |
-| model_agreement | at most 2 counts | | | | | not built |
-| conversion (fit error, gain 0, OSR 32) | at most 1.5 counts, tt | 1.24 | | | run | met |
-| scan (fit error, gain 1, OSR 16, second frame) | at most 1.5 counts | 0.98 | 0.77 | 1.31 | signoff sim | met |
-| buffer_stability (phase margin) | at least 60 deg | 82.1 | 82.5 | 81.5 | signoff sim, schematic | met |
-| clock_startup (faults) | 0 | 0 | 0 | 0 | run | met |
-| bias_startup (settling) | at most 1000 ns | 104 ns | 140 ns | 87 ns | run | met |
-| logic_bench, logic_reset (check failures, unknown outputs after reset) | 0 | 0, 0 | | | signoff sim, RTL in Icarus around the row model | met |
-| flow_routing, flow slack rows (5% derate) | 0, at least 0 ns | 0 violations, setup 3.589 and 4.634 ns, hold 0.571 and 0.117 ns (slow, fast) | | | signoff sim, routed | met |
+| latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 2.01 ns | | latch and pixel_row extracted | met |
+| packet_range (gain 0 over gain 7, pd at vthr) | at least 100 | 1191 | 2364 | 12673 | schematic | met |
+| packet_monotonic (adjacent gains not 10% apart) | 0 | 0 | 0 | 0 | schematic | met |
+| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 4.36% | | | schematic | open, three attempts |
+| wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | no value | 4.32 | schematic | open at ss |
+| powerdown_current (VDDA, entered from scanning) | at most 200 nA, ff, extracted | | | 32.5 nA | latch and pixel_row extracted, the rest schematic | met |
+| active_power (VDDA) | at most 0.5 mW, tt | 0.347 mW | | | schematic | met |
+| snr (one third of full scale, gain 0, 256 samples) | at least 44 dB | 52.8 dB | 40.2 dB | 54.2 dB | model | open at ss, one attempt |
+| model_agreement (held pixel at mid-scale, 128 decisions) | at most 2 counts | 2 | 1 | 4 | model against schematic | open at ff, one attempt |
+| conversion (fit error, gain 0, OSR 32) | at most 1.5 counts, tt | 1.24 | | | schematic | met |
+| scan (fit error, gain 1, OSR 16, second frame) | at most 1.5 counts | 0.98 | 0.77 | 1.31 | schematic | met |
+| buffer_stability (phase margin) | at least 60 deg | 82.1 | 82.5 | 81.5 | schematic | met |
+| clock_startup (faults) | 0 | 0 | 0 | 0 | schematic | met |
+| bias_startup (settling) | at most 1000 ns | 104 ns | 140 ns | 87 ns | schematic | met |
+| logic_bench (check failures) | 0 | 0 | | | RTL in Icarus around the model | met |
+| logic_reset (unknown outputs after reset) | 0 | 0 | | | RTL in Icarus | met |
+| flow_routing (route violations) | 0 | 0 | | | routed | met |
+| flow_setup_slow, flow_setup_fast (5% derate) | at least 0 ns | 3.589, 4.634 ns | | | routed | met |
+| flow_hold_slow, flow_hold_fast (5% derate) | at least 0 ns | 0.571, 0.117 ns | | | routed | met |
 | scan_100mhz (stretch) | at most 1.5 counts, ss, extracted | | | | | not built |
-| model_dynamic_range (stretch) | at least 90 dB | | | | | not built |
+| model_dynamic_range (stretch) | at least 90 dB | 104.1 dB | no value | no value | model | printed |
 
-The scan sequencer runs on VDDD, so it is not part of the VDDA rows. The flow times it with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.69 mW with the slow Liberty and 1.05 mW with the fast one. The leakage is 8.5 nW with the fast Liberty and 11.6 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C (flow bench, routed).
+The logic and flow rows run once, with no corner. The flow times the scan sequencer with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. The sequencer runs on VDDD, so it is not part of the VDDA rows. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.69 mW with the slow Liberty and 1.05 mW with the fast one, and its leakage is 8.5 nW with the fast Liberty and 11.6 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C. The sequencer has no switched supply, so that leakage stays on in power-down. The dynamic range has no value at ss and ff because the gain 7 dark count fills the frame there.
 
 The project adds rows of its own, which guard the main function against a response that is flat or squeezed, the wake-up figure against a late or early valid flag, and the frame-end reset against a residue.
 
-| row | limit | tt | ss | ff | source | status |
+| row | limit | tt | ss | ff | view | status |
 |---|---|---|---|---|---|---|
-| conversion_slope (fitted slope against N·T/Q) | at most 10% | 7.8% | | | run | met |
-| scan_slope | at most 10% | 7.0% | 8.1% | 33.3% | signoff sim | open at ff |
-| wakeup_rules (violations from the first valid decision on) | 0 | 33 | no value | 14 | CI run of 5ee8bb5, schematic | open |
-| reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.24 mV | 1.14 mV | 0.06 mV | run | met |
+| conversion_slope (fitted slope against N·T/Q) | at most 10% | 7.8% | | | schematic | met |
+| scan_slope | at most 10% | 7.0% | 8.1% | 33.3% | schematic | open at ff, three attempts |
+| wakeup_rules (violations from the first valid decision on) | 0 | 33 | no value | 14 | schematic | open |
+| reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.24 mV | 1.14 mV | 0.06 mV | schematic | met |
 
 The drawn blocks have configurations of their own (kind analog), whose rows are the project's because no locked limits file covers them.
 
@@ -65,7 +68,7 @@ The drawn blocks have configurations of their own (kind analog), whose rows are 
 | pixel_row (signoff/pixel_row.toml) | DRC clean, LVS match | column_wiring, at most 40 fF | 37.4 fF | 37.3 fF | 37.4 fF | SIGNOFF PASS |
 | latch (signoff/latch.toml) | DRC clean, LVS match, planted layout fault caught | latch_alone_delay, at most 2.5 ns | 1.67 ns | 2.03 ns | 1.46 ns | SIGNOFF PASS |
 
-The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 10, 17, 4, 21, 3, 13, 6, 19, 14, 4, 20, 7, 16, 6, 11 and 9, with a delivered packet of 14.9 fC. The whole row holds 1,065 MOSFETs, 496 of them in the sixteen column drivers. Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
+Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (packet_monotonic), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 20.5, 2.5, 12.5, 5.5, 18.5, 13.5, 3.5, 19.5, 6.5, 15.5, 5.5, 10.5 and 8.5, with a delivered packet of 14.9 fC. The whole row holds 1,065 MOSFETs, 496 of them in the sixteen column drivers. The CI run took 63.8 minutes of wall time and 364 CPU minutes, against the 45 minutes and 200 CPU minutes that the design budgets, which is listed. Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -85,8 +88,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws pixel_row and the latch with Magic into build/layout (GDS is never committed) |
 | `make plot` | draws the layout plots in doc/ from the GDS with KLayout |
 | `make flow` | runs the scan sequencer through the kit's OpenROAD flow on two threads in build/flow, and prints route violations, the slack at the slow and fast corners with a 5% derate, power and leakage (8 minutes) |
-| `make test` | passes the tests of the count, fit and MOSFET-count scripts and of the real-number model (the command that CI runs) |
+| `make test` | passes the tests of the count, fit, SNR and MOSFET-count scripts and of the real-number model (the command that CI runs) |
 | `make model-records` | characterises the row at tt once (the model bench, about 22 CPU minutes), then runs the model alone for the records that CI does not make: counts against light at every gain, SNR against light at gain 0 and the dynamic range, written to build/model_records/records.txt |
+| `make figures RUN="name"` | collects the figures that the datasheet plots need from the sign-off run in build/signoff/cunpixrow into doc/plots/figures.txt |
+| `make datasheet-plots` | draws the datasheet's plots in doc/ from doc/plots/figures.txt (needs matplotlib, from PyPI) |
 | `make -j2 crossings` | runs each block's shortest bench at the five corner crossings of benches/crossings.toml, outside CI, and prints their figures and rows (62 CPU minutes, 31 minutes on two cores) |
 | `bash .ci/run` | CI: builds from source, runs `make test` and `signoff run` on every configuration in signoff/ |
 
@@ -101,10 +106,11 @@ The configuration is signoff/cunpixrow.toml. It includes signoff/cunpixrow.limit
 | rtl/ | scan_sequencer.sv |
 | tb/ | the sequencer's testbench around the row model, its reset test, and run.tcl, which runs both |
 | flow/ | configuration, constraints and run script of the sequencer's OpenROAD flow |
-| scripts/ | the count, fit and MOSFET-count scripts (product code) and the generators of the repetitive netlists |
+| model/ | the real-number model, its testbench with the sequencer, and the characterisation command that the model bench runs |
+| scripts/ | the count, fit, SNR and MOSFET-count scripts (product code) and the generators of the repetitive netlists |
 | layout/ | the Magic scripts that draw pixel_row and the latch, and the plot script |
 | signoff/ | cunpixrow.toml, the copied lock, pending (the list of open items), and pixel_row.toml and latch.toml for the drawn blocks |
-| doc/ | datasheet, design review, design notes, layout plots |
+| doc/ | datasheet, design review, design notes, the plots and their script (doc/plots.py, with the collected figures in doc/plots/) |
 | tests/ | tests of the scripts, their cases, and the planted faults |
 
 Netlists that repeat one line sixteen times (spice/pixel_row.spice, spice/analog_row.spice, benches/row_bench.spice, benches/sequencer_io.spice and benches/sequencer_cosim.sv) are generated by the Tcl scripts in scripts/ and committed; CI regenerates them and fails if they differ.
