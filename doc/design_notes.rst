@@ -796,6 +796,15 @@ signoff/pending):
   of simulator noise at reltol 1e-2. lclk rises only 0.4 ns (tt) and 0.25 ns (ff) after g5
   crosses 0.9 V in the packet bench, against 0.6 ns at ss, which is the first suspect for
   the packets that follow each other.
+  The held run's own ammeter record in the CI run of 2e0687e (charge into the held
+  photodiode in each 20 ns slot, read against the decision stream after the run) separates
+  two effects that the model does not carry. Each slot without a packet brings 0.61, 0.33
+  and 0.81 fC into the photodiode at tt, ss and ff, and the packets in held mode are 14.0
+  to 14.3, 11.5 and 16.2 to 17.0 fC against 14.89, 11.69 and 17.91 fC from the packet
+  bench, smallest at ff when a packet follows a packet. Smaller packets need more of them
+  for the same light, so the transistors count above the model at every corner, most at
+  ff. The next attempt is a packet step that measures packets in held sequence and the
+  charge of a slot without one, so that the model takes both from the same run.
 - model_dynamic_range (stretch) at ss and ff: the gain 7 dark count fills the frame (256 of
   256), because C_pd·(vthr + offset - vrst - turn-off step) is 2.3 fC at ss and 2.1 fC at ff
   against gain 7 packets of 4.9 aC and 1.4 aC. At tt the dark count at gain 7 is 202 of 256
