@@ -136,7 +136,8 @@ def plot(path, out):
     axes.set_title("latch bench, ss, extracted latch and pixel row", fontsize=9)
     save(plt, figure, note, os.path.join(out, "latch_overdrive.png"))
 
-    # wake-up sequence, in slots from the edge that first acts on the release
+    # wake-up sequence, in slots from the edge that first acts on the release; the edges are
+    # the sequencer's schedule (WAKE_SLOTS = 48), as the datasheet's table of enables gives it
     figure, axes = plt.subplots(figsize=(6, 3.5), dpi=110)
     lanes = [
         ("analog_enable", [(0, 1)]),
