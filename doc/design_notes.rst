@@ -731,7 +731,10 @@ The second circuit fault (tests/faults/ladder_tap_select.patch) wires the gain 6
 switches of the ladder to tap 5, a copy-and-paste slip. In the packet bench at tt (``signoff
 sim``, schematic) it moved the gain 6 packet from 0.113 fC to 0.235 fC, 95% of the gain 5
 packet, and gave one reversal, so packet_monotonic fails. The model takes its packet at each
-gain from the same ladder. A first candidate, the tap 6 to tap 5 segment drawn at 17.9 um
+gain from the same ladder: the model bench at tt with the patch applied to a working copy
+(``signoff sim``, 21.7 CPU minutes) printed q6_fc = 0.235 fC against 0.113 fC in the CI run
+of 2e0687e. Its held-mode comparison there gave 1 count against 2, although gain 0 does not
+use the ladder, which shows the held figure's run-to-run sensitivity of about one count. A first candidate, the tap 6 to tap 5 segment drawn at 17.9 um
 instead of 179 um, left gain 6 at 90.1% of gain 5 at tt, caught only by 0.1%, and was not
 taken.
 
