@@ -168,8 +168,6 @@ let runs = runs + 1
 
 * delay against overdrive, the slower of the two directions
 foreach overdrive 2 10 20 50
-  let rise_od = -1
-  let fall_od = -1
   let level = threshold + 0.1
   let test = threshold - $overdrive * 1e-3
   alterparam pdfirst = $&level

@@ -217,18 +217,15 @@ if {"held" in $steps} {
 }
 
 # dynamic range: full scale at gain 0 over the light of 0 dB at gain 7
-set dark7 [runs::dark dark7 $parameter_file 7 4]
-set fractions {}
-foreach level {0.125 0.25 0.5 1 2 4 8 16} { lappend fractions [expr {double($level) / $runs::scan_samples}] }
+lassign [runs::dynamic_range $parameter_file $q0 $q7] dark7 sweep status range
 report dark_count_gain7 $dark7
-set sweep [expr {$q7 > 0 ? [runs::snr_sweep sweep7 $parameter_file 7 $q7 $fractions $dark7] : {}}]
 
 # Where the dark count fills the frame at gain 7 no light reaches 0 dB, and the figure is
 # left out so that its row shows no value.
 if {$q7 <= 0} {
-    puts stderr "characterise: no dynamic range at $corner: the gain 7 packet is not positive"
-} elseif {[catch {runs::zero_db $sweep} floor]} {
-    puts stderr "characterise: no dynamic range at $corner: $floor (dark count $dark7 at gain 7)"
+    puts stderr "characterise: no dynamic range at $corner: $range"
+} elseif {$status} {
+    puts stderr "characterise: no dynamic range at $corner: $range (dark count $dark7 at gain 7)"
 } else {
-    report dynamic_range_db [expr {20 * log10($q0 / ($floor * $q7))}]
+    report dynamic_range_db $range
 }

@@ -39,9 +39,11 @@ puts $table "# cunpixrow_model from $parameter_file, seed $seed, dark current $d
 puts $table "\n# count against light: gain, fraction of the gain's full scale, mean count less dark count, ideal count"
 set fractions {}
 for {set k 0} {$k < 16} {incr k} { lappend fractions [expr {($k + 0.5) / 16}] }
+set darks [dict create]
 for {set gain 0} {$gain < 8} {incr gain} {
     set packet [expr {1e-15 * [dict get $parameters q${gain}_fc]}]
     set dark [runs::dark dark$gain $parameter_file $gain 2]
+    dict set darks $gain $dark
     set light {}
     foreach fraction $fractions { lappend light [expr {$fraction * $packet / $runs::scan_period}] }
     set counts [runs::scan linearity$gain $parameter_file $gain $light 2]
@@ -60,9 +62,8 @@ for {set gain 0} {$gain < 8} {incr gain} {
 # SNR against light at gain 0, 64 frames a level
 puts $table "\n# SNR against light at gain 0: fraction of full scale, mean count less dark count, ideal count, SNR dB"
 set q0 [expr {1e-15 * [dict get $parameters q0_fc]}]
-set dark0 [runs::dark dark0 $parameter_file 0 2]
 set levels {0.001 0.003 0.01 0.03 0.1 0.3333333333 0.6 0.9}
-foreach {fraction count ideal db} [runs::snr_sweep snr0 $parameter_file 0 $q0 $levels $dark0] {
+foreach {fraction count ideal db} [runs::snr_sweep snr0 $parameter_file 0 $q0 $levels [dict get $darks 0]] {
     puts $table [format "%.4f %.2f %.2f %.2f" $fraction $count $ideal $db]
     puts [format "SNR at %.4f of full scale, gain 0: %.2f dB" $fraction $db]
 }
@@ -70,18 +71,14 @@ foreach {fraction count ideal db} [runs::snr_sweep snr0 $parameter_file 0 $q0 $l
 # dynamic range, as the characterisation takes it
 puts $table "\n# SNR at gain 7 near its floor: fraction of the gain 7 full scale, mean count less dark count, ideal count, SNR dB"
 set q7 [expr {1e-15 * [dict get $parameters q7_fc]}]
-set dark7 [runs::dark dark7 $parameter_file 7 4]
-set fractions {}
-foreach level {0.125 0.25 0.5 1 2 4 8 16} { lappend fractions [expr {double($level) / $runs::scan_samples}] }
-set sweep [runs::snr_sweep sweep7 $parameter_file 7 $q7 $fractions $dark7]
+lassign [runs::dynamic_range $parameter_file $q0 $q7] dark7 sweep status range
 foreach {fraction count ideal db} $sweep {
     puts $table [format "%.6f %.3f %.3f %.2f" $fraction $count $ideal $db]
 }
-if {[catch {runs::zero_db $sweep} floor]} {
-    puts $table "\ndynamic range: none ($floor, dark count at gain 7 [format %.2f $dark7])"
-    puts "dynamic range: none ($floor, dark count at gain 7 [format %.2f $dark7])"
+if {$status} {
+    puts $table "\ndynamic range: none ($range, dark count at gain 7 [format %.2f $dark7])"
+    puts "dynamic range: none ($range, dark count at gain 7 [format %.2f $dark7])"
 } else {
-    set range [expr {20 * log10($q0 / ($floor * $q7))}]
     puts $table "\ndynamic range (dB) [format %.1f $range]"
     puts [format "dynamic range: %.1f dB (dark count at gain 7 %.2f)" $range $dark7]
 }

@@ -128,3 +128,21 @@ proc runs::zero_db {sweep} {
     }
     error "SNR stays below 0 dB"
 }
+
+# dynamic range: full scale at gain 0 over the light of 0 dB at gain 7, from eight levels of
+# gain 7 light, dark count removed; returns the dark count, the sweep, and 0 with the range in
+# dB or 1 with the reason there is none
+proc runs::dynamic_range {parameters q0 q7} {
+    variable scan_samples
+    set dark [dark dark7 $parameters 7 4]
+    if {$q7 <= 0} {
+        return [list $dark {} 1 "the gain 7 packet is not positive"]
+    }
+    set fractions {}
+    foreach level {0.125 0.25 0.5 1 2 4 8 16} { lappend fractions [expr {double($level) / $scan_samples}] }
+    set sweep [snr_sweep sweep7 $parameters 7 $q7 $fractions $dark]
+    if {[catch {zero_db $sweep} floor]} {
+        return [list $dark $sweep 1 $floor]
+    }
+    return [list $dark $sweep 0 [expr {20 * log10($q0 / ($floor * $q7))}]]
+}
