@@ -37,6 +37,7 @@ vddd vddd 0 {vdd}
 .csparam vrst_level = {vrst_level}
 .csparam vthr_level = {vthr_level}
 .csparam cox = {cox}
+.csparam vdd = {vdd}
 .csparam slot = {slot}
 .csparam pk0 = {pk0}
 .csparam pk1 = {pk1}
@@ -196,13 +197,13 @@ ivtp vtp_gate 0 100n
 .option method=gear reltol=1e-3 chgtol=1e-17
 
 .control
-save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g5_l) v(vrst_pixel) v(vtp_gate)
+save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g4_l) v(g5_l) v(vrst_pixel) v(vtp_gate) v(pd)
 let levels = vector(2)
 let levels[0] = vthr_level
 let low_step = 150m
 let levels[1] = vthr_level - low_step
 let q = vector(16)
-let nodes = vector(7)
+let nodes = vector(10)
 let starts = vector(8)
 let run = 0
 while run < 2
@@ -233,13 +234,18 @@ while run < 2
     meas tran t_fill when v(g3_l)=0.9 fall=1 from=$&a to=$&b
     meas tran t_close when v(g3_l)=0.9 rise=1 from=$&a to=$&b
     meas tran t_transfer when v(g5_l)=0.9 fall=1 from=$&a to=$&b
-    meas tran t_end when v(g5_l)=0.9 rise=1 from=$&a to=$&b
+    meas tran t_end when v(g5_l)=0.2 rise=1 from=$&a to=$&b
+    let t_before = t_end - 0.3n
+    let vnear = vdd - 0.1
+    meas tran t_high when v(g4_l)=$&vnear rise=1 from=t_transfer to=$&b
     meas tran a_open find v(xpixel.na) at=t_fill
     meas tran a_filled find v(xpixel.na) at=t_close
     meas tran vrst_filled find v(vrst_pixel) at=t_close
-    meas tran a_max max v(xpixel.na) from=t_transfer to=t_end
-    meas tran a_end find v(xpixel.na) at=t_end
-    meas tran b_end find v(xpixel.nb) at=t_end
+    meas tran a_max max v(xpixel.na) from=t_transfer to=$&b
+    meas tran a_end find v(xpixel.na) at=t_before
+    meas tran b_end find v(xpixel.nb) at=t_before
+    meas tran pd_end find v(pd) at=t_before
+    meas tran g4_end find v(g4_l) at=t_end
     meas tran vtp_gate_v find v(vtp_gate) at=t_end
     let nodes[0] = a_open
     let nodes[1] = a_filled
@@ -248,6 +254,9 @@ while run < 2
     let nodes[4] = a_end
     let nodes[5] = b_end
     let nodes[6] = vtp_gate_v
+    let nodes[7] = pd_end
+    let nodes[8] = g4_end
+    let nodes[9] = 1e9*(t_end - t_high)
   end
   let run = run + 1
 end
@@ -294,14 +303,17 @@ end
 let vtp_v = vrst_level - nodes[6]
 let q0_ideal_fc = cox*4*(vrst_level - vtp_v)*1e3
 let transfer_pct = 100*q0_fc/q0_ideal_fc
-let fill_error_mv = 1e3*(nodes[2] - nodes[1])
+let fill_error_mv = 1e3*(nodes[1] - nodes[2])
 let a_open_v = nodes[0]
 let a_max_v = nodes[3]
 let ab_end_mv = 1e3*(nodes[4] - nodes[5])
+let b_pd_end_mv = 1e3*(nodes[5] - nodes[7])
+let g4_close_v = nodes[8]
+let g4_high_ns = nodes[9]
 
 print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
 print low_q0_fc low_q3_fc low_q7_fc low_reversals
 print range_ratio reversals cx0_ff cx3_ff cx7_ff q7_over_cx_step
-print vtp_v q0_ideal_fc transfer_pct fill_error_mv a_open_v a_max_v ab_end_mv
+print vtp_v q0_ideal_fc transfer_pct fill_error_mv a_open_v a_max_v ab_end_mv b_pd_end_mv g4_close_v g4_high_ns
 .endc
 .end

@@ -16,6 +16,7 @@ vddd vddd 0 {vdd}
 .csparam tp = {tp}
 .csparam tstop = {tp + slot + 1n}
 .csparam vhalf = {vdd/2}
+.csparam vdd = {vdd}
 
 * clock enables, static once up
 ven_clock clock_enable_s 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -87,24 +88,28 @@ vhold_on hold_on 0 pwl(0 {vdd} {tp-slot} {vdd} {tp-slot+100p} 0)
 .option method=gear reltol=1e-3 chgtol=1e-16
 
 .control
-save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g4_l) v(g5_l) v(vrst_pixel)
+save i(vcharge) v(xpixel.na) v(xpixel.nb) v(g3_l) v(g4_l) v(g5_l) v(vrst_pixel) v(pd)
 tran 1n $&tstop
 let b = tp + slot
 let charge = 0
 meas tran charge integ i(vcharge) from=$&tp to=$&b
 let charge_fc = 1e15*charge
 
-* where the spread comes from: fill, transfer and g4 when M5 closes
+* where the spread comes from: fill, and g4 and node b just before M5 closes
 meas tran t_close when v(g3_l)=$&vhalf rise=1 from=$&tp to=$&b
-meas tran t_end when v(g5_l)=$&vhalf rise=1 from=$&tp to=$&b
+meas tran t_end when v(g5_l)=0.2 rise=1 from=$&tp to=$&b
+let t_before = t_end - 0.3n
+let vnear = vdd - 0.1
+meas tran t_high when v(g4_l)=$&vnear rise=1 from=$&tp to=$&b
 meas tran a_filled find v(xpixel.na) at=t_close
 meas tran vrst_filled find v(vrst_pixel) at=t_close
-meas tran a_end find v(xpixel.na) at=t_end
-meas tran b_end find v(xpixel.nb) at=t_end
+meas tran b_end find v(xpixel.nb) at=t_before
+meas tran pd_end find v(pd) at=t_before
 meas tran g4_end find v(g4_l) at=t_end
-let fill_error_mv = 1e3*(vrst_filled - a_filled)
-let ab_end_mv = 1e3*(a_end - b_end)
-let g4_end_v = g4_end
-print charge_fc fill_error_mv ab_end_mv g4_end_v
+let fill_error_mv = 1e3*(a_filled - vrst_filled)
+let b_pd_end_mv = 1e3*(b_end - pd_end)
+let g4_close_v = g4_end
+let g4_high_ns = 1e9*(t_end - t_high)
+print charge_fc fill_error_mv b_pd_end_mv g4_close_v g4_high_ns
 .endc
 .end

@@ -47,12 +47,6 @@ xmfa mf xf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 p
 xmfb mf xf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
 xmfc nf mf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
 xmfd nf mf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
-xrg nf xg vss sky130_fd_pr__res_high_po w=0.35 l=15 $ gap
-xcg xg vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ rc node, small to save power
-xmga mg xg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
-xmgb mg xg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
-xmgc ng mg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
-xmgd ng mg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
 
 * fill window
 xmp1a p1b na vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
@@ -64,9 +58,9 @@ xmp1n p1 p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * g4 pull-up off around the low level
 xmpua p2ub na vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-xmpub p2ub mg vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
+xmpub p2ub mf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
 xmpuc p2ub na mpus vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
-xmpud mpus mg vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
+xmpud mpus mf vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
 xmpup p2u p2ub vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row line, about 70 ff
 xmpun p2u p2ub vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row line, about 70 ff
 
@@ -74,18 +68,18 @@ xmpun p2u p2ub vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmgn1 gain0b gain0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 xmgn2 gain0b gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long l for leakage
 xmpva p2vb nb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-xmpvb p2vb mf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
+xmpvb p2vb me vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
 xmpvc p2vb gain0b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
 xmpvd p2vb nb mpvs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
-xmpve mpvs mf mpvt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
+xmpve mpvs me mpvt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 xmpvf mpvt gain0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 xmpvp p2v p2vb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row line, sixteen 3 um gates
 xmpvn p2v p2vb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ row line, sixteen 3 um gates, falls well ahead of p2u
 xmpsa p2sb nb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-xmpsb p2sb mf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
+xmpsb p2sb me vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
 xmpsc p2sb gain0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
 xmpsd p2sb nb mpss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
-xmpse mpss mf mpst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
+xmpse mpss me mpst vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 xmpsf mpst gain0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
 xmpsp p2s p2sb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row line, about 70 ff
 xmpsn p2s p2sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ row line, about 70 ff
@@ -110,31 +104,38 @@ xmr4un r4u r4ub vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * slew reference, held at vss in power-down so that every g4 pull-up is fully on
 xms1 sv enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, hvt because its leakage in power-down runs through the diode into the clamp, wide for a small drop at 6 ua
-xms2 islew vslew sv vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ reference diode, four units at about 1.5 ua each, so that vslew settles within a slot of release
+xms2 islew vslew sv vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.25 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ reference diode, the column's slew device at 1:1 so that both sit in one width bin
 xrs islew vslew vss sky130_fd_pr__res_high_po w=0.35 l=2.2 $ closes the diode, about 2 kohm
 xms3 vslew enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamp in power-down
 xcs vslew vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vslew against the coupling of every g4 ramp, to vss so that a supply ramp leaves it low and the slew fast
 
 * g4 replica of a packet, ends p3
+* The replica ramps with four units' area into a scaled M4 gate and is pulled hard past the same
+* trip as a column's g4. p3 ends a fixed margin after that trip, which covers the hard pull and
+* the hold at VDDA, because both are switch delays that track the delay stages.
 xmq1 sq p2u vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the column's switches
-xmq2 repq vslew sq vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four units against the column's thirteen
+xmq2 repq vslew sq vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.25 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ a column's slew device
 xmq3 repq p2u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges the replica
-xmq6 vdda repq vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load, a gate of m4's flavour whose channel vanishes near the detector's trip
-xmq7 dq enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector supply, hvt and off in power-down
-xmq4 detq repq dq vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, skewed high
-xmq5 detq repq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ detector, weak
-xmp3a p3b detq vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ predriver, fast p3 fall ahead of lclk
+xmq6 vdda repq vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, m4's size and flavour
+xcq repq vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ the column's junctions, overlaps and wire, with margin for the slowest column
+xmq4 detq repq vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the column's hard-pull trip
+xmq5 detq repq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the column's hard-pull trip
+xmq7 repq detq sq vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the column's hard pull
+xmp3a p3e mh vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+xmp3e p3b detq p3e vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xmp3b p3b ne vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-xmp3c p3b detq mp3s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
+* tap h is stale for a few ns after the replica discharges, so p3 also needs the replica tripped
+xmp3c p3b mh mp3s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
+xmp3f p3b detq mp3s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
 xmp3d mp3s ne vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
 xmp3p p3 p3b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ row line, about 70 ff
 xmp3n p3 p3b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ row line, about 70 ff, fast fall ahead of lclk
 
 * g4 replica of a reset, ends r3
 xmk1 sk r4u vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the column's switches
-xmk2 repk vslew sk vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four units against the column's thirteen
+xmk2 repk vslew sk vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.25 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ a column's slew device
 xmk3 repk r4u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges the replica
-xmk6 vdda repk vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ load, a gate of m4's flavour whose channel vanishes near the detector's trip
+xmk6 vdda repk vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load, a gate of m4's flavour whose channel vanishes near the detector's trip
 xmk7 dk enb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector supply, hvt and off in power-down
 xmk4 detk repk dk vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector, skewed high
 xmk5 detk repk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ detector, weak
@@ -149,12 +150,18 @@ xmr3n r3 r3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * lclk latch, set a gap after p3 falls and cleared by the clock edge
 xmqb1 detqb detq vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the detector's load small
 xmqb2 detqb detq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the detector's load small
-xrh detqb xh vss sky130_fd_pr__res_high_po w=0.35 l=1 $ gap from p3 fall to lclk
-xch xh vss sky130_fd_pr__cap_mim_m3_1 w=0.6 l=0.6 $ rc node, small to save power
+xrh detqb xh vss sky130_fd_pr__res_high_po w=0.35 l=5 $ the replica's lag sets the margin, so this stage is short
+xch xh vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ rc node, small to save power
 xmha mh xh vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
 xmhb mh xh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in power-down, short for the lclk budget
 xmhc nh mh vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
 xmhd nh mh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
+xri nh xi vss sky130_fd_pr__res_high_po w=0.35 l=72 $ m5 closed to lclk, at least 1 ns at ff
+xci xi vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ rc node, small to save power
+xmia mi xi vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
+xmib mi xi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
+xmic ni mi vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
+xmid ni mi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
 xml1 lenb lclk_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
 xml2 lenb lclk_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, long l for leakage
 xml3 q ck rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clear pulse, short at ss
@@ -166,10 +173,12 @@ xml8 r1 ma vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 p
 xml9 r2 lenb r1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
 xml10 q qb r2 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
 xml11 qb ne sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set, fast lclk rise
-xml12 sn nh vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set, fast lclk rise
+xml12 sn ni st vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set, fast lclk rise
+xml19 st detqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set only once the replica has tripped in this slot
+xml20 s1 detqb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in parallel
 xml13 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ latch feedback
 xml14 s1 ne vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xml15 s1 nh vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xml15 s1 ni vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xml16 qb q s1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xml17 lclk qb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail gate and row line
 xml18 lclk qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail gate and row line

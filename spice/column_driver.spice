@@ -41,5 +41,12 @@ xm4g u4 rst vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 xm4h u4 r4u vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 25 mv at 10 ua, minimum load on row line
 xm4i s4 fb u4 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, s4 leaks into g4 while g4 sits on vm4
 xm4j s4 p2u u4 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, s4 leaks into g4 while g4 sits on vm4
-xm4k g4 vslew s4 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 m=13 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ thirteen units of the reference diode, about 0.18 v/ns into the 50 ff of g4 at ss, short so that s4 leaks little into g4 on vm4
+xm4k g4 vslew s4 vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.25 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ the reference diode's size at 1:1, one device so that its spread is drawn once, about 0.2 v/ns into the 50 ff of g4 at ss
+
+* hard pull once m4 is past cut-off
+* The channel is empty about 0.3 V past M4's cut-off, so g4 is taken the rest of the way to VDDA
+* by a switch instead of the slew, and the transfer can close early.
+xm4l kick g4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip tracks m4's threshold
+xm4m kick g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, skews the trip high
+xm4n g4 kick s4 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ g4 to vdda in about 0.5 ns
 .ends
