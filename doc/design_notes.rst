@@ -94,18 +94,18 @@ Row-wide phases and the column driver
 
 The break-before-make timing of g4 and the order of g3, g4 and g5 are made once in the clock
 generator as ten row-wide lines. Each column driver only gates them with its own fb and rst,
-in 31 MOSFET instances (two inverters for sel, two AOI22 for g3 and g5, NMOS stacks from g4
-to VSS and to vm4, and a pull-up of four switches and one slew PMOS). gain0 enters the clock
-generator, which drives p2v at gains 1 to 7 and p2s at gain 0, so only one of the two lines
-toggles.
+in 34 MOSFET instances (two inverters for sel, two AOI22 for g3 and g5, NMOS stacks from g4
+to VSS and to vm4, a pull-up of four switches and one slew PMOS, and the hard pull of three).
+gain0 enters the clock generator, which drives p2v at gains 1 to 7 and p2s at gain 0, so only
+one of the two lines toggles.
 
 ========  =============================  ==========================================
 line      effect in the column           window in a slot
 ========  =============================  ==========================================
 p1        g3 low when fb                 fill, from tap a to tap d
-p2u       g4 pull-up off when fb         tap a to tap g
-p2v, p2s  g4 to vm4 or VSS when fb       tap b to tap f
-p3        g5 low when fb                 tap e until the packet replica trips
+p2u       g4 pull-up off when fb         tap a to tap f
+p2v, p2s  g4 to vm4 or VSS when fb       tap b to tap e
+p3        g5 low when fb                 tap e until tap h after the replica's trip
 r3        g3 low when rst                tap a until the reset replica trips
 r4u       g4 pull-up off when rst        tap a rising to tap c falling
 r4        g4 to VSS when rst             tap b, rising to falling
@@ -113,30 +113,51 @@ r5        g5 low when rst                tap c rising to tap a falling
 vslew     gate of every slew PMOS        static, VSS while phase_enable is low
 ========  =============================  ==========================================
 
-Taps a to g are RC stages on one edge of the gated clock. The reset windows are longer than
-the clock's high phase, so they are built from the rising and the falling edges of taps a, b
-and c and nest by one gap on each side. They therefore assume a clock duty cycle near 50%.
+Taps a to f are RC stages on one edge of the gated clock, and taps h and i follow the packet
+replica. The reset windows are longer than the clock's high phase, so they are built from the
+rising and the falling edges of taps a, b and c and nest by one gap on each side. They
+therefore assume a clock duty cycle near 50%.
 
-g4 rises at a slew set by a current. The bias block sinks islew from a PMOS diode of four
-units in the clock generator, 1.16 uA a unit at ss and 1.94 uA at ff (from the operating point),
-and every column mirrors one unit with 13 unit PMOS (W 0.5 um, L 0.25 um) into the g4 load of M4's gate
-(W·L 4 um²) and about 15 fF of junctions and wire. If M4's area changes, the number of units
-is scaled with the load. The switches sit on the supply side of the slew PMOS, so that the
+Complete transfer
+-----------------
+
+A packet ends only once M4's channel is empty. p2v (or p2s) releases g4 on tap e, the edge
+that opens M5, and p2u turns the column's pull-up on one gap later, so g4 starts to rise
+about 0.5 ns after M5 opens. g4 rises at a slew set by a current until it is about 0.3 V past
+M4's cut-off, where an inverter on g4 (pfet_01v8_lvt 0.84/0.35 um against nfet 0.42/1 um)
+turns on a 1 um PMOS that takes g4 the rest of the way to VDDA. Its trip follows M4's
+threshold: 1.15 V at tt, 1.03 V at ss and 1.29 V at ff, against a cut-off of about 0.86,
+0.68 and 1.04 V with pd at the end of a gain 0 transfer. The channel is empty there, so the
+hard pull moves no charge into pd and saves about 3.7 ns at ss.
+
+The slew comes from the bias. islew (about 20 uA at tt) flows through a reference diode of
+the same size as each column's slew PMOS (pfet_01v8, W 6.5 um, L 0.25 um, one device, so its
+mismatch is drawn once and not thirteen times as one draw with m), and each column mirrors it
+1:1 into the 50 fF of g4. The diode and the mirrors must be one device width. With the diode
+as four 0.5 um units and the column as one 6.5 um device the ss ramp was 42% slower than with
+thirteen 0.5 um units, because the two widths fall in different model bins and the mirror runs
+near weak inversion at ss. The switches sit on the supply side of the slew PMOS, so that the
 mirror's drain can follow g4 down to VSS. A 0.5 pF MIM capacitor holds vslew against the
-coupling of every ramp. It goes to VSS, because one to VDDA carried vslew up with a supply ramp
-and the slew stalled until islew had discharged it. In power-down vslew is clamped to VSS with the diode's supply switched
-off, so every g4 pull-up is fully on with no static current. The diode has four units, not one, because a single unit at
-1.5 uA recharged vslew with a time constant of about 30 ns after release, and the replicas of the first slots then
-tripped early. The diode closes onto vslew through about 2 kOhm.
+coupling of every ramp. It goes to VSS, because one to VDDA carried vslew up with a supply
+ramp and the slew stalled until islew had discharged it. In power-down vslew is clamped to
+VSS with the diode's supply switched off, so every g4 pull-up is fully on with no static
+current. The diode closes onto vslew through about 2 kOhm.
 
-The supply switches of the reference diode and of both detectors are pfet_01v8_hvt and open in power-down. With
-their gates at VDDA the detectors' 4 um PMOS and the diode's switch leaked to VSS through the detectors' NMOS and
-the vslew clamp.
+p3 ends from a replica of a column's g4 in the clock generator: the column's slew PMOS and
+hard pull into M4's gate (pfet_01v8_lvt, 2 by 2 um, source and drain at VDDA) and a 35 fF MIM
+for the column's junctions and wire plus margin, with the column's own trip inverter. The
+replica trips 1.8, 1.8 and 1.6 ns after a column's g4 crosses half the supply (tt, ss, ff),
+so the margin for the columns' spread scales with the ramp. Tap h (one short RC stage) then
+ends p3, and tap i raises lclk at least 1 ns after M5 closes at ff. The kick and the hold at
+VDDA are switch delays, which track the RC stages. Both taps are gated with the replica's
+own trip, because they still hold the previous slot's level for a few ns after the replica
+discharges, and lclk rose early in the first run without that gate. The reset replica keeps
+its skewed detector (trip about 0.83 V at ss and 1.15 V at ff) with the column's slew PMOS
+into M4's flavour, 2 by 2.4 um. It ends r3, which only needs g4 past cut-off, because M5 has
+closed by then.
 
-p3 and r3 end from replicas of the ramp: four units into a pfet_01v8_lvt gate (W 1.5 um,
-L 1 um) whose channel vanishes near the trip point, read by an inverter skewed high (trip
-about 0.83 V at ss and 1.15 V at ff, from a DC sweep). A MIM load tracked g4 in the wrong
-direction across corners and was replaced.
+The supply switches of the reference diode and of the reset replica's detector are
+pfet_01v8_hvt and open in power-down.
 
 Slot timing from the clock_start bench (schematic):
 
