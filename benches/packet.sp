@@ -203,7 +203,7 @@ let levels[0] = vthr_level
 let low_step = 150m
 let levels[1] = vthr_level - low_step
 let q = vector(16)
-let nodes = vector(10)
+let nodes = vector(11)
 let starts = vector(8)
 let run = 0
 while run < 2
@@ -228,19 +228,21 @@ while run < 2
     let k = k + 1
   end
   if run = 0
-    * node a and b in the gain 0 transfer at vthr
+    * nodes a and b just before M5 opens and just before it closes, gain 0 at vthr
     let a = pk0
     let b = pk0 + slot
     meas tran t_fill when v(g3_l)=0.9 fall=1 from=$&a to=$&b
-    meas tran t_close when v(g3_l)=0.9 rise=1 from=$&a to=$&b
     meas tran t_transfer when v(g5_l)=0.9 fall=1 from=$&a to=$&b
     meas tran t_end when v(g5_l)=0.2 rise=1 from=$&a to=$&b
     let t_before = t_end - 0.3n
     let vnear = vdd - 0.1
     meas tran t_high when v(g4_l)=$&vnear rise=1 from=t_transfer to=$&b
     meas tran a_open find v(xpixel.na) at=t_fill
-    meas tran a_filled find v(xpixel.na) at=t_close
-    meas tran vrst_filled find v(vrst_pixel) at=t_close
+    let vopen = vdd - 0.2
+    meas tran t_open when v(g5_l)=$&vopen fall=1 from=$&a to=$&b
+    meas tran a_filled find v(xpixel.na) at=t_open
+    meas tran b_filled find v(xpixel.nb) at=t_open
+    meas tran vrst_filled find v(vrst_pixel) at=t_open
     meas tran a_max max v(xpixel.na) from=t_transfer to=$&b
     meas tran a_end find v(xpixel.na) at=t_before
     meas tran b_end find v(xpixel.nb) at=t_before
@@ -257,6 +259,7 @@ while run < 2
     let nodes[7] = pd_end
     let nodes[8] = g4_end
     let nodes[9] = 1e9*(t_end - t_high)
+    let nodes[10] = b_filled
   end
   let run = run + 1
 end
@@ -304,6 +307,7 @@ let vtp_v = vrst_level - nodes[6]
 let q0_ideal_fc = cox*4*(vrst_level - vtp_v)*1e3
 let transfer_pct = 100*q0_fc/q0_ideal_fc
 let fill_error_mv = 1e3*(nodes[1] - nodes[2])
+let fill_error_b_mv = 1e3*(nodes[10] - nodes[2])
 let a_open_v = nodes[0]
 let a_max_v = nodes[3]
 let ab_end_mv = 1e3*(nodes[4] - nodes[5])
@@ -314,6 +318,6 @@ let g4_high_ns = nodes[9]
 print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
 print low_q0_fc low_q3_fc low_q7_fc low_reversals
 print range_ratio reversals cx0_ff cx3_ff cx7_ff q7_over_cx_step
-print vtp_v q0_ideal_fc transfer_pct fill_error_mv a_open_v a_max_v ab_end_mv b_pd_end_mv g4_close_v g4_high_ns
+print vtp_v q0_ideal_fc transfer_pct fill_error_mv fill_error_b_mv a_open_v a_max_v ab_end_mv b_pd_end_mv g4_close_v g4_high_ns
 .endc
 .end

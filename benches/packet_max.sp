@@ -95,21 +95,24 @@ let charge = 0
 meas tran charge integ i(vcharge) from=$&tp to=$&b
 let charge_fc = 1e15*charge
 
-* where the spread comes from: fill, and g4 and node b just before M5 closes
-meas tran t_close when v(g3_l)=$&vhalf rise=1 from=$&tp to=$&b
+* where the spread comes from: nodes a and b just before M5 opens, g4 and node b just before it closes
+let vopen = vdd - 0.2
+meas tran t_open when v(g5_l)=$&vopen fall=1 from=$&tp to=$&b
 meas tran t_end when v(g5_l)=0.2 rise=1 from=$&tp to=$&b
 let t_before = t_end - 0.3n
 let vnear = vdd - 0.1
 meas tran t_high when v(g4_l)=$&vnear rise=1 from=$&tp to=$&b
-meas tran a_filled find v(xpixel.na) at=t_close
-meas tran vrst_filled find v(vrst_pixel) at=t_close
+meas tran a_filled find v(xpixel.na) at=t_open
+meas tran b_filled find v(xpixel.nb) at=t_open
+meas tran vrst_filled find v(vrst_pixel) at=t_open
 meas tran b_end find v(xpixel.nb) at=t_before
 meas tran pd_end find v(pd) at=t_before
 meas tran g4_end find v(g4_l) at=t_end
 let fill_error_mv = 1e3*(a_filled - vrst_filled)
+let fill_error_b_mv = 1e3*(b_filled - vrst_filled)
 let b_pd_end_mv = 1e3*(b_end - pd_end)
 let g4_close_v = g4_end
 let g4_high_ns = 1e9*(t_end - t_high)
-print charge_fc fill_error_mv b_pd_end_mv g4_close_v g4_high_ns
+print charge_fc fill_error_mv fill_error_b_mv b_pd_end_mv g4_close_v g4_high_ns
 .endc
 .end

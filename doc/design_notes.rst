@@ -126,9 +126,11 @@ that opens M5, and p2u turns the column's pull-up on one gap later, so g4 starts
 about 0.5 ns after M5 opens. g4 rises at a slew set by a current until it is about 0.3 V past
 M4's cut-off, where an inverter on g4 (pfet_01v8_lvt 0.84/0.35 um against nfet 0.42/1 um)
 turns on a 1 um PMOS that takes g4 the rest of the way to VDDA. Its trip follows M4's
-threshold: 1.15 V at tt, 1.03 V at ss and 1.29 V at ff, against a cut-off of about 0.86,
-0.68 and 1.04 V with pd at the end of a gain 0 transfer. The channel is empty there, so the
-hard pull moves no charge into pd and saves about 3.7 ns at ss.
+threshold: 1.19 V at tt, 1.06 V at ss and 1.36 V at ff (gain 0 packet, transient), against a
+cut-off of about 0.86, 0.68 and 1.04 V with pd at the end of a gain 0 transfer. The channel
+is empty there, so the hard pull moves no charge into pd and saves about 3.7 ns at ss. The
+inverter's NMOS has a footer on p3, because the lvt PMOS at VDDA leaks about 0.38 uA at ff
+and 85 C and the sixteen columns drew 6.1 uA in power-down without it (clock_leak bench).
 
 The slew comes from the bias. islew (about 20 uA at tt) flows through a reference diode of
 the same size as each column's slew PMOS (pfet_01v8, W 6.5 um, L 0.25 um, one device, so its
@@ -145,9 +147,9 @@ current. The diode closes onto vslew through about 2 kOhm.
 
 p3 ends from a replica of a column's g4 in the clock generator: the column's slew PMOS and
 hard pull into M4's gate (pfet_01v8_lvt, 2 by 2 um, source and drain at VDDA) and a 35 fF MIM
-for the column's junctions and wire plus margin, with the column's own trip inverter. The
-replica trips 1.8, 1.8 and 1.6 ns after a column's g4 crosses half the supply (tt, ss, ff),
-so the margin for the columns' spread scales with the ramp. Tap h (one short RC stage) then
+for the column's junctions and wire plus margin, with the column's own trip inverter and a
+footer on tap e. The replica trips about 1.8 ns after a column's g4 crosses half the supply
+at every corner, so the margin for the columns' spread scales with the ramp. Tap h (one short RC stage) then
 ends p3, and tap i raises lclk at least 1 ns after M5 closes at ff. The kick and the hold at
 VDDA are switch delays, which track the RC stages. Both taps are gated with the replica's
 own trip, because they still hold the previous slot's level for a few ns after the replica

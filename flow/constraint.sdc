@@ -9,8 +9,8 @@ set_timing_derate -late 1.05
 
 set_input_delay [expr {0.2 * $period}] -clock clk [all_inputs -no_clocks]
 
-# q at ss: lclk 15.7 ns after clk (clock_start) and 2.0 ns through the latch (latch bench), plus 0.3 ns
-set_input_delay 18.0 -clock clk [get_ports q]
+# q at ss: lclk 16.0 ns after clk (clock_start) and 2.0 ns through the latch (latch bench), plus 0.3 ns
+set_input_delay 18.3 -clock clk [get_ports q]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs -no_clocks]

@@ -47,6 +47,7 @@ xm4k g4 vslew s4 vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.25 ad=1.885 as=1.885 pd=
 * The channel is empty about 0.3 V past M4's cut-off, so g4 is taken the rest of the way to VDDA
 * by a switch instead of the slew, and the transfer can close early.
 xm4l kick g4 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trip tracks m4's threshold
-xm4m kick g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, skews the trip high
+xm4m kick g4 foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, skews the trip high
+xm4o foot p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off outside the transfer, so the lvt inverter leaks into nothing in power-down
 xm4n g4 kick s4 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ g4 to vdda in about 0.5 ns
 .ends
