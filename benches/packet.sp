@@ -8,12 +8,13 @@ vddd vddd 0 {vdd}
 * The clock runs for the two slots before each packet and the one after it, and pauses
 * while the buffer settles. Idle slots move no charge onto vm4 or pd.
 * pd is held at a level until one slot before each packet: at vthr, and one gain 0 step
-* below it, whose difference gives C_x.
+* below it, whose difference gives C_x. The gain 0 packet comes once the bias and vslew
+* have settled (about 200 ns at ss), because the slew and the replica follow islew.
 .param slot = 20n
 .param t0 = 20n
 .param settle_first = 1500n
 .param settle = 600n
-.param s1 = {t0 + 4*slot}
+.param s1 = {t0 + 12*slot}
 .param pk0 = {s1 - slot}
 .param pk1 = {s1 + settle_first}
 .param pk2 = {pk1 + slot + settle}

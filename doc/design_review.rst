@@ -216,3 +216,75 @@ this revision of the row does about each finding.
      - mode-specific row lines (p2v at gains 1 to 7, p2s at gain 0, reset windows), so
        the driver is 31 MOSFETs
      - MOSFET counts and CPU times in the design notes
+
+Review of the drawn row
+-----------------------
+
+The drawn row, its model, the sequencer's bench and flow and the datasheet were reviewed with
+the gain 0 packet bench rerun and its nodes written out. A second reviewer read the revised
+plan. The findings below are the ones that the row's transfer, slot timing, solver setting
+and bench photodiode answer. The kickback, SNR and dynamic-range findings of the same review
+(D3, D5, D8, W3, W4) are carried by the model and are listed in signoff/pending until they are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - gain 0 packet at every corner: M5 closed with g4 at 0.90 to 1.24 V and node B 130 to
+       190 mV above pd, the rest of the channel went onto node A (up to 2.06 V), 61% of the
+       channel arrived and the packet followed the ramp's position
+     - serious
+     - g4 ramps from M5's opening and each column pulls it hard to VDDA once it is about
+       0.3 V past M4's cut-off; p3 ends from a replica of a column's g4 with its slew device,
+       load, trip and hard pull, so M5 closes with g4 within 0.1 V of VDDA
+     - packet bench (g4, B - pd and the time at VDDA when M5 closes, at every corner);
+       packet_max (the same over 30 samples); gain_mismatch
+   * - D2
+     - ss: the 5 ns budget from q to the capture edge forced M5 to close mid-transfer
+     - serious
+     - the slot is summed at ss and ff; q's input delay in the flow's SDC is the measured ss
+       q time (lclk 16.0 ns, latch 2.0 ns) plus 0.3 ns
+     - clock_start (every interval at each corner); flow_setup_slow
+   * - D4
+     - held mode: lclk rose 0.27 to 0.61 ns after M5 closed
+     - serious
+     - lclk rises on tap i, at least 1 ns after p3 falls at ff; pd floats once M5 is closed
+     - clock_start (lclk_gap_ns at every corner)
+   * - D6
+     - the thirteen slew units of a column were one instance with m=13, one mismatch draw
+     - serious
+     - each slew mirror is one device of the units' total area, and the reference diode and
+       the replica use the same device, so all sit in one model width bin
+     - packet_max at tt over 30 samples
+   * - D7
+     - no whole-row figure was shown to converge in the time step (reltol 1e-2 with bypass)
+     - serious
+     - the whole-row benches run at the setting that the convergence record chose against
+       reltol 1e-3 without bypass
+     - make convergence, recorded in the design notes
+   * - W1
+     - a p3 window from delay stages cannot track a ramp set by a current
+     - serious
+     - p3 ends a short tap after the replica's trip; the replica lags a column by about
+       1.8 ns at every corner, which scales with the ramp
+     - clock_start; packet and packet_max (time at VDDA before M5 closes)
+   * - W2
+     - 364 CPU minutes cannot fit 45 minutes on 8 cores
+     - serious
+     - longest rows first in the locked file; the budget is 100 minutes of wall time on
+       8 cores with no bench over 100 CPU minutes at tt
+     - CPU time of every bench and the CI wall time in the design notes
+   * - W5
+     - the wake-up bench stopped at ss where the kit diode's sidewall charge steps at 0.1 V
+       forward
+     - serious
+     - every bench's photodiode has all of its capacitance in the area (131.88 um², no
+       perimeter)
+     - wakeup and wakeup_rules at every corner; photodiode_cv bench
