@@ -166,7 +166,7 @@ rcol vdda col 5k
 rtail tail 0 5k
 xpix pdp col tail sell vrst g3l g4l g5l vdda 0 pixel
 vcharge pdp pd 0
-xpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 vthr thr 0 1.33
 rhold thr pd 1k
 

@@ -61,7 +61,7 @@ sg4low g4 g4low p2 0 driverswitch off
 
 * pixel, photodiode held at 1.30 V
 xpixel pd 0 0 0 vrst g3 g4 g5 vdda 0 pixel
-xdiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xdiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 vhold hold 0 1.3
 rhold hold pd 1k
 

@@ -42,7 +42,7 @@ rrst vrstin vrst 1k
 * photodiodes
 vpd0 pdin0 0 pwl(0 {pdfirst} 11n {pdfirst} 11.5n {pdtest} 30n {pdtest})
 rpd0 pdin0 pd0 10k
-xdpd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xdpd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 vpdrest pdrest 0 1.30
 rpd1 pdrest pd1 10k
 rpd2 pdrest pd2 10k

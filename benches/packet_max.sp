@@ -75,7 +75,7 @@ rtail vdda tail 5k
 
 * photodiode, no light
 vcharge pd_pixel pd 0
-xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46 $ about 115 fF at 1.3 V
+xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0 $ about 115 fF at 1.3 V
 
 * pd hold, opens one slot before the packet
 .model holdswitch sw vt={vdd/2} vh=0.1 ron=1k roff=1t

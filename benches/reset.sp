@@ -141,31 +141,31 @@ vhigh high_level 0 1.36
 xd_lo low low rst_n p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_lo g3_lo g4_lo g5_lo vdda 0 column_driver
 rvrst_lo vrst_src vrst_lo 200
 xp_lo pd_lo col tail sel_lo vrst_lo g3_lo g4_lo g5_lo vdda 0 pixel
-xpd_lo 0 pd_lo sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpd_lo 0 pd_lo sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_lo pd_lo low_level hold_lo 0 hold
 vhold_lo hold_lo 0 pwl(0 {vdd} {start} {vdd} {start+0.1n} 0)
 xd_hi low low rst_n p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_hi g3_hi g4_hi g5_hi vdda 0 column_driver
 rvrst_hi vrst_src vrst_hi 200
 xp_hi pd_hi col tail sel_hi vrst_hi g3_hi g4_hi g5_hi vdda 0 pixel
-xpd_hi 0 pd_hi sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpd_hi 0 pd_hi sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_hi pd_hi high_level hold_hi 0 hold
 vhold_hi hold_hi 0 pwl(0 {vdd} {start} {vdd} {start+0.1n} 0)
 xd_los low low rst_s p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_los g3_los g4_los g5_los vdda 0 column_driver
 rvrst_los vrst_src vrst_los 200
 xp_los pd_los col tail sel_los vrst_los g3_los g4_los g5_los vdda 0 pixel
-xpd_los 0 pd_los sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpd_los 0 pd_los sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_los pd_los low_level hold_los 0 hold
 vhold_los hold_los 0 pwl(0 {vdd} {start_short} {vdd} {start_short+0.1n} 0)
 xd_his low low rst_s p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_his g3_his g4_his g5_his vdda 0 column_driver
 rvrst_his vrst_src vrst_his 200
 xp_his pd_his col tail sel_his vrst_his g3_his g4_his g5_his vdda 0 pixel
-xpd_his 0 pd_his sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpd_his 0 pd_his sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_his pd_his high_level hold_his 0 hold
 vhold_his hold_his 0 pwl(0 {vdd} {start_short} {vdd} {start_short+0.1n} 0)
 xd_ref low low rst_l p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_ref g3_ref g4_ref g5_ref vdda 0 column_driver
 rvrst_ref vrst_src vrst_ref 200
 xp_ref pd_ref col tail sel_ref vrst_ref g3_ref g4_ref g5_ref vdda 0 pixel
-xpd_ref 0 pd_ref sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xpd_ref 0 pd_ref sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_ref pd_ref low_level hold_ref 0 hold
 vhold_ref hold_ref 0 pwl(0 {vdd} {start_long} {vdd} {start_long+0.1n} 0)
 rcol vdda col 5k

@@ -56,7 +56,7 @@ Operating conditions
      - latch threshold, through 10 kOhm with 0.8 pF at the pin
    * - photodiode
      - 120 to 150 fF at 1.3 V
-     - pw2nd junction of about 130 um² (bench model), dark current 1 pA in the benches
+     - pw2nd junction of 131.88 um² with no perimeter (bench model), dark current 1 pA in the benches
    * - full scale
      - one gain 0 packet per 320 ns
      - 46.5 nA for the 14.9 fC gain 0 packet at tt; in held mode one packet per 20 ns

@@ -189,6 +189,38 @@ residue one slot shorter (mV)      0.82    3.64    0.16
 settled level against vrst (mV)    -6.99   -10.49  0.41
 =================================  ======  ======  ======
 
+Bench photodiode
+----------------
+
+Every bench models the photodiode as a pw2nd_05v5 junction of 131.88 um² with no perimeter,
+which has the capacitance of a junction of 130 um² and 46 um within 0.1% from 1.0 to 1.4 V.
+The kit's sidewall capacitance of this diode hardly depends on bias (mjsw 0.0009), and above
+FCS·PHP (0.1 V forward) ngspice computes the sidewall charge with the bottom junction's F1. A
+perimeter therefore steps the charge where pd passes -0.1 V, and a floating photodiode that a
+small current charges from below stalls there (Design failures, wakeup bench at ss). The
+photodiode_cv bench (``signoff sim signoff/cunpixrow.toml photodiode_cv``) gives the C-V of
+both models from .ac at 1 MHz and the step from a ramp of 1 V/us. At tt:
+
+======  ======================  ========================  ==========
+pd (V)  130 um², 46 um (fF)     131.88 um², 0 um (fF)     difference
+======  ======================  ========================  ==========
+-0.4    249.95                  251.88                    +0.77%
+-0.2    203.75                  205.02                    +0.62%
+0.0     177.16                  178.04                    +0.50%
+0.2     159.40                  160.02                    +0.39%
+0.4     146.43                  146.87                    +0.30%
+0.6     136.40                  136.70                    +0.22%
+0.8     128.34                  128.52                    +0.14%
+1.0     121.67                  121.75                    +0.07%
+1.2     116.03                  116.03                    0.00%
+1.4     111.17                  111.10                    -0.06%
+1.6     106.93                  106.80                    -0.12%
+======  ======================  ========================  ==========
+
+The largest difference from 1.0 to 1.4 V, taken every 20 mV, is 0.068% at tt, 0.086% at ss
+and 0.091% at ff. The charge step at -0.1 V is 0.53, 0.67 and 0.39 fC at tt, ss and ff with
+the 46 um perimeter, and below 0.002 fC without it.
+
 Corner crossings
 ----------------
 
@@ -476,14 +508,15 @@ Design failures
        point, and the small reset current at ss and -20 C could not carry pd across it. The
        fb pins were only the first nodes to fail the convergence test. A lone photodiode
        charged with 5 uA from -0.4 V stalls at the same level
-     - open. With the row bench's photodiodes' sidewall folded into the area (131.9 um²,
-       perimeter 0, the capacitance of 130 um² and 46 um within 0.1% from 1.0 to 1.4 V at
-       tt and ss) the wake-up bench gave 4.32 scan cycles at tt, ss and ff with 32, 30 and
-       24 rule violations; the same decks with the former photodiodes gave 4.32 cycles with
-       34 (tt) and 15 (ff) violations, and settled gain 3 packets of 1.02 and 1.83 fC
-       against 1.06 and 2.15 fC. The shift at ff is not explained. The change is held back
-       with the lclk fix above, for the conversion and scan figures given there. Run apart
-       (``signoff sim``, schematic), the folded photodiodes alone gave conversion 0.89 counts
+     - every bench's photodiode takes all of its capacitance in the area (131.88 um², no
+       perimeter, Bench photodiode). The wake-up bench then ends at every corner, with 4.32
+       scan cycles and 33, 34 and 15 rule violations at tt, ss and ff (``signoff sim``,
+       schematic, 374, 291 and 467 CPU seconds). A first try that folded only the row
+       bench's photodiodes (131.9 um²) gave 4.32 cycles with 32, 30 and 24 violations; the
+       same decks with the former photodiodes gave 4.32 cycles with 34 (tt) and 15 (ff)
+       violations, and settled gain 3 packets of 1.02 and 1.83 fC against 1.06 and 2.15 fC.
+       The shift at ff in that try is not explained. Run apart from the lclk fix
+       (``signoff sim``, schematic), the folded photodiodes gave conversion 0.89 counts
        (slope 8.4%) at tt and scan 1.51 counts (slope 31.9%) at ff, and the lclk fix alone
        gave conversion 1.93 counts (slope 10.3%) and scan 1.88 counts (slope 24.4%) at ff.
        Both moved single pixels' counts by one or two, the dimmest most (pixel 9 of the
@@ -511,10 +544,10 @@ Design failures
        pulled qb low, so lclk followed ne and nh
      - open. A third NMOS gated by lclk_enable in the set stack and a PMOS that holds qb
        high while disabled keep lclk low (clock_start 0 faults at tt, ss and ff, lclk 9.52,
-       12.51 and 7.57 ns after clk). It is held back together with the photodiode change
-       below, because with both the conversion bench gave 1.90 counts and a slope 9.9%
-       short at tt and the scan bench 1.53 counts at ff (limits 1.5 counts), and 1.69
-       counts and 11.5% with the threshold filter of the scan_slope attempts added
+       12.51 and 7.57 ns after clk). It is held back, because with it and the folded
+       photodiodes (below) the conversion bench gave 1.90 counts and a slope 9.9% short at
+       tt and the scan bench 1.53 counts at ff (limits 1.5 counts), and 1.69 counts and
+       11.5% with the threshold filter of the scan_slope attempts added
    * - g4 still 0.49 V above the gain 7 level when p1 falls (driver bench, ss, 15 checks of
        16); open
      - p2v rises in about 1.1 ns into sixteen 4 um lvt gates, the fb, p2v stack conducts only
@@ -645,6 +678,7 @@ sixteen column drivers and 135 in the clock generator.
 bench          CPU              note
 =============  ===============  ==================================================
 vtp            1 s              tt
+photodiode_cv  1.3 s            tt
 latch          1.6 min          tt; threshold bisection on the extracted latch and row
 packet         5.8 min          tt; two transients (pd at vthr and vthr - 150 mV)
 packet_max     21 min           tt, 30 samples; packet 8 slots in (was 12)
@@ -655,7 +689,7 @@ driver         2.0 min          tt; not run by CI
 reset          45 s             tt
 clock_leak     21 s             ff; not run by CI
 active         16.8 min         tt, 2.15 us, at reltol 2e-3
-wakeup         8.5 min          tt, 2.3 us at reltol 1e-2 with gear; 7.9 min at ss
+wakeup         6.2 min          tt, 2.3 us at reltol 1e-2 with gear; 4.9 min at ss, 7.8 min at ff
 conversion     35.5 to 39 min   tt, 11.8 us at reltol 1e-2
 scan           35 to 36 min     11.8 us at reltol 1e-2, each corner
 =============  ===============  ==================================================

@@ -27,8 +27,8 @@ xrst_cap vrst 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * photodiodes, pd0 driven for its admittance and as the latch's input
 vpd0 pd0 0 dc {vthr_level} ac 1
-xd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
-xd1 0 pd1 sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46
+xd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
+xd1 0 pd1 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 vpd_rest pd_rest 0 {vrst_level}
 rpd2 pd_rest pd2 10k
 rpd3 pd_rest pd3 10k

@@ -49,9 +49,10 @@ foreach prefix {sel_in fb rst} { puts "+ [join [names $prefix]]" }
 puts "+ [join [names tsel 7 1]] q qb vdda 0 analog_row"
 puts ""
 puts "* photodiodes with photocurrent and dark current, charge into each through an ammeter"
+puts "* the sidewall is folded into the area, because ngspice steps the sidewall charge at 0.1 V forward"
 for {set i 0} {$i < 16} {incr i} {
     puts "vcharge$i pd$i diode$i 0"
-    puts "xdiode$i 0 diode$i sky130_fd_pr__diode_pw2nd_05v5 area=130 perim=46"
+    puts "xdiode$i 0 diode$i sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0"
     puts "blight$i diode$i 0 i={iph$i}*v(light_scale)"
     puts "idark$i diode$i 0 {idark}"
 }
