@@ -3,7 +3,8 @@ COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
 
 .PHONY: all rtl layout plot conversion test clean crossings flow figures datasheet-plots model-records
 
-GENERATED := spice/pixel_row.spice spice/analog_row.spice benches/sequencer_io.spice benches/sequencer_cosim.sv benches/row_bench.spice
+GENERATED := spice/pixel_row.spice spice/analog_row.spice benches/sequencer_io.spice benches/sequencer_cosim.sv benches/row_bench.spice \
+	benches/row_lines.spice
 
 LAYOUTS := $(BUILD)/layout/pixel_row.gds $(BUILD)/layout/latch.gds
 
@@ -67,6 +68,9 @@ spice/analog_row.spice: scripts/analog_row.tcl
 benches/row_bench.spice: scripts/row_bench.tcl
 	tclsh $< > $@
 
+benches/row_lines.spice: scripts/row_lines.tcl
+	tclsh $< > $@
+
 # crossings of the locked corners, outside CI
 CROSSINGS := ss_85c ff_1v71_85c ff_m20c ff_rc_high ss_rc_low
 
@@ -83,7 +87,7 @@ crossings: $(CROSSING_RUNS)
 # the table shows the failure.
 .SECONDEXPANSION:
 $(BUILD)/crossings/%.log: SHELL := /bin/bash
-$(BUILD)/crossings/%.log: benches/$$(basename $$*).sp benches/crossings.toml signoff/cunpixrow.toml signoff/cunpixrow.limits.toml $(wildcard spice/*.spice) $(LAYOUTS)
+$(BUILD)/crossings/%.log: benches/$$(basename $$*).sp benches/crossings.toml signoff/cunpixrow.toml signoff/cunpixrow.limits.toml $(wildcard spice/*.spice) benches/row_lines.spice $(LAYOUTS)
 	mkdir -p $(dir $@)
 	status=0; /usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S" -o $@.time \
 	  signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \

@@ -30,98 +30,11 @@ rbias vdda_bias ibias 10k
 
 xdut clk lclk_enable phase_enable low islew lclk p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vdda 0 clock_generator
 
-* row lines, 240 um in four pieces
-rp1_0 p1 p1_0 25
-cp1_0 p1_0 0 10f
-rp1_1 p1_0 p1_1 25
-cp1_1 p1_1 0 10f
-rp1_2 p1_1 p1_2 25
-cp1_2 p1_2 0 10f
-rp1_3 p1_2 p1_3 25
-cp1_3 p1_3 0 10f
-rp2u_0 p2u p2u_0 25
-cp2u_0 p2u_0 0 10f
-rp2u_1 p2u_0 p2u_1 25
-cp2u_1 p2u_1 0 10f
-rp2u_2 p2u_1 p2u_2 25
-cp2u_2 p2u_2 0 10f
-rp2u_3 p2u_2 p2u_3 25
-cp2u_3 p2u_3 0 10f
-rp2v_0 p2v p2v_0 25
-cp2v_0 p2v_0 0 10f
-rp2v_1 p2v_0 p2v_1 25
-cp2v_1 p2v_1 0 10f
-rp2v_2 p2v_1 p2v_2 25
-cp2v_2 p2v_2 0 10f
-rp2v_3 p2v_2 p2v_3 25
-cp2v_3 p2v_3 0 10f
-rp2s_0 p2s p2s_0 25
-cp2s_0 p2s_0 0 10f
-rp2s_1 p2s_0 p2s_1 25
-cp2s_1 p2s_1 0 10f
-rp2s_2 p2s_1 p2s_2 25
-cp2s_2 p2s_2 0 10f
-rp2s_3 p2s_2 p2s_3 25
-cp2s_3 p2s_3 0 10f
-rp3_0 p3 p3_0 25
-cp3_0 p3_0 0 10f
-rp3_1 p3_0 p3_1 25
-cp3_1 p3_1 0 10f
-rp3_2 p3_1 p3_2 25
-cp3_2 p3_2 0 10f
-rp3_3 p3_2 p3_3 25
-cp3_3 p3_3 0 10f
-rr3_0 r3 r3_0 25
-cr3_0 r3_0 0 10f
-rr3_1 r3_0 r3_1 25
-cr3_1 r3_1 0 10f
-rr3_2 r3_1 r3_2 25
-cr3_2 r3_2 0 10f
-rr3_3 r3_2 r3_3 25
-cr3_3 r3_3 0 10f
-rr4u_0 r4u r4u_0 25
-cr4u_0 r4u_0 0 10f
-rr4u_1 r4u_0 r4u_1 25
-cr4u_1 r4u_1 0 10f
-rr4u_2 r4u_1 r4u_2 25
-cr4u_2 r4u_2 0 10f
-rr4u_3 r4u_2 r4u_3 25
-cr4u_3 r4u_3 0 10f
-rr4_0 r4 r4_0 25
-cr4_0 r4_0 0 10f
-rr4_1 r4_0 r4_1 25
-cr4_1 r4_1 0 10f
-rr4_2 r4_1 r4_2 25
-cr4_2 r4_2 0 10f
-rr4_3 r4_2 r4_3 25
-cr4_3 r4_3 0 10f
-rr5_0 r5 r5_0 25
-cr5_0 r5_0 0 10f
-rr5_1 r5_0 r5_1 25
-cr5_1 r5_1 0 10f
-rr5_2 r5_1 r5_2 25
-cr5_2 r5_2 0 10f
-rr5_3 r5_2 r5_3 25
-cr5_3 r5_3 0 10f
-rvslew_0 vslew vslew_0 25
-cvslew_0 vslew_0 0 10f
-rvslew_1 vslew_0 vslew_1 25
-cvslew_1 vslew_1 0 10f
-rvslew_2 vslew_1 vslew_2 25
-cvslew_2 vslew_2 0 10f
-rvslew_3 vslew_2 vslew_3 25
-cvslew_3 vslew_3 0 10f
-rlclk_0 lclk lclk_0 25
-clclk_0 lclk_0 0 10f
-rlclk_1 lclk_0 lclk_1 25
-clclk_1 lclk_1 0 10f
-rlclk_2 lclk_1 lclk_2 25
-clclk_2 lclk_2 0 10f
-rlclk_3 lclk_2 lclk_3 25
-clclk_3 lclk_3 0 10f
-xtail tailn lclk_3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lclk to the latch's tail at the far end, as long as a row line
+xlclk lclk lclk_1 lclk_2 lclk_3 lclk_4 0 row_line
+xtail tailn lclk_4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rtailn tailn 0 1k
-clatch lclk_3 0 20f
+clatch lclk_4 0 20f
 
 * vm4 line
 vvm4 vm4_src 0 0.5
@@ -135,8 +48,17 @@ vprech prech 0 {vdd}
 rcol prech col 5k
 rtail tail 0 5k
 
-* sixteen columns
-xcol0 sel0 fb0 low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4 sel0 g3_0 g4_0 g5_0 vdda_col 0 column_driver
+* sixteen columns, the row lines and their drivers
+.include benches/row_lines.spice
+xcolumns p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vm4
++ sel0 low low low low low low low low low low low low low low low
++ fb0 low low low low low low low low low low low low low low low
++ low rst1 low low low low low low low low low low low low low low
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ g3_0 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 g3_8 g3_9 g3_10 g3_11 g3_12 g3_13 g3_14 g3_15
++ g4_0 g4_1 g4_2 g4_3 g4_4 g4_5 g4_6 g4_7 g4_8 g4_9 g4_10 g4_11 g4_12 g4_13 g4_14 g4_15
++ g5_0 g5_1 g5_2 g5_3 g5_4 g5_5 g5_6 g5_7 g5_8 g5_9 g5_10 g5_11 g5_12 g5_13 g5_14 g5_15
++ vdda_col 0 column_drivers
 rsel0 sel0 sel0l 20
 csel0 sel0l 0 2f
 rg3_0 g3_0 g3_0l 20
@@ -147,7 +69,6 @@ rg5_0 g5_0 g5_0l 20
 cg5_0 g5_0l 0 2f
 xpd0 0 pd0 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix0 pd0 col tail sel0l vrst g3_0l g4_0l g5_0l vdda_col 0 pixel
-xcol1 low low rst1 p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4 sel1 g3_1 g4_1 g5_1 vdda_col 0 column_driver
 rsel1 sel1 sel1l 20
 csel1 sel1l 0 2f
 rg3_1 g3_1 g3_1l 20
@@ -158,7 +79,6 @@ rg5_1 g5_1 g5_1l 20
 cg5_1 g5_1l 0 2f
 xpd1 0 pd1 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix1 pd1 col tail sel1l vrst g3_1l g4_1l g5_1l vdda_col 0 pixel
-xcol2 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4 sel2 g3_2 g4_2 g5_2 vdda_col 0 column_driver
 rsel2 sel2 sel2l 20
 csel2 sel2l 0 2f
 rg3_2 g3_2 g3_2l 20
@@ -169,7 +89,6 @@ rg5_2 g5_2 g5_2l 20
 cg5_2 g5_2l 0 2f
 xpd2 0 pd2 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix2 pd2 col tail sel2l vrst g3_2l g4_2l g5_2l vdda_col 0 pixel
-xcol3 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4 sel3 g3_3 g4_3 g5_3 vdda_col 0 column_driver
 rsel3 sel3 sel3l 20
 csel3 sel3l 0 2f
 rg3_3 g3_3 g3_3l 20
@@ -180,7 +99,6 @@ rg5_3 g5_3 g5_3l 20
 cg5_3 g5_3l 0 2f
 xpd3 0 pd3 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix3 pd3 col tail sel3l vrst g3_3l g4_3l g5_3l vdda_col 0 pixel
-xcol4 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4 sel4 g3_4 g4_4 g5_4 vdda_col 0 column_driver
 rsel4 sel4 sel4l 20
 csel4 sel4l 0 2f
 rg3_4 g3_4 g3_4l 20
@@ -191,7 +109,6 @@ rg5_4 g5_4 g5_4l 20
 cg5_4 g5_4l 0 2f
 xpd4 0 pd4 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix4 pd4 col tail sel4l vrst g3_4l g4_4l g5_4l vdda_col 0 pixel
-xcol5 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4 sel5 g3_5 g4_5 g5_5 vdda_col 0 column_driver
 rsel5 sel5 sel5l 20
 csel5 sel5l 0 2f
 rg3_5 g3_5 g3_5l 20
@@ -202,7 +119,6 @@ rg5_5 g5_5 g5_5l 20
 cg5_5 g5_5l 0 2f
 xpd5 0 pd5 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix5 pd5 col tail sel5l vrst g3_5l g4_5l g5_5l vdda_col 0 pixel
-xcol6 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4 sel6 g3_6 g4_6 g5_6 vdda_col 0 column_driver
 rsel6 sel6 sel6l 20
 csel6 sel6l 0 2f
 rg3_6 g3_6 g3_6l 20
@@ -213,7 +129,6 @@ rg5_6 g5_6 g5_6l 20
 cg5_6 g5_6l 0 2f
 xpd6 0 pd6 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix6 pd6 col tail sel6l vrst g3_6l g4_6l g5_6l vdda_col 0 pixel
-xcol7 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4 sel7 g3_7 g4_7 g5_7 vdda_col 0 column_driver
 rsel7 sel7 sel7l 20
 csel7 sel7l 0 2f
 rg3_7 g3_7 g3_7l 20
@@ -224,7 +139,6 @@ rg5_7 g5_7 g5_7l 20
 cg5_7 g5_7l 0 2f
 xpd7 0 pd7 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix7 pd7 col tail sel7l vrst g3_7l g4_7l g5_7l vdda_col 0 pixel
-xcol8 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4 sel8 g3_8 g4_8 g5_8 vdda_col 0 column_driver
 rsel8 sel8 sel8l 20
 csel8 sel8l 0 2f
 rg3_8 g3_8 g3_8l 20
@@ -235,7 +149,6 @@ rg5_8 g5_8 g5_8l 20
 cg5_8 g5_8l 0 2f
 xpd8 0 pd8 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix8 pd8 col tail sel8l vrst g3_8l g4_8l g5_8l vdda_col 0 pixel
-xcol9 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4 sel9 g3_9 g4_9 g5_9 vdda_col 0 column_driver
 rsel9 sel9 sel9l 20
 csel9 sel9l 0 2f
 rg3_9 g3_9 g3_9l 20
@@ -246,7 +159,6 @@ rg5_9 g5_9 g5_9l 20
 cg5_9 g5_9l 0 2f
 xpd9 0 pd9 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix9 pd9 col tail sel9l vrst g3_9l g4_9l g5_9l vdda_col 0 pixel
-xcol10 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4 sel10 g3_10 g4_10 g5_10 vdda_col 0 column_driver
 rsel10 sel10 sel10l 20
 csel10 sel10l 0 2f
 rg3_10 g3_10 g3_10l 20
@@ -257,7 +169,6 @@ rg5_10 g5_10 g5_10l 20
 cg5_10 g5_10l 0 2f
 xpd10 0 pd10 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix10 pd10 col tail sel10l vrst g3_10l g4_10l g5_10l vdda_col 0 pixel
-xcol11 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4 sel11 g3_11 g4_11 g5_11 vdda_col 0 column_driver
 rsel11 sel11 sel11l 20
 csel11 sel11l 0 2f
 rg3_11 g3_11 g3_11l 20
@@ -268,7 +179,6 @@ rg5_11 g5_11 g5_11l 20
 cg5_11 g5_11l 0 2f
 xpd11 0 pd11 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix11 pd11 col tail sel11l vrst g3_11l g4_11l g5_11l vdda_col 0 pixel
-xcol12 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel12 g3_12 g4_12 g5_12 vdda_col 0 column_driver
 rsel12 sel12 sel12l 20
 csel12 sel12l 0 2f
 rg3_12 g3_12 g3_12l 20
@@ -279,7 +189,6 @@ rg5_12 g5_12 g5_12l 20
 cg5_12 g5_12l 0 2f
 xpd12 0 pd12 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix12 pd12 col tail sel12l vrst g3_12l g4_12l g5_12l vdda_col 0 pixel
-xcol13 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel13 g3_13 g4_13 g5_13 vdda_col 0 column_driver
 rsel13 sel13 sel13l 20
 csel13 sel13l 0 2f
 rg3_13 g3_13 g3_13l 20
@@ -290,7 +199,6 @@ rg5_13 g5_13 g5_13l 20
 cg5_13 g5_13l 0 2f
 xpd13 0 pd13 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix13 pd13 col tail sel13l vrst g3_13l g4_13l g5_13l vdda_col 0 pixel
-xcol14 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel14 g3_14 g4_14 g5_14 vdda_col 0 column_driver
 rsel14 sel14 sel14l 20
 csel14 sel14l 0 2f
 rg3_14 g3_14 g3_14l 20
@@ -301,7 +209,6 @@ rg5_14 g5_14 g5_14l 20
 cg5_14 g5_14l 0 2f
 xpd14 0 pd14 sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 xpix14 pd14 col tail sel14l vrst g3_14l g4_14l g5_14l vdda_col 0 pixel
-xcol15 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel15 g3_15 g4_15 g5_15 vdda_col 0 column_driver
 rsel15 sel15 sel15l 20
 csel15 sel15l 0 2f
 rg3_15 g3_15 g3_15l 20

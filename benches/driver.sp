@@ -27,88 +27,6 @@ xclock clk en en gain0 islew lclk p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vdda 0 cl
 rlclk lclk lclkl 100
 clclk lclkl 0 66f
 
-* row lines, 240 um in four pieces
-rp1_0 p1 p1_0 25
-cp1_0 p1_0 0 10f
-rp1_1 p1_0 p1_1 25
-cp1_1 p1_1 0 10f
-rp1_2 p1_1 p1_2 25
-cp1_2 p1_2 0 10f
-rp1_3 p1_2 p1_3 25
-cp1_3 p1_3 0 10f
-rp2u_0 p2u p2u_0 25
-cp2u_0 p2u_0 0 10f
-rp2u_1 p2u_0 p2u_1 25
-cp2u_1 p2u_1 0 10f
-rp2u_2 p2u_1 p2u_2 25
-cp2u_2 p2u_2 0 10f
-rp2u_3 p2u_2 p2u_3 25
-cp2u_3 p2u_3 0 10f
-rp2v_0 p2v p2v_0 25
-cp2v_0 p2v_0 0 10f
-rp2v_1 p2v_0 p2v_1 25
-cp2v_1 p2v_1 0 10f
-rp2v_2 p2v_1 p2v_2 25
-cp2v_2 p2v_2 0 10f
-rp2v_3 p2v_2 p2v_3 25
-cp2v_3 p2v_3 0 10f
-rp2s_0 p2s p2s_0 25
-cp2s_0 p2s_0 0 10f
-rp2s_1 p2s_0 p2s_1 25
-cp2s_1 p2s_1 0 10f
-rp2s_2 p2s_1 p2s_2 25
-cp2s_2 p2s_2 0 10f
-rp2s_3 p2s_2 p2s_3 25
-cp2s_3 p2s_3 0 10f
-rp3_0 p3 p3_0 25
-cp3_0 p3_0 0 10f
-rp3_1 p3_0 p3_1 25
-cp3_1 p3_1 0 10f
-rp3_2 p3_1 p3_2 25
-cp3_2 p3_2 0 10f
-rp3_3 p3_2 p3_3 25
-cp3_3 p3_3 0 10f
-rr3_0 r3 r3_0 25
-cr3_0 r3_0 0 10f
-rr3_1 r3_0 r3_1 25
-cr3_1 r3_1 0 10f
-rr3_2 r3_1 r3_2 25
-cr3_2 r3_2 0 10f
-rr3_3 r3_2 r3_3 25
-cr3_3 r3_3 0 10f
-rr4u_0 r4u r4u_0 25
-cr4u_0 r4u_0 0 10f
-rr4u_1 r4u_0 r4u_1 25
-cr4u_1 r4u_1 0 10f
-rr4u_2 r4u_1 r4u_2 25
-cr4u_2 r4u_2 0 10f
-rr4u_3 r4u_2 r4u_3 25
-cr4u_3 r4u_3 0 10f
-rr4_0 r4 r4_0 25
-cr4_0 r4_0 0 10f
-rr4_1 r4_0 r4_1 25
-cr4_1 r4_1 0 10f
-rr4_2 r4_1 r4_2 25
-cr4_2 r4_2 0 10f
-rr4_3 r4_2 r4_3 25
-cr4_3 r4_3 0 10f
-rr5_0 r5 r5_0 25
-cr5_0 r5_0 0 10f
-rr5_1 r5_0 r5_1 25
-cr5_1 r5_1 0 10f
-rr5_2 r5_1 r5_2 25
-cr5_2 r5_2 0 10f
-rr5_3 r5_2 r5_3 25
-cr5_3 r5_3 0 10f
-rvslew_0 vslew vslew_0 25
-cvslew_0 vslew_0 0 10f
-rvslew_1 vslew_0 vslew_1 25
-cvslew_1 vslew_1 0 10f
-rvslew_2 vslew_1 vslew_2 25
-cvslew_2 vslew_2 0 10f
-rvslew_3 vslew_2 vslew_3 25
-cvslew_3 vslew_3 0 10f
-
 * vm4 from the level buffer's output impedance and its decoupling capacitor
 * the upper level is the gain 7 tap, 0.87 V at ss, 1.05 V at tt and 1.24 V at ff (ladder bench)
 .param vm4top = {1.047 + 2.06*(vdd - 1.8)}
@@ -117,39 +35,32 @@ rvm4 vm4_src vm4 1k
 xcvm4 vm4 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 vkick vm4 vm4d 0
 
-* fifteen idle columns, three more in the last quarter with the column under test
-xidle0 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel0 ig3_0 ig4_0 ig5_0 vdda 0 column_driver
+* the row lines and sixteen drivers, the last one under test at the far end with three idle ones
+.include benches/row_lines.spice
+xcolumns p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vm4d
++ low low low low low low low low low low low low low low low sel_in
++ low low low low low low low low low low low low low low low fb
++ low low low low low low low low low low low low low low low rst
++ isel0 isel1 isel2 isel3 isel4 isel5 isel6 isel7 isel8 isel9 isel10 isel11 isel12 isel13 isel14 sel
++ ig3_0 ig3_1 ig3_2 ig3_3 ig3_4 ig3_5 ig3_6 ig3_7 ig3_8 ig3_9 ig3_10 ig3_11 ig3_12 ig3_13 ig3_14 g3
++ ig4_0 ig4_1 ig4_2 ig4_3 ig4_4 ig4_5 ig4_6 ig4_7 ig4_8 ig4_9 ig4_10 ig4_11 ig4_12 ig4_13 ig4_14 g4
++ ig5_0 ig5_1 ig5_2 ig5_3 ig5_4 ig5_5 ig5_6 ig5_7 ig5_8 ig5_9 ig5_10 ig5_11 ig5_12 ig5_13 ig5_14 g5
++ vdda 0 column_drivers
 cig4_0 ig4_0 0 38f
-xidle1 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel1 ig3_1 ig4_1 ig5_1 vdda 0 column_driver
 cig4_1 ig4_1 0 38f
-xidle2 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel2 ig3_2 ig4_2 ig5_2 vdda 0 column_driver
 cig4_2 ig4_2 0 38f
-xidle3 low low low p1_0 p2u_0 p2v_0 p2s_0 p3_0 r3_0 r4u_0 r4_0 r5_0 vslew_0 vm4d isel3 ig3_3 ig4_3 ig5_3 vdda 0 column_driver
 cig4_3 ig4_3 0 38f
-xidle4 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel4 ig3_4 ig4_4 ig5_4 vdda 0 column_driver
 cig4_4 ig4_4 0 38f
-xidle5 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel5 ig3_5 ig4_5 ig5_5 vdda 0 column_driver
 cig4_5 ig4_5 0 38f
-xidle6 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel6 ig3_6 ig4_6 ig5_6 vdda 0 column_driver
 cig4_6 ig4_6 0 38f
-xidle7 low low low p1_1 p2u_1 p2v_1 p2s_1 p3_1 r3_1 r4u_1 r4_1 r5_1 vslew_1 vm4d isel7 ig3_7 ig4_7 ig5_7 vdda 0 column_driver
 cig4_7 ig4_7 0 38f
-xidle8 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel8 ig3_8 ig4_8 ig5_8 vdda 0 column_driver
 cig4_8 ig4_8 0 38f
-xidle9 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel9 ig3_9 ig4_9 ig5_9 vdda 0 column_driver
 cig4_9 ig4_9 0 38f
-xidle10 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel10 ig3_10 ig4_10 ig5_10 vdda 0 column_driver
 cig4_10 ig4_10 0 38f
-xidle11 low low low p1_2 p2u_2 p2v_2 p2s_2 p3_2 r3_2 r4u_2 r4_2 r5_2 vslew_2 vm4d isel11 ig3_11 ig4_11 ig5_11 vdda 0 column_driver
 cig4_11 ig4_11 0 38f
-xidle12 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d isel12 ig3_12 ig4_12 ig5_12 vdda 0 column_driver
 cig4_12 ig4_12 0 38f
-xidle13 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d isel13 ig3_13 ig4_13 ig5_13 vdda 0 column_driver
 cig4_13 ig4_13 0 38f
-xidle14 low low low p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d isel14 ig3_14 ig4_14 ig5_14 vdda 0 column_driver
 cig4_14 ig4_14 0 38f
-
-xdut sel_in fb rst p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4d sel g3 g4 g5 vdda 0 column_driver
 
 * local wire and one pixel, pd held at vthr behind 1 kOhm
 rsel sel sell 20
@@ -170,7 +81,7 @@ xpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 vthr thr 0 1.33
 rhold thr pd 1k
 
-.save v(vdda) v(p1_3) v(p2u_3) v(p2v_3) v(p2s_3) v(p3_3) v(r3_3) v(r4_3) v(r5_3) v(g3l) v(g4l) v(g5l) v(sell) v(vm4) i(vkick) i(vcharge)
+.save v(vdda) v(xcolumns.p1_4) v(xcolumns.p2u_4) v(xcolumns.p2v_4) v(xcolumns.p2s_4) v(xcolumns.p3_4) v(xcolumns.r3_4) v(xcolumns.r4_4) v(xcolumns.r5_4) v(g3l) v(g4l) v(g5l) v(sell) v(vm4) i(vkick) i(vcharge)
 
 .control
 tran 50p 170n
@@ -181,10 +92,10 @@ set vhs = "$&vh"
 let cutoff = 0.556 + 1.84*(vsup - 1.71)
 
 * gain 0 packet in slot 1, vm4 at 0.5 v in slot 3, reset in slot 4
-meas tran tp1 when v(p1_3)=$vhs rise=1 from=25n to=45n
-meas tran tp3 when v(p3_3)=$vhs rise=1 from=25n to=45n
-meas tran tr4 when v(r4_3)=$vhs rise=1 from=85n to=105n
-meas tran tr5 when v(r5_3)=$vhs rise=1 from=85n to=105n
+meas tran tp1 when v(xcolumns.p1_4)=$vhs rise=1 from=25n to=45n
+meas tran tp3 when v(xcolumns.p3_4)=$vhs rise=1 from=25n to=45n
+meas tran tr4 when v(xcolumns.r4_4)=$vhs rise=1 from=85n to=105n
+meas tran tr5 when v(xcolumns.r5_4)=$vhs rise=1 from=85n to=105n
 let ta = tp1 + 1e-9
 let tb = tp3 + 0.5e-9
 let tc = tr5 + 1e-9
@@ -201,17 +112,17 @@ meas tran sel_high find v(sell) at=44n
 meas tran sel_low find v(sell) at=64n
 
 * g4 rise in the gain 0 packet, from p2u's fall at the column to m4's cut-off
-meas tran tpu when v(p2u_3)=$vhs fall=1 from=25n to=45n
+meas tran tpu when v(xcolumns.p2u_4)=$vhs fall=1 from=25n to=45n
 meas tran tcut when v(g4l)=$&cutoff rise=1 from=25n to=45n
-meas tran tp3f when v(p3_3)=$vhs fall=1 from=25n to=45n
+meas tran tp3f when v(xcolumns.p3_4)=$vhs fall=1 from=25n to=45n
 meas tran g4_p3 find v(g4l) at=tp3f
 let g4_rise_ns = 1e9*(tcut - tpu)
 let g4_slew_v_ns = 1e-9*cutoff/(tcut - tpu)
 let p3_margin_v = g4_p3 - cutoff
 
 * g4 rise at the end of the reset, against r3's fall
-meas tran tr3f when v(r3_3)=$vhs fall=1 from=85n to=105n
-meas tran tr5f when v(r5_3)=$vhs fall=1 from=85n to=105n
+meas tran tr3f when v(xcolumns.r3_4)=$vhs fall=1 from=85n to=105n
+meas tran tr5f when v(xcolumns.r5_4)=$vhs fall=1 from=85n to=105n
 meas tran tcutr when v(g4l)=$&cutoff rise=1 from=85n to=105n
 meas tran g4_r3 find v(g4l) at=tr3f
 meas tran g5_r4 find v(g5l) at=tcutr
@@ -219,9 +130,9 @@ let r3_margin_v = g4_r3 - cutoff
 let r5_window_ns = 1e9*(tr5f - tr5)
 
 * g4 against vm4 when p1 falls, at 0.5 v, the upper level and 0.1 v
-meas tran t1 when v(p1_3)=$vhs fall=1 from=65n to=85n
-meas tran t5 when v(p1_3)=$vhs fall=1 from=105n to=125n
-meas tran t7 when v(p1_3)=$vhs fall=1 from=145n to=165n
+meas tran t1 when v(xcolumns.p1_4)=$vhs fall=1 from=65n to=85n
+meas tran t5 when v(xcolumns.p1_4)=$vhs fall=1 from=105n to=125n
+meas tran t7 when v(xcolumns.p1_4)=$vhs fall=1 from=145n to=165n
 meas tran e1 find v(g4l) at=t1
 meas tran m1 find v(vm4) at=t1
 meas tran e5 find v(g4l) at=t5

@@ -34,135 +34,50 @@ rbias vdda ibias 10k
 xclock clk en en low islew lclk p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vdda 0 clock_generator
 clclk lclk 0 66f
 
-* row lines, 240 um in four pieces, with eleven idle columns as their gate load
-rp1_0 p1 p1_0 25
-cp1_0 p1_0 0 10f
-rp1_1 p1_0 p1_1 25
-cp1_1 p1_1 0 10f
-rp1_2 p1_1 p1_2 25
-cp1_2 p1_2 0 10f
-rp1_3 p1_2 p1_3 25
-cp1_3 p1_3 0 10f
-clp1 p1_1 0 22f
-rp2u_0 p2u p2u_0 25
-cp2u_0 p2u_0 0 10f
-rp2u_1 p2u_0 p2u_1 25
-cp2u_1 p2u_1 0 10f
-rp2u_2 p2u_1 p2u_2 25
-cp2u_2 p2u_2 0 10f
-rp2u_3 p2u_2 p2u_3 25
-cp2u_3 p2u_3 0 10f
-clp2u p2u_1 0 17f
-rp2v_0 p2v p2v_0 25
-cp2v_0 p2v_0 0 10f
-rp2v_1 p2v_0 p2v_1 25
-cp2v_1 p2v_1 0 10f
-rp2v_2 p2v_1 p2v_2 25
-cp2v_2 p2v_2 0 10f
-rp2v_3 p2v_2 p2v_3 25
-cp2v_3 p2v_3 0 10f
-clp2v p2v_1 0 38f
-rp2s_0 p2s p2s_0 25
-cp2s_0 p2s_0 0 10f
-rp2s_1 p2s_0 p2s_1 25
-cp2s_1 p2s_1 0 10f
-rp2s_2 p2s_1 p2s_2 25
-cp2s_2 p2s_2 0 10f
-rp2s_3 p2s_2 p2s_3 25
-cp2s_3 p2s_3 0 10f
-clp2s p2s_1 0 17f
-rp3_0 p3 p3_0 25
-cp3_0 p3_0 0 10f
-rp3_1 p3_0 p3_1 25
-cp3_1 p3_1 0 10f
-rp3_2 p3_1 p3_2 25
-cp3_2 p3_2 0 10f
-rp3_3 p3_2 p3_3 25
-cp3_3 p3_3 0 10f
-clp3 p3_1 0 22f
-rr3_0 r3 r3_0 25
-cr3_0 r3_0 0 10f
-rr3_1 r3_0 r3_1 25
-cr3_1 r3_1 0 10f
-rr3_2 r3_1 r3_2 25
-cr3_2 r3_2 0 10f
-rr3_3 r3_2 r3_3 25
-cr3_3 r3_3 0 10f
-clr3 r3_1 0 22f
-rr4u_0 r4u r4u_0 25
-cr4u_0 r4u_0 0 10f
-rr4u_1 r4u_0 r4u_1 25
-cr4u_1 r4u_1 0 10f
-rr4u_2 r4u_1 r4u_2 25
-cr4u_2 r4u_2 0 10f
-rr4u_3 r4u_2 r4u_3 25
-cr4u_3 r4u_3 0 10f
-clr4u r4u_1 0 17f
-rr4_0 r4 r4_0 25
-cr4_0 r4_0 0 10f
-rr4_1 r4_0 r4_1 25
-cr4_1 r4_1 0 10f
-rr4_2 r4_1 r4_2 25
-cr4_2 r4_2 0 10f
-rr4_3 r4_2 r4_3 25
-cr4_3 r4_3 0 10f
-clr4 r4_1 0 17f
-rr5_0 r5 r5_0 25
-cr5_0 r5_0 0 10f
-rr5_1 r5_0 r5_1 25
-cr5_1 r5_1 0 10f
-rr5_2 r5_1 r5_2 25
-cr5_2 r5_2 0 10f
-rr5_3 r5_2 r5_3 25
-cr5_3 r5_3 0 10f
-clr5 r5_1 0 22f
-rvslew_0 vslew vslew_0 25
-cvslew_0 vslew_0 0 10f
-rvslew_1 vslew_0 vslew_1 25
-cvslew_1 vslew_1 0 10f
-rvslew_2 vslew_1 vslew_2 25
-cvslew_2 vslew_2 0 10f
-rvslew_3 vslew_2 vslew_3 25
-cvslew_3 vslew_3 0 10f
-clvslew vslew_1 0 400f
-
 * vm4, unused in a reset
 vvm4 vm4_src 0 0.5
 rvm4 vm4_src vm4 1k
 cvm4 vm4 0 1p
 
-* five columns at the far end: from vthr - 200 mV and vthr + 30 mV for the chosen slots and one slot less,
+* the row lines and sixteen drivers, eleven idle and the last five for the pixels below
+.include benches/row_lines.spice
+xcolumns p1 p2u p2v p2s p3 r3 r4u r4 r5 vslew vm4
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low rst_n rst_n rst_s rst_s rst_l
++ idle_sel0 idle_sel1 idle_sel2 idle_sel3 idle_sel4 idle_sel5 idle_sel6 idle_sel7 idle_sel8 idle_sel9 idle_sel10 sel_lo sel_hi sel_los sel_his sel_ref
++ idle_g3_0 idle_g3_1 idle_g3_2 idle_g3_3 idle_g3_4 idle_g3_5 idle_g3_6 idle_g3_7 idle_g3_8 idle_g3_9 idle_g3_10 g3_lo g3_hi g3_los g3_his g3_ref
++ idle_g4_0 idle_g4_1 idle_g4_2 idle_g4_3 idle_g4_4 idle_g4_5 idle_g4_6 idle_g4_7 idle_g4_8 idle_g4_9 idle_g4_10 g4_lo g4_hi g4_los g4_his g4_ref
++ idle_g5_0 idle_g5_1 idle_g5_2 idle_g5_3 idle_g5_4 idle_g5_5 idle_g5_6 idle_g5_7 idle_g5_8 idle_g5_9 idle_g5_10 g5_lo g5_hi g5_los g5_his g5_ref
++ vdda 0 column_drivers
+
+* five pixels on the last five columns: from vthr - 200 mV and vthr + 30 mV for the chosen slots and one slot less,
 * and the long reset from vthr - 200 mV that gives the settled level
 vvrst vrst_src 0 1.3
 .model hold sw vt={vdd/2} vh=0.1 ron=1k roff=1t
 vlow low_level 0 1.13
 vhigh high_level 0 1.36
 
-xd_lo low low rst_n p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_lo g3_lo g4_lo g5_lo vdda 0 column_driver
 rvrst_lo vrst_src vrst_lo 200
 xp_lo pd_lo col tail sel_lo vrst_lo g3_lo g4_lo g5_lo vdda 0 pixel
 xpd_lo 0 pd_lo sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_lo pd_lo low_level hold_lo 0 hold
 vhold_lo hold_lo 0 pwl(0 {vdd} {start} {vdd} {start+0.1n} 0)
-xd_hi low low rst_n p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_hi g3_hi g4_hi g5_hi vdda 0 column_driver
 rvrst_hi vrst_src vrst_hi 200
 xp_hi pd_hi col tail sel_hi vrst_hi g3_hi g4_hi g5_hi vdda 0 pixel
 xpd_hi 0 pd_hi sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_hi pd_hi high_level hold_hi 0 hold
 vhold_hi hold_hi 0 pwl(0 {vdd} {start} {vdd} {start+0.1n} 0)
-xd_los low low rst_s p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_los g3_los g4_los g5_los vdda 0 column_driver
 rvrst_los vrst_src vrst_los 200
 xp_los pd_los col tail sel_los vrst_los g3_los g4_los g5_los vdda 0 pixel
 xpd_los 0 pd_los sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_los pd_los low_level hold_los 0 hold
 vhold_los hold_los 0 pwl(0 {vdd} {start_short} {vdd} {start_short+0.1n} 0)
-xd_his low low rst_s p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_his g3_his g4_his g5_his vdda 0 column_driver
 rvrst_his vrst_src vrst_his 200
 xp_his pd_his col tail sel_his vrst_his g3_his g4_his g5_his vdda 0 pixel
 xpd_his 0 pd_his sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
 s_his pd_his high_level hold_his 0 hold
 vhold_his hold_his 0 pwl(0 {vdd} {start_short} {vdd} {start_short+0.1n} 0)
-xd_ref low low rst_l p1_3 p2u_3 p2v_3 p2s_3 p3_3 r3_3 r4u_3 r4_3 r5_3 vslew_3 vm4 sel_ref g3_ref g4_ref g5_ref vdda 0 column_driver
 rvrst_ref vrst_src vrst_ref 200
 xp_ref pd_ref col tail sel_ref vrst_ref g3_ref g4_ref g5_ref vdda 0 pixel
 xpd_ref 0 pd_ref sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0
@@ -171,7 +86,7 @@ vhold_ref hold_ref 0 pwl(0 {vdd} {start_long} {vdd} {start_long+0.1n} 0)
 rcol vdda col 5k
 rtail tail 0 5k
 
-.save v(pd_lo) v(pd_hi) v(pd_los) v(pd_his) v(pd_ref) v(g4_lo) v(g5_lo) v(r3_3) v(r4u_3) v(r5_3)
+.save v(pd_lo) v(pd_hi) v(pd_los) v(pd_his) v(pd_ref) v(g4_lo) v(g5_lo) v(xcolumns.r3_4) v(xcolumns.r4u_4) v(xcolumns.r5_4)
 
 .control
 tran 100p 290n

@@ -189,6 +189,37 @@ residue one slot shorter (mV)      0.82    3.64    0.16
 settled level against vrst (mV)    -6.99   -10.49  0.41
 =================================  ======  ======  ======
 
+Bench row lines
+---------------
+
+The clock_start, driver and reset benches take the ten row lines and the sixteen column
+drivers from one subcircuit, column_drivers in benches/row_lines.spice, which
+scripts/row_lines.tcl writes. Each line is four 60 um segments of metal1 of 25 Ohm and 10 fF,
+with four drivers at the end of each segment, and a bench connects only the drivers' inputs
+and outputs. The packet benches take the clock generator and the same lines from that file
+(row_lines), with their one real driver at the far end and the gates of the other fifteen as
+capacitors at the segment ends. Each bench loads lclk and vm4 as before.
+
+clock_start, driver and packet hold the same circuit as before. The driver bench gives the
+same figures, and the others move because the reordered netlist takes other time points:
+clock_start by up to 22 ps (r4u fall to r3 fall) and by one 0.1 ns step in the vslew settling
+time, and the packet bench's gain 0 packet from 14.880 to 14.878 fC at tt, while its gain 7
+packet of 14 aC moves by 18% and packet_range with it (1066 to 1302). The reset bench had its
+eleven idle columns as capacitors at the first segment end and its five columns at the far
+end. It now has eleven real idle drivers, and its first column (pd_lo) sits at the end of the
+third segment. At the release the far columns' g5 rises 45 ps earlier and g3 and g4 rise 33
+to 35 ps later, and every pixel settles 0.55 to 0.56 mV lower, so the residues, which compare
+columns, hardly move (tt, schematic):
+
+=================================  ======  ======
+figure                             before  after
+=================================  ======  ======
+residue (mV)                       0.237   0.229
+residue one slot shorter (mV)      1.230   1.227
+settled level against vrst (mV)    2.326   1.767
+CPU (s)                            21      80
+=================================  ======  ======
+
 Bench photodiode
 ----------------
 
@@ -686,7 +717,7 @@ buffer_loop    26 s             tt
 bias_start     4 s              tt
 clock_start    4.3 min          tt, 0.1 ns maximum step
 driver         2.0 min          tt; not run by CI
-reset          45 s             tt
+reset          80 s             tt; eleven more real drivers (was 21 s)
 clock_leak     21 s             ff; not run by CI
 active         16.8 min         tt, 2.15 us, at reltol 2e-3
 wakeup         6.2 min          tt, 2.3 us at reltol 1e-2 with gear; 4.9 min at ss, 7.8 min at ff
