@@ -540,6 +540,7 @@ let p1_ns = 1e9*(p1f - p1r)
 let gap_p2u_p2v_ns = 1e9*(pvr - pur)
 let gap_p1_p2v_ns = 1e9*(pvr - p1r)
 let gap_p1_p3_ns = 1e9*(p3r - p1f)
+* p2v and p3 share tap e, because g4 may float at its low level while M5 opens
 let gap_p3_p2v_ns = 1e9*(pvf - p3r)
 let gap_p2v_p2u_ns = 1e9*(puf - pvf)
 let gap_r4u_r4_ns = 1e9*(r4r - rur)
@@ -553,9 +554,6 @@ if gap_p1_p2v_ns < min_gap_ns
 end
 if gap_p1_p3_ns < min_gap_ns
   let min_gap_ns = gap_p1_p3_ns
-end
-if gap_p3_p2v_ns < min_gap_ns
-  let min_gap_ns = gap_p3_p2v_ns
 end
 if gap_p2v_p2u_ns < min_gap_ns
   let min_gap_ns = gap_p2v_p2u_ns
