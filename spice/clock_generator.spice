@@ -157,7 +157,7 @@ xmha mh xh vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 p
 xmhb mh xh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in power-down, short for the lclk budget
 xmhc nh mh vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores edge
 xmhd nh mh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
-xri nh xi vss sky130_fd_pr__res_high_po w=0.35 l=76 $ m5 closed to lclk, at least 1 ns at ff
+xri nh xi vss sky130_fd_pr__res_high_po w=0.35 l=84 $ m5 closed to lclk, at least 1 ns at ff
 xci xi vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ rc node, small to save power
 xmia mi xi vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow input, long l limits crowbar
 xmib mi xi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long l for leakage
