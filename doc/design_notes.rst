@@ -252,6 +252,16 @@ The largest difference from 1.0 to 1.4 V, taken every 20 mV, is 0.068% at tt, 0.
 and 0.091% at ff. The charge step at -0.1 V is 0.53, 0.67 and 0.39 fC at tt, ss and ff with
 the 46 um perimeter, and below 0.002 fC without it.
 
+The whole-row fit figures move with the photodiode by more than its capacitance explains. At
+tt the conversion bench gives 2.21 counts (slope 8.5% short) with 131.88 um², 0.89 counts
+(8.4%) with 131.9 um² and 1.24 counts (7.8%) with the former 130 um² and 46 um (``signoff
+sim``, one run each, the rest of the revision the same). The 0.015% between the two folded
+areas moves the dimmest pixels by one or two counts (pixel 4 from 1.5 to 3.5, pixel 9 from
+3.5 to 1.5), which the earlier runs tie to each pixel's starting offset (Design failures,
+time step too small at fb9). 131.88 um² is kept, because 131.9 um² misses the 0.1% at ff
+(0.106% at 1.0 V). The scan bench at ff gives 1.43 counts and a slope 39.3% short with the
+folded photodiodes.
+
 Corner crossings
 ----------------
 
