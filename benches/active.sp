@@ -25,8 +25,8 @@ vlight_scale light_scale 0 1
 .param iph14 = {light}
 .param iph15 = {light}
 
-* reltol 1e-2 takes 0.4 of the CPU time of 2e-3 on the whole row (design notes)
-.options klu bypass=1 reltol=1e-2
+* the photodiodes float, so the whole row runs at the convergence record's reference (design notes)
+.options klu bypass=0 reltol=1e-3
 
 * frames run from about 1.45 us, two scan cycles are averaged
 .control

@@ -20,8 +20,8 @@ vlight light_scale 0 1
 .param tstop = 3.7u
 .csparam tstop = {tstop}
 
-* reltol 1e-2 as in the other whole-row benches
-.options klu bypass=1 reltol=1e-2
+* the convergence record's reference, as in the other whole-row benches
+.options klu bypass=0 reltol=1e-3
 
 .control
 save v(q) i(vcharge0)

@@ -23,8 +23,8 @@ vlight_scale light_scale 0 1
 .param iph14 = 0
 .param iph15 = 0
 
-* reltol 1e-2 takes 0.4 of the CPU time of 2e-3 on the whole row (design notes)
-.options klu bypass=1 reltol=1e-2
+* the photodiodes float, so the whole row runs at the convergence record's reference (design notes)
+.options klu bypass=0 reltol=1e-3
 
 * The row wakes up at the end of reset (45 ns) and scans from about 1.4 us. power_down rises
 * after two scan cycles of scanning, and the average starts 500 ns after entry.

@@ -61,8 +61,8 @@ blight_scale light_scale 0 v={max(v(probe_q), 0)*1p/4/320n}
 .csparam iph14 = {iph14}
 .csparam iph15 = {iph15}
 
-* reltol 1e-2 takes 0.4 of the CPU time of 2e-3 on the whole row (design notes)
-.options klu bypass=1 reltol=1e-2
+* the photodiodes float, so the whole row runs at the convergence record's reference (design notes)
+.options klu bypass=0 reltol=1e-3
 
 .control
 save i(vcharge0) i(vcharge1) i(vcharge2) i(vcharge3) i(vcharge4) i(vcharge5) i(vcharge6) i(vcharge7)

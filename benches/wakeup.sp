@@ -25,8 +25,8 @@ vlight_scale light_scale 0 1
 .param iph14 = {0.02*full_scale + 8*0.052*full_scale}
 .param iph15 = {0.02*full_scale + 6*0.052*full_scale}
 
-* reltol 1e-2 takes 0.4 of the CPU time of 2e-3 on the whole row (design notes)
-.options klu bypass=1 reltol=1e-2 method=gear
+* the photodiodes float, so the whole row runs at the convergence record's reference (design notes)
+.options klu bypass=0 reltol=1e-3 method=gear
 .meas tran release_ns param='down_time*1e9'
 
 .control

@@ -161,6 +161,39 @@ closed by then.
 The supply switches of the reference diode and of the reset replica's detector are
 pfet_01v8_hvt and open in power-down.
 
+The transfer was first tuned on one gain 0 packet of the packet_max deck (pd floating from
+vthr, the real driver and clock generator) and on a pixel driven by ideal gate sources. With
+ideal sources, a ramp of 0.2 V/ns followed by a step at 1.0, 1.2 and 1.4 V gives 17.05, 17.47
+and 17.61 fC at tt against 17.65 fC for the whole ramp, and 20.72, 21.69 and 22.22 fC at ff
+against 22.48 fC. A step at cut-off plus 0.3 V therefore loses about 1% of the packet, and
+that loss moves little with the trip's own spread. With the hard pull in place, the gain 0
+packet of the packet_max deck at tt is 15.9 fC, M5 closes with g4 at 1.78 to 1.80 V after
+0.78 to 1.79 ns within 0.1 V of VDDA and with node B 0.1 to 1.2 mV above pd over the 30
+mismatch samples (signoff sim of packet_max at tt, schematic).
+
+Node A still ends 0.4 to 0.5 V above node B when M5 closes. It is isolated once M4 is cut off
+and follows g4 up through M4's gate overlap, and its charge returns to vrst at the next fill,
+so it no longer measures lost packet charge.
+
+The fill is now the larger error. Just before M5 opens, node B sits 10 mV below vrst at tt
+and 47 mV below at ff (packet bench, gain 0), and across the 30 samples of packet_max it
+spreads from -32 to -3 mV (sigma 6.9 mV) with a correlation of 0.77 against the packet. A
+waveform at ff shows the cause. When g4 falls, the quasi-static model gives node B, which is
+isolated while M5 is off, its share of the forming channel's charge, and B swings to -3.2 V
+before the channel conducts. B then refills from vrst through the 2 um channel, and the fill
+window, 1.1 ns at ff from g4's fall to M3's close, is too short for that. A slower g4 fall
+made it worse (the fill then ended with g4 still falling), and a wider M3 or a slower g3 rise
+moved node A but not node B at ff. A longer fill costs slot time at ss, where lclk now rises
+16.0 ns after clk, so the fill stays as it is and is listed.
+
+The hard pull's inverter first used an lvt PMOS straight from VDDA. At ff and 85 C that
+PMOS leaks 0.38 uA with its gate at VDDA, and the sixteen columns drew 6.1 uA in power-down
+(clock_leak bench, and 6.5 uA in the powerdown bench). A footer on p3 in each column, and on
+tap e in the replica, leaves the inverter nothing to leak into outside the transfer: the
+clock_leak bench gives 17.6 nA at ff with it (13.5 nA in the clock generator, 4.2 nA in the
+drivers). Stacked or longer lvt PMOS cut the leakage only at the cost of a lower trip or
+30 fF more on g4.
+
 Slot timing from the clock_start bench (schematic):
 
 ================================  ======  ======  ======
@@ -641,8 +674,8 @@ C_x·(pd − vrst) back from every packet. The repair that met them is the one d
 1/100 to 1/200 window that the plan aims at, because the transfer is still incomplete at the
 highest taps and the replica sits high.
 
-gain_mismatch (packet_max, 30 fixed-seed samples at tt, schematic): three recorded attempts,
-all above the 1.5% limit.
+gain_mismatch (packet_max, 30 fixed-seed samples at tt, schematic): three recorded attempts
+above the 1.5% limit, and a fourth that meets it.
 
 1. First cut (M4 4 um by 1 um, fast g4 edge): 2.21%. M4's threshold spread was 7.3 mV against
    the 5.45 mV of the budget, and M3, M5 and the A/B split explained much of the rest.
@@ -654,6 +687,11 @@ all above the 1.5% limit.
    0.72 to 1.56 V (packet_max prints it): where a column's ramp is slow against the replica,
    M5 closes before M4's channel is empty. The spread is carried by the thirteen slew units
    of the column (0.5/0.25 um each) against the replica's own units, not by M4.
+4. Complete transfer (g4 pulled hard to VDDA past M4's cut-off, p3 ended from a replica of a
+   column's g4), one slew device per column in the reference diode's width bin: 1.49%
+   (``signoff sim signoff/cunpixrow.toml packet_max --corner tt``, schematic), with g4 at
+   M5's close between 1.78 and 1.80 V in every sample. The spread now follows the fill (node B
+   against vrst just before M5 opens, correlation 0.77), not the ramp.
 
 scan_slope (scan bench, ``signoff sim`` at each corner, schematic with pixel_row and the latch
 extracted): 7.0% at tt, 8.1% at ss and 33.3% at ff against 10%, while the fit error is 0.98,
