@@ -174,12 +174,13 @@ as ten row-wide lines, and each column driver only gates them with its own fb an
    * - p1
      - g3 low, M3 on (fill), with fb
    * - p2u
-     - g4 pull-up off, with fb; opens before p2v or p2s and closes after them
+     - g4 pull-up off, with fb; opens before p2v or p2s and closes one gap after them
    * - p2v, p2s
      - g4 to vm4 (gains 1 to 7) or to VSS (gain 0), with fb; only the line of the current
-       gain toggles
+       gain toggles; closes as p3 opens
    * - p3
-     - g5 low, M5 on (transfer), with fb; ends from a replica of g4's rise
+     - g5 low, M5 on (transfer), with fb; ends a short gap after a replica of a column's
+       g4 has been pulled to VDDA
    * - r3, r4u, r4, r5
      - the same for a reset, with rst: M3 on first and off last, g4 at VSS, M5 on inside
    * - vslew
@@ -187,10 +188,12 @@ as ten row-wide lines, and each column driver only gates them with its own fb an
        phases are disabled
 
 In a packet, M3 opens, g4 falls to its low level and M4's channel fills from vrst, M3
-closes, M5 opens, and g4 rises at a slew set by islew while M5 is on, so the channel
-empties through node B into the photodiode. p3 falls when a replica of that ramp in the
-clock generator passes its trip level, and lclk rises a fixed gap later. The latch then
-decides the newly selected pixel before the next clk edge.
+closes and M5 opens. g4 then rises at a slew set by islew, so the channel empties through
+node B into the photodiode, and once g4 is about 0.3 V past M4's cut-off the column pulls it
+hard to VDDA. p3 falls when a replica of a column's g4 in the clock generator has made the
+same rise plus a margin, so M5 closes with g4 at VDDA and node B settled on pd, and lclk
+rises at least 1 ns later. The latch then decides the newly selected pixel before the next
+clk edge.
 
 .. list-table:: Slot timing (clock_start bench, schematic)
    :header-rows: 1
