@@ -113,3 +113,53 @@ model-records: $(MODEL_PARAMS) rtl/scan_sequencer.sv model/cunpixrow_model.sv mo
 	mkdir -p $(BUILD)/model_records
 	tclsh model/records.tcl $(MODEL_PARAMS) $(BUILD)/model_records
 	cat $(BUILD)/model_records/records.txt
+
+# solver settings of the whole-row benches against the reference, outside CI
+# Each setting's decks are the benches' own with the .options line replaced, so CI's decks stay
+# as they are. HELD_SETTINGS screen on the held deck, ROW_SETTINGS also run conversion and scan.
+SOLVER_reference := reltol=1e-3 bypass=0
+SOLVER_ci := reltol=1e-2 bypass=1
+SOLVER_chgtol_1e-16 := reltol=1e-2 bypass=1 chgtol=1e-16
+SOLVER_chgtol_1e-17 := reltol=1e-2 bypass=1 chgtol=1e-17
+SOLVER_reltol_3e-3_chgtol_1e-16 := reltol=3e-3 bypass=1 chgtol=1e-16
+SOLVER_nobypass_reltol_5e-3_chgtol_1e-16 := reltol=5e-3 bypass=0 chgtol=1e-16
+SOLVER_gear_chgtol_1e-16 := reltol=1e-2 bypass=1 chgtol=1e-16 method=gear
+SOLVER_trtol_1_chgtol_1e-16 := reltol=1e-2 bypass=1 chgtol=1e-16 trtol=1
+
+HELD_SETTINGS ?= reference reltol_3e-3_chgtol_1e-16 nobypass_reltol_5e-3_chgtol_1e-16 ci chgtol_1e-17
+ROW_SETTINGS ?= reference
+
+CORNER_held := tt
+CORNER_conversion := tt
+CORNER_scan := ff
+
+# longest first, so that make -j3 ends sooner
+CONVERGENCE_RUNS := $(foreach setting,$(ROW_SETTINGS),$(foreach bench,conversion scan,$(BUILD)/convergence/runs/$(bench).$(setting).log)) \
+	$(foreach setting,$(HELD_SETTINGS),$(BUILD)/convergence/runs/held.$(setting).log)
+
+.PHONY: convergence convergence-table
+
+convergence: $(CONVERGENCE_RUNS)
+	tclsh scripts/convergence.tcl $(CONVERGENCE_RUNS) > $(BUILD)/convergence/table.txt; \
+	status=$$?; cat $(BUILD)/convergence/table.txt; exit $$status
+
+# the table of the runs that have finished so far, while others go on
+convergence-table:
+	tclsh scripts/convergence.tcl $(wildcard $(BUILD)/convergence/runs/*.log)
+
+$(BUILD)/convergence/decks/%.sp: benches/$$(*F).sp
+	test -n "$(SOLVER_$(*D))"
+	test "$$(grep -c '^\.options klu bypass=1 reltol=1e-2$$' $<)" = 1
+	mkdir -p $(dir $@)
+	sed 's/^\.options klu bypass=1 reltol=1e-2$$/.options klu $(SOLVER_$(*D))/' $< > $@
+
+# as the crossings, a failed run still writes its log
+$(BUILD)/convergence/runs/%.log: SHELL := /bin/bash
+$(BUILD)/convergence/runs/%.log: $(BUILD)/convergence/decks/$$(subst .,,$$(suffix $$*))/$$(basename $$*).sp benches/convergence.toml \
+		benches/held_post.tcl benches/fit_post.tcl benches/row_bench.spice benches/sequencer_io.spice \
+		signoff/cunpixrow.toml signoff/cunpixrow.limits.toml $(wildcard spice/*.spice) $(LAYOUTS) $(COSIM)
+	mkdir -p $(dir $@)
+	status=0; /usr/bin/time -f "cpu_user_s = %U\ncpu_system_s = %S" -o $@.time \
+	  signoff sim -j 1 benches/convergence.toml solver_$(basename $*) --corner $(CORNER_$(basename $*)) \
+	  -D setting=$(subst .,,$(suffix $*)) --out $(BUILD)/convergence/runs/$* > $@.tmp 2>&1 || status=$$?; \
+	echo "exit = $$status" >> $@.tmp; cat $@.time >> $@.tmp; rm -f $@.time; mv $@.tmp $@

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tests of the count, fit, snr and mosfet scripts: tclsh tests/run.tcl
+# tests of the count, fit, snr, mosfet and convergence scripts: tclsh tests/run.tcl
 
 package require tcltest
 namespace import tcltest::*
@@ -262,6 +262,61 @@ test snr-command-fails {the command exits non-zero on a cut stream} -body {
 test snr-command-usage {the command exits non-zero without its ideal count} -body {
     exec tclsh [file join $root scripts snr.tcl] -samples 64 -column 0 [case snr_rising.txt]
 } -returnCodes error -match glob -result {*usage*}
+
+# solver convergence table
+
+proc write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# a finished scan run at ff whose sixteen counts are the pixel numbers, one of them raised
+proc scan_run {folder setting {raised {}} {status 0}} {
+    set figures ""
+    for {set column 0} {$column < 16} {incr column} {
+        append figures "count$column = [expr {$column + 0.5 + ($column in $raised)}]\n"
+    }
+    append figures "packet_fc = 10.2\nfit_error_counts = 0.48\nslope_error_pct = 4.5\n"
+    set run [file join $folder spec solver_scan ff]
+    write [file join $folder scan.$setting.log] "exit = $status\ncpu_user_s = 600\ncpu_system_s = 6\n"
+    write [file join $folder scan.$setting spec solver_scan ff post.log] $figures
+    write [file join $folder scan.$setting spec solver_scan ff run.sp] ".options klu $setting\n"
+    return [file join $folder scan.$setting.log]
+}
+
+proc table {args} {
+    exec tclsh [file join $::root scripts convergence.tcl] {*}$args
+}
+
+test convergence-compare {counts against the reference's, and the CPU of the run} -setup {
+    set folder [makeDirectory convergence_compare]
+} -body {
+    set table [table [scan_run $folder reference] [scan_run $folder candidate {3 9}]]
+    list [regexp -line {^scan\s+reference\s+0\s+10\.1\s.*\ssame\s} $table] \
+        [regexp -line {^scan\s+candidate\s.*\s1 on 2 px\s} $table]
+} -cleanup {
+    removeDirectory convergence_compare
+} -result {1 1}
+
+test convergence-failed-run {a run that exited non-zero fails the table} -setup {
+    set folder [makeDirectory convergence_failed]
+} -body {
+    table [scan_run $folder reference] [scan_run $folder candidate {} 1]
+} -cleanup {
+    removeDirectory convergence_failed
+} -returnCodes error -match glob -result {*1 runs failed*}
+
+test convergence-missing-figure {a run without its fit error fails the table} -setup {
+    set folder [makeDirectory convergence_missing]
+} -body {
+    set log [scan_run $folder reference]
+    write [file join $folder scan.reference spec solver_scan ff post.log] "count0 = 0.5\n"
+    table $log
+} -cleanup {
+    removeDirectory convergence_missing
+} -returnCodes error -match glob -result {*1 runs failed*}
 
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)

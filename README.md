@@ -88,11 +88,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws pixel_row and the latch with Magic into build/layout (GDS is never committed) |
 | `make plot` | draws the layout plots in doc/ from the GDS with KLayout |
 | `make flow` | runs the scan sequencer through the kit's OpenROAD flow on two threads in build/flow, and prints route violations, the slack at the slow and fast corners with a 5% derate, power and leakage (8 minutes) |
-| `make test` | passes the tests of the count, fit, SNR and MOSFET-count scripts and of the real-number model (the command that CI runs) |
+| `make test` | passes the tests of the count, fit, SNR, MOSFET-count and convergence-table scripts and of the real-number model (the command that CI runs) |
 | `make model-records` | characterises the row at tt once (the model bench, about 22 CPU minutes), then runs the model alone for the records that CI does not make: counts against light at every gain, SNR against light at gain 0 and the dynamic range, written to build/model_records/records.txt |
 | `make figures RUN="name"` | collects the figures that the datasheet plots need from the sign-off run in build/signoff/cunpixrow into doc/plots/figures.txt |
 | `make datasheet-plots` | draws the datasheet's plots in doc/ from doc/plots/figures.txt (needs matplotlib, from PyPI) |
 | `make -j2 crossings` | runs each block's shortest bench at the five corner crossings of benches/crossings.toml, outside CI, and prints their figures and rows (62 CPU minutes, 31 minutes on two cores) |
+| `make -j3 convergence` | runs the held deck at tt, conversion at tt and scan at ff at the reference solver setting and at the candidates of HELD_SETTINGS and ROW_SETTINGS, one folder a run under build/convergence/runs, outside CI, and prints their counts, fit and slope errors, packets and CPU against the reference's (the design notes, Solver convergence) |
 | `bash .ci/run` | CI: builds from source, runs `make test` and `signoff run` on every configuration in signoff/ |
 
 The configuration is signoff/cunpixrow.toml. It includes signoff/cunpixrow.limits.toml, the locked rows and corners, and adds the benches and the project's own rows. A bench can be run alone while designing, for example `signoff sim signoff/cunpixrow.toml latch --corner tt`.
