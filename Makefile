@@ -153,9 +153,9 @@ convergence-table:
 
 $(BUILD)/convergence/decks/%.sp: benches/$$(*F).sp
 	test -n "$(SOLVER_$(*D))"
-	test "$$(grep -c '^\.options klu bypass=1 reltol=1e-2$$' $<)" = 1
+	test "$$(grep -c '^\.options klu bypass=[01] reltol=[0-9e.-]*$$' $<)" = 1
 	mkdir -p $(dir $@)
-	sed 's/^\.options klu bypass=1 reltol=1e-2$$/.options klu $(SOLVER_$(*D))/' $< > $@
+	sed 's/^\.options klu bypass=[01] reltol=[0-9e.-]*$$/.options klu $(SOLVER_$(*D))/' $< > $@
 
 # as the crossings, a failed run still writes its log
 $(BUILD)/convergence/runs/%.log: SHELL := /bin/bash
