@@ -768,6 +768,44 @@ not met yet. None of them is a row of the specification.
   constant-gm reference (1.16 uA a unit at ss, 1.94 uA at ff), and a slower ss ramp does not fit the
   lclk limit.
 
+Solver convergence
+------------------
+
+The photodiodes float, and ngspice's default chgtol of 1e-14 C is about one packet, so a
+loose time step moves charge that no device moved. ``make convergence`` runs the held deck
+of the model bench (pixel 0 held at mid-scale, 128 decisions, tt), conversion at tt and scan
+at ff at other solver settings, each deck a copy of the bench with its ``.options`` line
+replaced, and tabulates them against reltol 1e-3 without device bypass. The record below was
+made on the row before the complete transfer (commit 59f4e62, schematic with pixel_row and
+the latch extracted), one thread a run, with other runs sharing the machine.
+
+====================================  =======  =====================================  =========
+setting                               bench    result against the reference           CPU (min)
+====================================  =======  =====================================  =========
+reltol 1e-3, no bypass                held     65 ones, a clean 1101010...10          27.1
+reltol 1e-3, no bypass                conv.    fit 0.45 counts, slope 2.9%            59.0
+reltol 1e-3, no bypass                scan ff  fit 0.48 counts, slope 4.2%            63.9
+reltol 1e-2, bypass (former CI)       held     irregular, 65 ones, apart from bit 56  3.7
+reltol 1e-3, bypass                   held     the same stream                        11.9
+reltol 1e-3, bypass                   scan ff  three pixels one count apart           37.8
+reltol 2e-3, no bypass                held     the same stream                        12.0
+reltol 2e-3, no bypass                scan ff  one pixel one count apart              35.6
+reltol 5e-3, no bypass, chgtol 1e-16  held     the same stream                        20.2
+reltol 3e-3, bypass, chgtol 1e-16     held     64 ones, apart from bit 51             22.6
+reltol 1e-2, no bypass, chgtol 1e-16  held     67 ones, apart from bit 80             11.2
+====================================  =======  =====================================  =========
+
+The conversion counts at the reference are 9.5, 16.5, 3.5, 20.5, 0.5, 12.5, 6.5, 17.5, 13.5,
+2.5, 18.5, 7.5, 15.5, 4.5, 11.5 and 8.5, and the scan counts at ff 5.5, 8.5, 1.5, 10.5, 0.5,
+6.5, 3.5, 9.5, 7.5, 1.5, 10.5, 4.5, 8.5, 2.5, 6.5 and 4.5. The held run alone does not
+separate the settings: three of them give the reference's stream. Scan at ff does, and no
+cheaper setting tried there keeps every count within a quarter of a count of the reference.
+The whole-row benches (conversion, scan, wakeup, active, powerdown and the model bench's held
+run) therefore run at the reference itself, reltol 1e-3 without bypass. No tighter run was
+made to show that the reference has itself converged, and the record has not been rerun on
+this revision's netlist (listed). On this revision the former CI setting gave scan at ff
+2.66 counts and a slope 47% short, where the same deck at the reference is within the rows.
+
 Bench CPU times
 ---------------
 
