@@ -122,16 +122,21 @@ model-records: $(MODEL_PARAMS) rtl/scan_sequencer.sv model/cunpixrow_model.sv mo
 # Each setting's decks are the benches' own with the .options line replaced, so CI's decks stay
 # as they are. HELD_SETTINGS screen on the held deck, ROW_SETTINGS also run conversion and scan.
 SOLVER_reference := reltol=1e-3 bypass=0
-SOLVER_ci := reltol=1e-2 bypass=1
-SOLVER_chgtol_1e-16 := reltol=1e-2 bypass=1 chgtol=1e-16
-SOLVER_chgtol_1e-17 := reltol=1e-2 bypass=1 chgtol=1e-17
+SOLVER_reltol_1e-3 := reltol=1e-3 bypass=1
+SOLVER_nobypass_reltol_2e-3 := reltol=2e-3 bypass=0
+SOLVER_reltol_2e-3 := reltol=2e-3 bypass=1
+SOLVER_nobypass_reltol_3e-3 := reltol=3e-3 bypass=0
 SOLVER_reltol_3e-3_chgtol_1e-16 := reltol=3e-3 bypass=1 chgtol=1e-16
 SOLVER_nobypass_reltol_5e-3_chgtol_1e-16 := reltol=5e-3 bypass=0 chgtol=1e-16
-SOLVER_gear_chgtol_1e-16 := reltol=1e-2 bypass=1 chgtol=1e-16 method=gear
-SOLVER_trtol_1_chgtol_1e-16 := reltol=1e-2 bypass=1 chgtol=1e-16 trtol=1
+SOLVER_nobypass_reltol_5e-3_gear := reltol=5e-3 bypass=0 method=gear
+SOLVER_nobypass_reltol_5e-3_trtol_1 := reltol=5e-3 bypass=0 trtol=1
+SOLVER_nobypass_chgtol_1e-16 := reltol=1e-2 bypass=0 chgtol=1e-16
+SOLVER_chgtol_1e-17 := reltol=1e-2 bypass=1 chgtol=1e-17
+SOLVER_ci := reltol=1e-2 bypass=1
 
-HELD_SETTINGS ?= reference reltol_3e-3_chgtol_1e-16 nobypass_reltol_5e-3_chgtol_1e-16 ci chgtol_1e-17
-ROW_SETTINGS ?= reference
+HELD_SETTINGS ?= reference reltol_1e-3 nobypass_reltol_2e-3 reltol_2e-3 nobypass_reltol_3e-3 reltol_3e-3_chgtol_1e-16 \
+	nobypass_reltol_5e-3_chgtol_1e-16 nobypass_reltol_5e-3_gear nobypass_reltol_5e-3_trtol_1 nobypass_chgtol_1e-16 chgtol_1e-17 ci
+ROW_SETTINGS ?= reference reltol_1e-3 nobypass_reltol_2e-3 reltol_2e-3 nobypass_reltol_5e-3_chgtol_1e-16
 
 CORNER_held := tt
 CORNER_conversion := tt

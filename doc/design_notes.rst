@@ -787,10 +787,13 @@ reltol 1e-3, no bypass                conv.    fit 0.45 counts, slope 2.9%      
 reltol 1e-3, no bypass                scan ff  fit 0.48 counts, slope 4.2%            63.9
 reltol 1e-2, bypass (former CI)       held     irregular, 65 ones, apart from bit 56  3.7
 reltol 1e-3, bypass                   held     the same stream                        11.9
-reltol 1e-3, bypass                   scan ff  three pixels one count apart           37.8
+reltol 1e-3, bypass                   scan ff  pixels 9, 11 and 14 one count lower    37.8
 reltol 2e-3, no bypass                held     the same stream                        12.0
-reltol 2e-3, no bypass                scan ff  one pixel one count apart              35.6
+reltol 2e-3, no bypass                scan ff  pixel 11 one count lower               35.6
+reltol 2e-3, bypass                   held     the same stream                        8.9
+reltol 3e-3, no bypass                held     66 ones, apart from bit 111            9.9
 reltol 5e-3, no bypass, chgtol 1e-16  held     the same stream                        20.2
+reltol 5e-3, no bypass, chgtol 1e-16  scan ff  pixel 11 one count lower               63.8
 reltol 3e-3, bypass, chgtol 1e-16     held     64 ones, apart from bit 51             22.6
 reltol 1e-2, no bypass, chgtol 1e-16  held     67 ones, apart from bit 80             11.2
 ====================================  =======  =====================================  =========
@@ -798,8 +801,12 @@ reltol 1e-2, no bypass, chgtol 1e-16  held     67 ones, apart from bit 80       
 The conversion counts at the reference are 9.5, 16.5, 3.5, 20.5, 0.5, 12.5, 6.5, 17.5, 13.5,
 2.5, 18.5, 7.5, 15.5, 4.5, 11.5 and 8.5, and the scan counts at ff 5.5, 8.5, 1.5, 10.5, 0.5,
 6.5, 3.5, 9.5, 7.5, 1.5, 10.5, 4.5, 8.5, 2.5, 6.5 and 4.5. The held run alone does not
-separate the settings: three of them give the reference's stream. Scan at ff does, and no
-cheaper setting tried there keeps every count within a quarter of a count of the reference.
+separate the settings: reltol 2e-3 or tighter keeps the reference's stream with or without
+bypass, and chgtol does not mend reltol 1e-2. Scan at ff does separate them: every cheaper
+setting tried there counts pixel 11 (0.28 of full scale) one lower than the reference, so
+none keeps every count within a quarter of a count. Runs of conversion at reltol 2e-3, of
+scan at reltol 2e-3 with bypass, and of the chgtol 1e-17, gear and trtol candidates were
+stopped before they ended, to free the cores for the CI run.
 The whole-row benches (conversion, scan, wakeup, active, powerdown and the model bench's held
 run) therefore run at the reference itself, reltol 1e-3 without bypass. No tighter run was
 made to show that the reference has itself converged, and the record has not been rerun on
