@@ -195,7 +195,7 @@ same rise plus a margin, so M5 closes with g4 at VDDA and node B settled on pd, 
 rises at least 1 ns later. The latch then decides the newly selected pixel before the next
 clk edge.
 
-.. list-table:: Slot timing (clock_start bench, schematic)
+.. list-table:: Slot timing (clock_start bench, schematic, CI run of cd03b5b)
    :header-rows: 1
 
    * - interval
@@ -203,25 +203,39 @@ clk edge.
      - ss
      - ff
    * - clk rise to p1 rise (ns)
-     - 1.36
-     - 2.02
-     - 0.99
+     - 1.35
+     - 2.01
+     - 1.01
    * - p1 high (ns)
-     - 2.15
-     - 2.85
-     - 1.72
+     - 2.14
+     - 2.80
+     - 1.69
    * - smallest gap between line edges (ns)
-     - 0.38
-     - 0.47
+     - 0.40
+     - 0.49
      - 0.33
-   * - p2u fall to p3 fall (ns)
-     - 4.22
-     - 5.06
-     - 3.75
+   * - p2u fall (start of g4's ramp) to p3 fall (ns)
+     - 6.74
+     - 7.98
+     - 5.57
+   * - p3 fall (M5 closed) to lclk rise (ns)
+     - 1.47
+     - 2.05
+     - 1.06
    * - clk rise to lclk rise (ns)
-     - 9.47
-     - 12.53
-     - 7.45
+     - 12.57
+     - 16.10
+     - 9.97
+   * - lclk rise plus 2.5 ns to the next clk rise (ns)
+     - 4.93
+     - 1.40
+     - 7.53
+
+In the packet bench of the same run, M5 closes with g4 at 1.789, 1.703 and 1.876 V (tt, ss,
+ff) after 1.32, 1.80 and 0.93 ns within 0.1 V of VDDA, with node B 0.3, -0.3 and 1.7 mV from
+pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes 18.1 ns after clk,
+and the sequencer's q path, constrained with an input delay of 18.3 ns, has 0.47 ns of setup
+slack at the slow corner.
 
 A reset uses the reset windows. While rst is high the driver holds M3 and M5 on and g4 at
 VSS for most of each slot, so the photodiode settles toward vrst. At the end of each slot
@@ -385,7 +399,8 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows, from the clean-clone CI run of
-commit 2e0687e (``bash .ci/run``). The view says what was simulated: "schematic" is the
+commit cd03b5b (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
+bypass. The view says what was simulated: "schematic" is the
 row's schematics with estimated wire loads, with pixel_row and the latch extracted
 (capacitance only) wherever a bench holds them; "model" is the real-number model on
 parameters from block simulations of the same run. The flow rows time the sequencer with
@@ -414,9 +429,9 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - packet_range: gain 0 over gain 7, pd at vthr
      - at least 100
-     - 1191
-     - 2364
-     - 12673
+     - 2055
+     - 1409
+     - 2225
      - schematic
      - met
    * - packet_monotonic: adjacent gains not 10% apart
@@ -428,58 +443,58 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - gain_mismatch: σ/mean of the gain 0 packet, 30 samples
      - at most 1.5%
-     - 4.36%
+     - 1.499%
      -
      -
      - schematic
-     - missed, three attempts
+     - met
    * - wakeup: scan cycles to the first valid decision
      - at most 8
      - 4.32
-     - no value
+     - 4.32
      - 4.32
      - schematic
-     - no value at ss
+     - met
    * - powerdown_current: VDDA, dark current excluded
      - at most 200 nA, ff
      -
      -
-     - 32.5 nA
+     - 14.2 nA
      - pixel_row and latch extracted
      - met
    * - active_power: VDDA scanning at 50 MHz
      - at most 0.5 mW, tt
-     - 0.347 mW
+     - 0.397 mW
      -
      -
      - schematic
      - met
    * - snr: one third of full scale, gain 0, 256 samples
      - at least 44 dB
-     - 52.8 dB
-     - 40.2 dB
+     - 54.2 dB
+     - 50.9 dB
      - 54.2 dB
      - model
-     - missed at ss
+     - met
    * - model_agreement: held pixel, 128 decisions
      - at most 2 counts
+     - 3
      - 2
-     - 1
-     - 4
+     - 3
      - model and transistors
-     - missed at ff
+     - missed at tt and ff, listed
    * - conversion: fit error, gain 0, OSR 32
      - at most 1.5 counts, tt
-     - 1.24
+     - 0.48
      -
      -
      - schematic
      - met
    * - scan: fit error, gain 1, OSR 16
      - at most 1.5 counts
-     - 0.98
-     - 0.77
-     - 1.31
+     - 0.47
+     - 0.53
+     - 0.44
      - schematic
      - met
    * - buffer_stability: phase margin
@@ -498,9 +513,9 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - bias_startup: settling
      - at most 1000 ns
-     - 104 ns
-     - 140 ns
-     - 87 ns
+     - 152 ns
+     - 195 ns
+     - 132 ns
      - schematic
      - met
    * - logic_bench: check failures
@@ -526,22 +541,22 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - flow setup slack, slow and fast, 5% derate
      - at least 0 ns
-     - 3.589, 4.634
+     - 0.468, 1.314
      -
      -
      - routed
      - met
    * - flow hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 0.571, 0.117
+     - 0.573, 0.118
      -
      -
      - routed
      - met
    * - model_dynamic_range (stretch)
      - at least 90 dB
-     - 104.1 dB
      - no value
+     - 115.0 dB
      - no value
      - model
      - stretch
@@ -554,32 +569,32 @@ run (``make figures``, ``make datasheet-plots``).
      - not built
    * - conversion_slope (own row)
      - at most 10%
-     - 7.8%
+     - 0.4%
      -
      -
      - schematic
      - met
    * - scan_slope (own row)
      - at most 10%
-     - 7.0%
-     - 8.1%
-     - 33.3%
+     - 0.7%
+     - 1.1%
+     - 3.1%
      - schematic
-     - missed at ff, three attempts
+     - met
    * - reset_residue (own row)
      - at most 2 mV
      - 0.24 mV
-     - 1.14 mV
-     - 0.06 mV
+     - 1.13 mV
+     - 0.05 mV
      - schematic
      - met
    * - wakeup_rules (own row)
      - 0
+     - 21
      - 33
-     - no value
-     - 14
+     - 22
      - schematic
-     - missed
+     - missed, listed
 
 Other figures of the same run, at the corner named:
 
@@ -613,17 +628,17 @@ Other figures of the same run, at the corner named:
      - 474
      - model (.noise)
    * - held pixel at mid-scale, transistors and model (counts of 128)
-     - 64.5, 62.5
-     - 63.5, 62.5
-     - 65.5, 61.5
+     - 65.5, 62.5
+     - 65.5, 63.5
+     - 65.5, 62.5
      - model (held step)
    * - sequencer power at 50 MHz, VDDD (mW)
-     - 0.69 (ss Liberty), 1.05 (ff Liberty)
+     - 0.71 (ss Liberty), 1.08 (ff Liberty)
      -
      -
      - flow
    * - sequencer leakage, VDDD, ff Liberty at 1.95 V and 100 C
-     - 11.6 uW
+     - 11.8 uW
      -
      -
      - flow

@@ -175,6 +175,12 @@ Node A still ends 0.4 to 0.5 V above node B when M5 closes. It is isolated once 
 and follows g4 up through M4's gate overlap, and its charge returns to vrst at the next fill,
 so it no longer measures lost packet charge.
 
+The packet bench still prints the gain 0 packet as 62 to 65% of Cox·W·L·(vrst - |Vtp|) with
+Cox at 8.2 fF/um². That product overstates the channel: the same pixel driven by ideal gate
+sources with a slow ramp all the way to VDDA delivers 17.65 fC at tt, 73% of the product's
+24.2 fC, and the row's 15.8 fC is 89% of that, the rest being the fill below (about 0.4 fC)
+and the pd term C_x·(pd - vrst) of the larger pd swing.
+
 The fill is now the larger error. Just before M5 opens, node B sits 10 mV below vrst at tt
 and 47 mV below at ff (packet bench, gain 0), and across the 30 samples of packet_max it
 spreads from -32 to -3 mV (sigma 6.9 mV) with a correlation of 0.77 against the packet. A
@@ -194,44 +200,59 @@ clock_leak bench gives 17.6 nA at ff with it (13.5 nA in the clock generator, 4.
 drivers). Stacked or longer lvt PMOS cut the leakage only at the cost of a lower trip or
 30 fF more on g4.
 
-Slot timing from the clock_start bench (schematic):
+Slot timing from the clock_start bench (schematic, CI run of cd03b5b):
 
 ================================  ======  ======  ======
 figure                            tt      ss      ff
 ================================  ======  ======  ======
-faults                            0       0       1
-clk to p1 rise (ns)               1.36    2.02    0.99
-p1 width (ns)                     2.14    2.78    1.72
-shortest gap (ns)                 0.38    0.47    0.33
-p2u fall to p3 fall (ns)          4.17    5.09    3.46
-r5 width (ns)                     8.96    8.38    9.22
-r3 fall to next clk (ns)          3.53    1.80    4.69
-clk to lclk rise (ns)             9.47    12.53   7.45
-p3 fall to lclk rise (ns)         0.40    0.61    0.29
-lclk + 2.5 ns to next clk (ns)    8.03    4.97    10.05
-vslew at the end (V)              0.838   0.650   1.044
-vslew to 1% after release (ns)    74      77      53
-clock generator and lines (uW)    166.05  143.66  199.45
-sixteen drivers (uW)              4.48    3.81    6.32
+faults                            0       0       0
+clk to p1 rise (ns)               1.35    2.01    1.01
+p1 width (ns)                     2.14    2.80    1.69
+shortest gap (ns)                 0.40    0.49    0.33
+p2u fall to p3 fall (ns)          6.74    7.98    5.57
+r5 width (ns)                     8.92    8.36    9.20
+r3 fall to next clk (ns)          4.24    2.95    5.13
+clk to lclk rise (ns)             12.57   16.10   9.97
+p3 fall to lclk rise (ns)         1.47    2.05    1.06
+lclk + 2.5 ns to next clk (ns)    4.93    1.40    7.53
+vslew at the end (V)              0.750   0.560   0.953
+vslew to 1% after release (ns)    273     276     273
+clock generator and lines (uW)    218.73  191.59  256.47
+sixteen drivers (uW)              6.60    5.46    18.54
 ================================  ======  ======  ======
 
-Column driver figures from the driver bench (schematic, DUT at the far end of the lines):
+The shortest gap leaves out p2v's fall against p3's rise, which now share tap e. vslew
+settles more slowly than with the former 6 uA diode (74 to 77 ns), because islew's
+mirror in the bias is now one 19.5 um device on the beta multiplier's gate. The bias itself
+settles in 195 ns at ss (bias_start), so the packet bench takes its gain 0 packet after
+220 ns. The clock generator's power rose by about 50 uW with the 20 uA reference and the
+replica's 35 fF and M4-sized load, and active_power is 0.397 mW at tt.
+
+Column driver figures from the driver bench (schematic, DUT at the far end of the lines,
+``signoff sim`` of this revision; the driver bench has no row and CI does not run it):
 
 =================================  ======  ======  ======
 figure                             tt      ss      ff
 =================================  ======  ======  ======
-MOSFET instances                   31      31      31
-p2u fall to g4 at cut-off (ns)     3.38    3.66    2.86
-mean slew to cut-off (V/ns)        0.21    0.15    0.31
-g4 above cut-off at p3 fall (V)    0.20    0.25    0.25
-g4 above cut-off at r3 fall (V)    0.78    0.80    0.83
+MOSFET instances                   35      35      35
+p2u fall to g4 at cut-off (ns)     3.43    3.48    3.07
+mean slew to cut-off (V/ns)        0.21    0.16    0.29
+g4 above cut-off at p3 fall (V)    1.06    1.15    0.98
+g4 above cut-off at r3 fall (V)    0.46    0.54    0.50
 r5 window (ns)                     8.91    8.37    9.20
-g4 against vm4 at p1 fall (mV)     1.66    0.88    5.03
-gain 0 packet, pd at vthr (fC)     20.73   16.20   23.55
-packet at vm4 0.5 V (fC)           5.11    2.80    7.48
-kick on vm4 (fC)                   38.50   34.35   41.52
-checks passed of 16                16      16      15
+g4 against vm4 at p1 fall (mV)     622     515     613
+gain 0 packet, pd at vthr (fC)     21.20   16.53   24.04
+packet at vm4 0.5 V (fC)           5.15    2.65    7.69
+kick on vm4 (fC)                   53.09   47.37   53.32
+checks passed of 16                15      15      14
 =================================  ======  ======  ======
+
+g4 now reaches VDDA before p3 falls, against 0.2 to 0.25 V past cut-off before. The error
+against vm4 is the gain 7 level (1.05 V at tt), where the lvt NMOS stack to vm4 has its
+source near 1 V and barely conducts in the 1.6 ns before M3 closes. The former row also
+passed only 14 of the 16 checks at tt with the shared bench netlist, so the 1.66 mV of the
+earlier table does not hold there either. The 0.5 V and 0.1 V levels settle within 2 mV. The kick on vm4 rose with g4's
+complete swing to VDDA.
 
 A frame-end reset needs 4 slots at ss. The reset bench (schematic) gives the residue of pd
 against a 12-slot reset with the same release:
@@ -810,36 +831,49 @@ stopped before they ended, to free the cores for the CI run.
 The whole-row benches (conversion, scan, wakeup, active, powerdown and the model bench's held
 run) therefore run at the reference itself, reltol 1e-3 without bypass. No tighter run was
 made to show that the reference has itself converged, and the record has not been rerun on
-this revision's netlist (listed). On this revision the former CI setting gave scan at ff
-2.66 counts and a slope 47% short, where the same deck at the reference is within the rows.
+this revision's netlist (listed). With this revision's transfer (and the former bench
+photodiode) the former CI setting gave scan at ff 2.66 counts and a slope 47% short, where
+the CI run at the reference gives 0.44 counts and 3.1%, and conversion at tt 0.48 counts
+and 0.4% against 0.45 counts and 5.4% at the former setting.
 
 Bench CPU times
 ---------------
 
-CPU time of one run on one thread in this revision, from ``time signoff sim`` or, where
-marked, from the process's CPU time during the sign-off run. The whole-row benches hold
-1,065 MOSFETs (their own count, printed by every whole-row run), of which 496 are in the
-sixteen column drivers and 135 in the clock generator.
+Wall time of each run in the clean-clone CI run of cd03b5b, one thread a run on 8 cores.
+For the first 20 minutes the machine also ran three convergence runs, so the long runs that
+started first (conversion, scan, the model bench) show up to a third more than their CPU
+time. The whole-row benches now run at reltol 1e-3 without bypass (Solver convergence) and
+hold 1,134 MOSFETs in the conversion bench (1,180 in the scan bench with its probe pixel), of
+which 560 are in the sixteen column drivers.
 
 =============  ===============  ==================================================
-bench          CPU              note
+bench          time             note
 =============  ===============  ==================================================
-vtp            1 s              tt
-photodiode_cv  1.3 s            tt
-latch          1.6 min          tt; threshold bisection on the extracted latch and row
-packet         5.8 min          tt; two transients (pd at vthr and vthr - 150 mV)
-packet_max     21 min           tt, 30 samples; packet 8 slots in (was 12)
-buffer_loop    26 s             tt
-bias_start     4 s              tt
-clock_start    4.3 min          tt, 0.1 ns maximum step
-driver         2.0 min          tt; not run by CI
-reset          80 s             tt; eleven more real drivers (was 21 s)
-clock_leak     21 s             ff; not run by CI
-active         16.8 min         tt, 2.15 us, at reltol 2e-3
-wakeup         6.2 min          tt, 2.3 us at reltol 1e-2 with gear; 4.9 min at ss, 7.8 min at ff
-conversion     35.5 to 39 min   tt, 11.8 us at reltol 1e-2
-scan           35 to 36 min     11.8 us at reltol 1e-2, each corner
+vtp            1 s              tt, ``signoff sim``; not run by CI
+photodiode_cv  1.3 s            tt, ``signoff sim``; not run by CI
+latch          54 s             ss; threshold bisection on the extracted latch and row
+packet         2.0 to 2.2 min   each corner; two transients (pd at vthr and vthr - 150 mV)
+packet_max     6 min            tt, 30 samples of 12 s
+buffer_loop    5 to 8 s         each corner
+bias_start     1 to 2 s         each corner
+clock_start    2.0 min          each corner, 0.1 ns maximum step
+driver         48 s             tt, ``signoff sim``; not run by CI
+reset          30 to 33 s       each corner
+active         7.7 min          tt, 2.15 us
+powerdown      8.8 min          ff, 3.6 us
+wakeup         12 to 20 min     each corner, 2.3 us, gear
+model          28 to 29 min     each corner; its held run at the reference setting
+conversion     53 min           tt, 11.8 us
+scan           54 to 59 min     each corner, 11.8 us
+flow           3.0 min          two threads
 =============  ===============  ==================================================
+
+The whole CI run took 63.4 minutes of wall time and 339 CPU minutes (user time of
+``bash .ci/run`` and its children), against the budget of 100 minutes on 8 cores and no
+bench above 100 CPU minutes at tt. The scan and conversion runs set its length. On a machine
+of 2 cores the same CPU time would take about 170 minutes, over the 120 minutes that CI
+allows, which stays listed. The figures of the earlier runs below were measured on the
+former row and setting.
 
 A profile of 0.6 us of the active bench at tt (``rusage all``) shows where the time goes.
 At reltol 2e-3 it took 236 s of analysis for 6,223 time points, 1,750 of them rejected, and
