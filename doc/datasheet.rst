@@ -322,7 +322,7 @@ The packet is set by M4's gate level while its channel is filled. Gain 0 puts th
 VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
 vrst, through the level buffer.
 
-.. list-table:: Packets with pd at vthr, in fC (packet bench, CI run of 2e0687e, schematic)
+.. list-table:: Packets with pd at vthr, in fC (packet bench, CI run of cd03b5b, schematic)
    :header-rows: 1
 
    * - gain
@@ -330,45 +330,46 @@ vrst, through the level buffer.
      - ss
      - ff
    * - 0
-     - 14.89
-     - 11.69
-     - 17.91
+     - 15.77
+     - 12.43
+     - 18.59
    * - 1
-     - 7.15
-     - 4.30
-     - 9.36
+     - 7.22
+     - 4.28
+     - 9.34
    * - 2
-     - 3.41
-     - 1.36
-     - 4.62
+     - 3.42
+     - 1.49
+     - 4.65
    * - 3
-     - 1.38
-     - 0.449
-     - 2.07
+     - 1.45
+     - 0.562
+     - 2.14
    * - 4
-     - 0.550
-     - 0.195
-     - 0.890
+     - 0.617
+     - 0.270
+     - 0.964
    * - 5
-     - 0.240
-     - 0.100
-     - 0.384
+     - 0.272
+     - 0.137
+     - 0.422
    * - 6
-     - 0.113
-     - 0.047
-     - 0.162
+     - 0.0707
+     - 0.0590
+     - 0.0515
    * - 7
-     - 0.0125
-     - 0.0049
-     - 0.0014
+     - 0.0077
+     - 0.0088
+     - 0.0084
 
 .. image:: packet_gain.png
    :alt: packet against gain at each corner
 
 The ladder's taps are 0.311, 0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder
 bench), and its top follows the replica to 0.867 V at ss and 1.238 V at ff. The gain 7
-packet is far smaller than the plan's 1/100 to 1/200 of gain 0, because the transfer is not
-yet complete at the highest taps.
+packet is far smaller than the plan's 1/100 to 1/200 of gain 0, because g4 has not settled
+onto the gain 7 tap when M3 closes (driver bench), so the high-gain packets follow the
+driver rather than vm4.
 
 Real-number model
 -----------------

@@ -178,8 +178,9 @@ so it no longer measures lost packet charge.
 The packet bench still prints the gain 0 packet as 62 to 65% of Cox·W·L·(vrst - |Vtp|) with
 Cox at 8.2 fF/um². That product overstates the channel: the same pixel driven by ideal gate
 sources with a slow ramp all the way to VDDA delivers 17.65 fC at tt, 73% of the product's
-24.2 fC, and the row's 15.8 fC is 89% of that, the rest being the fill below (about 0.4 fC)
-and the pd term C_x·(pd - vrst) of the larger pd swing.
+24.2 fC, and the row's 15.8 fC is 89% of that. The difference was not split further. By the
+runs above, the fill below accounts for about 0.4 fC of it and the hard pull for about
+0.2 fC.
 
 The fill is now the larger error. Just before M5 opens, node B sits 10 mV below vrst at tt
 and 47 mV below at ff (packet bench, gain 0), and across the 30 samples of packet_max it
