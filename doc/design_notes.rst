@@ -87,7 +87,7 @@ transfer, the same packet is 20.7 fC at tt. Node A reaches 1.65 to 1.81 V in the
 and is still 89 to 166 mV above node B when p3 falls: A rises with g4 through M4's gate
 capacitance faster than it drains through the 2 um channel into B, and M5 closes while g4 is
 only 0.2 to 0.3 V past its cut-off, so the charge left under M4's source end returns to vrst
-at the next fill. The transfer is therefore not complete yet (see the open limits below).
+at the next fill. The transfer was therefore not complete; "Complete transfer" below has the repair.
 
 Row-wide phases and the column driver
 -------------------------------------
@@ -175,7 +175,7 @@ Node A still ends 0.4 to 0.5 V above node B when M5 closes. It is isolated once 
 and follows g4 up through M4's gate overlap, and its charge returns to vrst at the next fill,
 so it no longer measures lost packet charge.
 
-The packet bench still prints the gain 0 packet as 62 to 65% of Cox·W·L·(vrst - |Vtp|) with
+The packet bench still prints the gain 0 packet as 62 to 65% of Cox·W·L·(vrst - \|Vtp\|) with
 Cox at 8.2 fF/um². That product overstates the channel: the same pixel driven by ideal gate
 sources with a slow ramp all the way to VDDA delivers 17.65 fC at tt, 73% of the product's
 24.2 fC, and the row's 15.8 fC is 89% of that. The difference was not split further. By the
