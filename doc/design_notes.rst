@@ -191,7 +191,7 @@ before the channel conducts. B then refills from vrst through the 2 um channel, 
 window, 1.1 ns at ff from g4's fall to M3's close, is too short for that. A slower g4 fall
 made it worse (the fill then ended with g4 still falling), and a wider M3 or a slower g3 rise
 moved node A but not node B at ff. A longer fill costs slot time at ss, where lclk now rises
-16.0 ns after clk, so the fill stays as it is and is listed.
+16.1 ns after clk, so the fill stays as it is and is listed.
 
 The hard pull's inverter first used an lvt PMOS straight from VDDA. At ff and 85 C that
 PMOS leaks 0.38 uA with its gate at VDDA, and the sixteen columns drew 6.1 uA in power-down

@@ -250,7 +250,7 @@ built.
      - ss: the 5 ns budget from q to the capture edge forced M5 to close mid-transfer
      - serious
      - the slot is summed at ss and ff; q's input delay in the flow's SDC is the measured ss
-       q time (lclk 16.0 ns, latch 2.0 ns) plus 0.3 ns
+       q time (lclk 16.1 ns, latch 2.0 ns) plus 0.2 ns, 18.3 ns
      - clock_start (every interval at each corner); flow_setup_slow
    * - D4
      - held mode: lclk rose 0.27 to 0.61 ns after M5 closed
