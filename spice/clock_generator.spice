@@ -110,9 +110,9 @@ xms3 vslew enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218
 xcs vslew vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ holds vslew against the coupling of every g4 ramp, to vss so that a supply ramp leaves it low and the slew fast
 
 * g4 replica of a packet, ends p3
-* The replica ramps with four units' area into a scaled M4 gate and is pulled hard past the same
-* trip as a column's g4. p3 ends a fixed margin after that trip, which covers the hard pull and
-* the hold at VDDA, because both are switch delays that track the delay stages.
+* The replica is a column's g4 with extra load, so it trips a margin after the slowest column
+* that scales with the ramp. p3 ends one short tap after the trip. The hard pull and the hold at
+* VDDA that this tap covers are switch delays, which track the delay stages.
 xmq1 sq p2u vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the column's switches
 xmq2 repq vslew sq vdda sky130_fd_pr__pfet_01v8 w=6.5 l=0.25 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ a column's slew device
 xmq3 repq p2u vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ discharges the replica
@@ -125,7 +125,8 @@ xmq7 repq detq sq vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmp3a p3e mh vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xmp3e p3b detq p3e vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xmp3b p3b ne vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-* tap h is stale for a few ns after the replica discharges, so p3 also needs the replica tripped
+* tap h is stale for a few ns after the replica discharges, so p3 ends only once the replica has
+* tripped in this slot
 xmp3c p3b mh mp3s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
 xmp3f p3b detq mp3s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
 xmp3d mp3s ne vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pair, fast p3 rise
