@@ -835,7 +835,9 @@ made to show that the reference has itself converged, and the record has not bee
 this revision's netlist (listed). With this revision's transfer (and the former bench
 photodiode) the former CI setting gave scan at ff 2.66 counts and a slope 47% short, where
 the CI run at the reference gives 0.44 counts and 3.1%, and conversion at tt 0.48 counts
-and 0.4% against 0.45 counts and 5.4% at the former setting.
+and 0.4% against 0.45 counts and 5.4% at the former setting. In the same CI run the model bench's held
+streams are a regular 1010 with an occasional 11 at every corner, so the irregular held
+stream recorded earlier was numerical.
 
 Bench CPU times
 ---------------
