@@ -99,10 +99,12 @@ meas tran tr5 when v(xcolumns.r5_4)=$vhs rise=1 from=85n to=105n
 let ta = tp1 + 1e-9
 let tb = tp3 + 0.5e-9
 let tc = tr5 + 1e-9
+* g4 is released on the edge that opens M5, so its gain 0 level is read just before p3 rises
+let td = tp3 - 0.3e-9
 meas tran g3_low find v(g3l) at=ta
 meas tran g5_low find v(g5l) at=tb
 meas tran g4_reset find v(g4l) at=tc
-meas tran g4_gain0 find v(g4l) at=tb
+meas tran g4_gain0 find v(g4l) at=td
 meas tran g3_reset find v(g3l) at=tc
 meas tran g5_reset find v(g5l) at=tc
 meas tran g3_high find v(g3l) at=64n

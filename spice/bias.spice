@@ -1,4 +1,4 @@
-* bias: constant-gm reference, ibias sinks about 2 uA from the level_buffer and islew about 20 uA from the clock_generator
+* bias: constant-gm reference, ibias sinks about 2 uA from the level_buffer and islew about 32 uA from the clock_generator
 .subckt bias enable ibias islew vdda vss
 
 * beta multiplier
@@ -12,7 +12,7 @@ xr nr vss vss sky130_fd_pr__res_high_po w=0.35 l=36 $ sets about 2 uA at tt
 xm5 ibias vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xm1, 1:1
 
 * slew reference, sunk from the clock generator
-xm12 islew vng vss vss sky130_fd_pr__nfet_01v8 w=19.5 l=2 ad=5.655 as=5.655 pd=40.58 ps=40.58 $ 39:4 of xm1, about 20 ua, the current of one column's ramp
+xm12 islew vng vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=44.58 ps=44.58 $ about 16 times xm1's current, about 32 ua, the current of one column's ramp; l of 1 um keeps vng's load at or below that of the former 39 um2, so the bias starts as fast
 
 * start-up, idle once vng is up
 xm6 vpg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick current, long for leakage

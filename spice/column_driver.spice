@@ -33,8 +33,14 @@ xm4c g4 rst k4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xm4d k4 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ m4 gate about 38 ff to vss within 1 ns
 
 * g4 to vm4 at gains 1 to 7
-xm4e g4 fb i4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes the gain 7 level, 0.87 v at ss and 1.24 v at ff
-xm4f i4 p2v vm4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes the gain 7 level, 0.87 v at ss and 1.24 v at ff
+* xm4e sits in an isolated p-well (deep n-well at VDDA) tied to its source i4: with its body at
+* VSS and its source near the gain 7 level it had about 0.1 V of overdrive, and g4 was 0.6 V short
+* of vm4 when M3 closed. xm4f keeps its body at VSS: a well at vm4 forward-biases into i4 whenever
+* g4 and i4 go to VSS (gain 0), and a well at i4 into vm4 while i4 follows g4 up in the transfer.
+* The ramp charges i4 and its well through xm4e, which the slew current and the replica allow for.
+xm4e g4 fb i4 i4 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ own isolated p-well at its source, no body effect, so it passes the gain 7 level (1.24 v at ff)
+xm4f i4 p2v vm4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um settles g4 to the gain 7 level in the fill, wider slows the ramp
+c4e i4 vdda 10f $ xm4e's p-well to its deep n-well at vdda, about 25 um2 of pw2dn at 0.39 ff/um2
 
 * g4 rise at a set slew
 xm4g u4 rst vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 25 mv at 10 ua keeps the mirror in step
