@@ -101,7 +101,8 @@ meas tran t_open when v(g5_l)=$&vopen fall=1 from=$&tp to=$&b
 meas tran t_end when v(g5_l)=0.2 rise=1 from=$&tp to=$&b
 let t_before = t_end - 0.3n
 let vnear = vdd - 0.1
-meas tran t_high when v(g4_l)=$&vnear rise=1 from=$&tp to=$&b
+* from M5's opening, because g4 also dips and recovers when fb rises at the slot's start
+meas tran t_high when v(g4_l)=$&vnear rise=1 from=$&t_open to=$&b
 meas tran a_filled find v(xpixel.na) at=t_open
 meas tran b_filled find v(xpixel.nb) at=t_open
 meas tran vrst_filled find v(vrst_pixel) at=t_open

@@ -9,7 +9,8 @@ set_timing_derate -late 1.05
 
 set_input_delay [expr {0.2 * $period}] -clock clk [all_inputs -no_clocks]
 
-# q at ss: lclk 16.0 ns after clk (clock_start) and 2.0 ns through the latch (latch bench), plus 0.3 ns
+# q at ss: lclk 15.95 ns after clk (clock_start at ss, schematic) and 2.0 ns through the latch
+# (latch bench), plus 0.35 ns of margin
 set_input_delay 18.3 -clock clk [get_ports q]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 
