@@ -123,7 +123,7 @@ xmq5 detq repq fq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xmq9 fq ne vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the column's footer, on from tap e as p3 is
 xmq10 detq phase_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds detq high in power-down, where the footer leaves it floating: at mid-rail it drew 135 na through the detqb inverter at ss and -20 c, and held low it carried xmq4's 0.38 ua at ff and 85 c
 xmq8 repq vdda qi qi sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's fb device, on in a packet, so the ramp also charges its well
-xmqa qi vss qi vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's p2v device, off in the ramp; source on qi, so its 0.3 ua of channel leakage at ff and 85 c has no path
+xmqa qi vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's p2v device, off in the ramp
 cqi qi vdda 10f $ the column's p-well to deep n-well, as in the driver
 xmq7 repq detq sq vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the column's hard pull
 xmp3a p3e mh vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
