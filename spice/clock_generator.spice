@@ -121,7 +121,7 @@ xcq repq vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ the column's junctions, ov
 xmq4 detq repq vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the column's hard-pull trip
 xmq5 detq repq fq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the column's hard-pull trip
 xmq9 fq ne vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the column's footer, on from tap e as p3 is
-xmq10 detq phase_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds detq high in power-down, where the footer leaves it floating: at mid-rail it drew 135 na through the detqb inverter at ss and -20 c, and held low it carried xmq4's 0.38 ua at ff and 85 c
+xmq10 detq phase_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper: holds detq high in power-down, where the footer leaves it floating (at mid-rail it drew 135 na through the detqb inverter at ss and -20 c), and loses to the trip in the slot where phase_enable falls
 xmq8 repq vdda qi qi sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's fb device, on in a packet, so the ramp also charges its well
 xmqa qi vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's p2v device, off in the ramp
 cqi qi vdda 10f $ the column's p-well to deep n-well, as in the driver
