@@ -65,7 +65,28 @@ is about 1/70 of gain 0 by the curve above.
 
 The packet bench runs the real driver at the far end of the row lines, the buffer and the
 ladder, with pd held at a level until one slot before each packet and then floating, as in
-operation. The sign-off run gives (fC, pd at vthr, schematic):
+operation. With complete transfer and g4 settled onto the gain 7 level (The gain 7 level),
+``signoff sim`` of the packet bench on the netlist of f1430b5 gives (fC, pd at vthr,
+schematic):
+
+======  =====  =====  =====  =====  =====  =====  =====  ======
+corner  0      1      2      3      4      5      6      7
+======  =====  =====  =====  =====  =====  =====  =====  ======
+tt      16.16  7.62   3.64   1.48   0.574  0.228  0.099  0.0404
+ss      12.66  4.46   1.53   0.527  0.224  0.093  0.042  0.0148
+ff      19.18  10.05  5.09   2.29   0.979  0.389  0.160  0.0195
+======  =====  =====  =====  =====  =====  =====  =====  ======
+
+The range is 400, 857 and 986, with no reversal at vthr or one gain 0 step lower, and the gain
+7 packet is 60, 7.2 and 7.4 times C_x·(vthr − vrst). Before g4 settled, the gain 6 and 7
+packets followed the driver: 0.113 and 0.0125 fC at tt in the table of the first complete
+run, a range of 1191 to 12673. At ff the gain 7 packet is eight times smaller than gain 6,
+where the other steps halve, because the ladder's top tap (1.22 V) sits further into weak
+inversion there. The plan aims gain 7 at 1/100 to 1/200 of gain 0; it is 1/400, 1/857 and
+1/986 at tt, ss and ff, deeper than that window at every corner, and the taps were not
+retuned in this revision.
+
+The earlier sign-off run, before complete transfer, gave:
 
 ======  =====  =====  =====  =====  =====  =====  =====  ======
 corner  0      1      2      3      4      5      6      7
@@ -132,7 +153,7 @@ is empty there, so the hard pull moves no charge into pd and saves about 3.7 ns 
 inverter's NMOS has a footer on p3, because the lvt PMOS at VDDA leaks about 0.38 uA at ff
 and 85 C and the sixteen columns drew 6.1 uA in power-down without it (clock_leak bench).
 
-The slew comes from the bias. islew (about 20 uA at tt) flows through a reference diode of
+The slew comes from the bias. islew (about 32 uA at tt, about 20 uA before the gain 7 fix) flows through a reference diode of
 the same size as each column's slew PMOS (pfet_01v8, W 6.5 um, L 0.25 um, one device, so its
 mismatch is drawn once and not thirteen times as one draw with m), and each column mirrors it
 1:1 into the 50 fF of g4. The diode and the mirrors must be one device width. With the diode
@@ -146,8 +167,9 @@ VSS with the diode's supply switched off, so every g4 pull-up is fully on with n
 current. The diode closes onto vslew through about 2 kOhm.
 
 p3 ends from a replica of a column's g4 in the clock generator: the column's slew PMOS and
-hard pull into M4's gate (pfet_01v8_lvt, 2 by 2 um, source and drain at VDDA) and a 35 fF MIM
-for the column's junctions and wire plus margin, with the column's own trip inverter and a
+hard pull into M4's gate (pfet_01v8_lvt, 2 by 2 um, source and drain at VDDA), a copy of the
+column's fb and p2v devices with the 10 fF of the fb device's well, and a 35 fF MIM for the
+column's junctions and wire plus margin, with the column's own trip inverter and a
 footer on tap e. The replica trips about 1.8 ns after a column's g4 crosses half the supply
 at every corner, so the margin for the columns' spread scales with the ramp. Tap h (one short RC stage) then
 ends p3, and tap i raises lclk at least 1 ns after M5 closes at ff. The kick and the hold at
@@ -191,7 +213,11 @@ before the channel conducts. B then refills from vrst through the 2 um channel, 
 window, 1.1 ns at ff from g4's fall to M3's close, is too short for that. A slower g4 fall
 made it worse (the fill then ended with g4 still falling), and a wider M3 or a slower g3 rise
 moved node A but not node B at ff. A longer fill costs slot time at ss, where lclk now rises
-16.1 ns after clk, so the fill stays as it is and is listed.
+16.0 ns after clk, so the fill stays as it is and is listed. A faster p2s line (a 12 um
+driver, so g4 reaches VSS earlier in the fill) brought node B at ff from -46.9 to -42.1 mV
+and node A from -25.8 to -33.8 mV, and at tt B stays at -9.8 mV (packet bench on the netlist
+of f1430b5). Over packet_max's 30 samples node B now spreads from -21.2 to -2.1 mV (sigma
+4.6 mV), and gain_mismatch is 1.15%.
 
 The hard pull's inverter first used an lvt PMOS straight from VDDA. At ff and 85 C that
 PMOS leaks 0.38 uA with its gate at VDDA, and the sixteen columns drew 6.1 uA in power-down
@@ -201,71 +227,124 @@ clock_leak bench gives 17.6 nA at ff with it (13.5 nA in the clock generator, 4.
 drivers). Stacked or longer lvt PMOS cut the leakage only at the cost of a lower trip or
 30 fF more on g4.
 
-Slot timing from the clock_start bench (schematic, CI run of cd03b5b):
+Slot timing from the clock_start bench (schematic, ``signoff sim`` at each corner on the
+netlist of f1430b5, which the final CI run repeats):
 
 ================================  ======  ======  ======
 figure                            tt      ss      ff
 ================================  ======  ======  ======
 faults                            0       0       0
-clk to p1 rise (ns)               1.35    2.01    1.01
-p1 width (ns)                     2.14    2.80    1.69
-shortest gap (ns)                 0.40    0.49    0.33
-p2u fall to p3 fall (ns)          6.74    7.98    5.57
-r5 width (ns)                     8.92    8.36    9.20
-r3 fall to next clk (ns)          4.24    2.95    5.13
-clk to lclk rise (ns)             12.57   16.10   9.97
-p3 fall to lclk rise (ns)         1.47    2.05    1.06
-lclk + 2.5 ns to next clk (ns)    4.93    1.40    7.53
-vslew at the end (V)              0.750   0.560   0.953
-vslew to 1% after release (ns)    273     276     273
-clock generator and lines (uW)    218.73  191.59  256.47
-sixteen drivers (uW)              6.60    5.46    18.54
+clk to p1 rise (ns)               1.37    2.04    1.01
+p1 width (ns)                     2.14    2.79    1.69
+shortest gap (ns)                 0.39    0.44    0.32
+p2u fall to p3 fall (ns)          6.45    7.63    5.30
+r5 width (ns)                     8.82    8.22    9.12
+r3 fall to next clk (ns)          4.89    3.65    5.78
+clk to lclk rise (ns)             12.43   15.95   9.86
+p3 fall to lclk rise (ns)         1.51    2.11    1.13
+lclk + 2.5 ns to next clk (ns)    5.07    1.55    7.64
+vslew at the end (V)              0.702   0.518   0.894
+vslew to 1% after release (ns)    273     275     273
+clock generator and lines (uW)    257.18  224.28  304.35
+sixteen drivers (uW)              7.34    6.12    19.52
 ================================  ======  ======  ======
 
-The shortest gap leaves out p2v's fall against p3's rise, which now share tap e. vslew
-settles more slowly than with the former 6 uA diode (74 to 77 ns), because islew's
-mirror in the bias is now one 19.5 um device on the beta multiplier's gate. The bias itself
-settles in 195 ns at ss (bias_start), so the packet bench takes its gain 0 packet after
-220 ns. The clock generator's power rose by about 50 uW with the 20 uA reference and the
-replica's 35 fF and M4-sized load, and active_power is 0.397 mW at tt.
+The shortest gap leaves out p2v's fall against p3's rise, which share tap e. islew is now
+about 32 uA at tt from one 21 um by 1 um device on the beta multiplier's gate (below, "The
+gain 7 level"); the bias settles in 119, 158 and 100 ns at tt, ss and ff (bias_start), so the
+packet bench takes its gain 0 packet after 220 ns. The clock generator's power rose by about
+40 uW at tt against the former row, with the larger islew and the p2v and p2s drivers.
 
 Column driver figures from the driver bench (schematic, DUT at the far end of the lines,
-``signoff sim`` of this revision; the driver bench has no row and CI does not run it):
+``signoff sim`` on the netlist of f1430b5; the driver bench has no row):
 
 =================================  ======  ======  ======
 figure                             tt      ss      ff
 =================================  ======  ======  ======
 MOSFET instances                   35      35      35
-p2u fall to g4 at cut-off (ns)     3.43    3.48    3.07
-mean slew to cut-off (V/ns)        0.21    0.16    0.29
-g4 above cut-off at p3 fall (V)    1.06    1.15    0.98
-g4 above cut-off at r3 fall (V)    0.46    0.54    0.50
-r5 window (ns)                     8.91    8.37    9.20
-g4 against vm4 at p1 fall (mV)     622     515     613
-gain 0 packet, pd at vthr (fC)     21.20   16.53   24.04
-packet at vm4 0.5 V (fC)           5.15    2.65    7.69
-kick on vm4 (fC)                   53.09   47.37   53.32
-checks passed of 16                15      15      14
+p2u fall to g4 at cut-off (ns)     3.22    3.24    2.91
+mean slew to cut-off (V/ns)        0.22    0.17    0.31
+g4 above cut-off at p3 fall (V)    1.06    1.14    0.96
+g4 above cut-off at r3 fall (V)    0.44    0.51    0.49
+r5 window (ns)                     8.82    8.23    9.12
+g4 against vm4 at p1 fall (mV)     1.13    0.29    4.17
+gain 0 packet, pd at vthr (fC)     21.25   16.97   24.48
+packet at vm4 0.5 V (fC)           5.10    2.92    8.10
+kick on vm4 (fC)                   63.43   57.93   52.77
+checks passed of 16                16      16      15
 =================================  ======  ======  ======
 
-g4 now reaches VDDA before p3 falls, against 0.2 to 0.25 V past cut-off before. The error
-against vm4 is the gain 7 level (1.05 V at tt), where the lvt NMOS stack to vm4 has its
-source near 1 V and barely conducts in the 1.6 ns before M3 closes. The former row also
-passed only 14 of the 16 checks at tt with the shared bench netlist, so the 1.66 mV of the
-earlier table does not hold there either. The 0.5 V and 0.1 V levels settle within 2 mV. The kick on vm4 rose with g4's
-complete swing to VDDA.
+g4 now settles onto the gain 7 level (1.04, 0.86 and 1.22 V) before M3 closes, within
+1.1 mV at tt and 0.3 mV at ss; at ff it is 4.2 mV above, the one check that fails there, and
+driver_gain7_level stays listed with that figure. The driver bench reads g4's gain 0 level
+0.3 ns before p3 rises, because g4 is released on the edge that opens M5 and was read 0.5 ns
+after it, on the ramp, in the former bench (73 mV at ff, a failed check that measured the
+bench, not the driver).
 
-A frame-end reset needs 4 slots at ss. The reset bench (schematic) gives the residue of pd
-against a 12-slot reset with the same release:
+A frame-end reset needs 4 slots at ss. The reset bench (schematic, ``signoff sim`` on the
+netlist of f1430b5) gives the residue of pd against a 12-slot reset with the same release:
 
 =================================  ======  ======  ======
 figure                             tt      ss      ff
 =================================  ======  ======  ======
 slots                              4       4       4
-residue (mV)                       0.14    0.99    0.02
-residue one slot shorter (mV)      0.82    3.64    0.16
-settled level against vrst (mV)    -6.99   -10.49  0.41
+residue (mV)                       0.26    1.27    0.07
+residue one slot shorter (mV)      1.37    4.47    0.41
+settled level against vrst (mV)    3.82    -4.48   18.96
 =================================  ======  ======  ======
+
+In the CI run of cd03b5b the settled level was 1.55, -4.96 and 14.04 mV. At ff a reset now
+leaves pd 1 mV below vthr (vrst + 20 mV), so a frame there starts just under the threshold.
+
+The gain 7 level
+----------------
+
+The lvt NMOS pair from g4 to vm4 (fb next to g4, p2v next to vm4) had its bodies at VSS.
+With a source near the gain 7 level (1.04 V at tt, 0.86 V at ss, 1.22 V at ff) the body
+effect left about 0.1 V of overdrive, p2v reached VDDA only about 1 ns before M3 closed, and
+g4 was still 0.5 to 0.6 V above vm4 when p1 fell, so the gain 6 and 7 packets followed the
+driver and not the ladder. Three changes took it to the table above:
+
+- p2v's line driver is a 12 um PMOS behind a predriver of 4 um NMOS and 1.68 um PMOS, so p2v
+  rises into the sixteen 6 um gates in about 0.3 ns; p2s got the same, so g4 reaches VSS
+  earlier in a gain 0 fill.
+- The fb device sits in its own isolated p-well (deep n-well at VDDA) tied to its source i4,
+  so it has no body effect. The well is about 25 um², modelled as 10 fF from i4 to VDDA. The
+  p2v device keeps its body at VSS. A well at vm4 for it forward-biased into i4 whenever g4
+  went to VSS at gain 0: node A then ended the fill 52 mV above vrst at ss and the gain 0
+  packet fell 9% (packet bench). A well at i4 for both conducted from i4 into vm4 during the
+  transfer (vm4 kick 144 fC at tt and 256 fC at ff against 53 fC).
+- Both devices are 6 um. 8 um brought ff only from 6.3 to 5.6 mV while slowing the ramp by
+  another 9%.
+
+The ramp also charges i4 and its well through the fb device, which slowed it by 24% at tt.
+That moved p3's end and lclk at ss past tap e's fall, which gated lclk's set, and
+clock_start counted 3 faults at ss. Three things brought the slot back:
+
+- islew went from about 20 to about 32 uA. A 28 um by 2 um mirror in the bias loaded the beta
+  multiplier's gate so that it started late: vslew was still 0.68 V, against 0.51 V settled,
+  in the first slot after a supply ramp, and lclk came 18.9 ns after clk there. One 21 um by
+  1 um device carries the same current on less gate area, and the bias now settles faster
+  than before.
+- The p3 replica carries the column's fb device (on), its p2v device (off) and the 10 fF of
+  the well, so it slows with the columns. The time at VDDA before M5 closes is then 1.54 ns
+  at ss and 0.70 ns at ff (packet bench).
+- lclk's set is now held open by the clock's low phase as well as by tap e, so a trip late in
+  the slot still sets it, and a third NMOS gated by lclk_enable with a PMOS that holds qb
+  high keeps lclk low while disabled (the held-back lclk fix below).
+
+At ff the fb device's well leaves g4 4.2 mV above the gain 7 level, and at the crossing of
+ff devices, 1.89 V and -20 C (Corner crossings) 236 mV, where the ladder's top tap is higher.
+
+The gain 1 packet in the scan bench at ss came out 5% smaller than before (5.09 fC against
+5.35 fC delivered in the fitted frame), while the counts moved by one in one pixel, so
+scan_slope at ss went from 1.1% to 9.07%, still under its 10%. Each packet now kicks vm4
+with g4 and, in the next slot, with the fb device's well (kick 58 fC at ss against 47 fC,
+driver bench). By its unity-gain frequency (2.0 MHz at ss_85c, buffer_loop) the buffer
+recovers with a time constant of about 80 ns against a 20 ns slot, so the packet at gains 1
+to 7 can depend on how many packets came just before; that dependence was not measured in
+this revision, and it is the likely cause, not a shown one. The plan's alternatives are a buffer that recovers within a slot or a dummy load that gives
+vm4 one identical kick a slot; neither is built yet, and the item is listed (vm4_kick).
 
 Bench row lines
 ---------------
@@ -661,20 +740,27 @@ Design failures
        tt and ss)
      - the enable held only q of the lclk latch clear, while the set pair (ne and nh) still
        pulled qb low, so lclk followed ne and nh
-     - open. A third NMOS gated by lclk_enable in the set stack and a PMOS that holds qb
-       high while disabled keep lclk low (clock_start 0 faults at tt, ss and ff, lclk 9.52,
-       12.51 and 7.57 ns after clk). It is held back, because with it and the folded
+     - a third NMOS gated by lclk_enable in the set stack and a PMOS that holds qb high
+       while disabled keep lclk low. It was first held back, because with it and the folded
        photodiodes (below) the conversion bench gave 1.90 counts and a slope 9.9% short at
-       tt and the scan bench 1.53 counts at ff (limits 1.5 counts), and 1.69 counts and
-       11.5% with the threshold filter of the scan_slope attempts added
-   * - g4 still 0.49 V above the gain 7 level when p1 falls (driver bench, ss, 15 checks of
-       16); open
+       tt and the scan bench 1.53 counts at ff at reltol 1e-2 with bypass, moves of the size
+       of that setting's own error (Solver convergence). It is now in the row, judged at
+       the reference setting with the gain 7 fix (``signoff sim`` on the netlist of f1430b5):
+       conversion 0.39 counts and 0.35% at tt, scan 0.49 counts and 0.92% at ff and 0.47
+       counts and 9.07% at ss, against 0.48 and 0.4%, 0.44 and 3.1%, and 0.53 and 1.1%
+       before; the ss slope is discussed under The gain 7 level
+   * - g4 still 0.62, 0.52 and 0.61 V above the gain 7 level when p1 falls at tt, ss and
+       ff (driver bench); 4.2 mV at ff after the fix, still listed
      - p2v rises in about 1.1 ns into sixteen 4 um lvt gates, the fb, p2v stack conducts only
-       once p2v is near VDDA, and it then pulls g4 at about 30 uA with 0.1 V of overdrive
-     - a transmission gate from g4 to vm4 behind a local fb and p2v gate (36 MOSFETs) settled
-       g4 to 0.3 mV at ss, but gain 6 became 98% of gain 5 at ss (packet_monotonic missed),
-       range fell to 351 at tt and the lvt PMOS leaked about 8 nA a driver at ff, so it was
-       not taken
+       once p2v is near VDDA, and with its bodies at VSS and its source near the gain 7 level
+       it has about 0.1 V of overdrive
+     - first attempt: a transmission gate from g4 to vm4 behind a local fb and p2v gate (36
+       MOSFETs) settled g4 to 0.3 mV at ss, but gain 6 became 98% of gain 5 at ss
+       (packet_monotonic missed), range fell to 351 at tt and the lvt PMOS leaked about 8 nA
+       a driver at ff, so it was not taken. Second: the stack at 8 um, 725 and 816 mV at tt
+       and ss, worse, because p2v rose more slowly into the wider gates. Third: a 12 um p2v
+       line driver, then the fb device in an isolated p-well at its source (The gain 7
+       level): 1.1, 0.3 and 4.2 mV at tt, ss and ff
    * - In held mode the fifteen pixels that are not held floated with sel and rst low, so a
        bright one could reach -0.4 V with its M1 drain floating (design review, C6)
      - the priming round of a held row released every rst at once
@@ -684,6 +770,21 @@ Design failures
    * - buffer_loop and ladder benches stopped with too few nodes (sign-off run)
      - the benches still used the column driver's and the bias's former ports
      - both benches on the new ports; 82.1, 82.5 and 81.5 degrees at tt, ss and ff
+   * - The clock generator drew 135 nA in power-down at ss devices, 1.71 V and -20 C with low
+       passives (clock_leak at the ss_rc_low crossing, 6.7 nA in the earlier crossing run)
+     - the replica's trip output detq floats once the footer on tap e is off, settled at
+       0.69 V there, and the detqb inverter conducted through
+     - first an NMOS holding detq low in power-down: it carried the lvt trip PMOS's 0.38 uA
+       at ff and 85 C (376 nA at ff_1v71_85c). Then a PMOS holding it high, gated by
+       phase_enable: that overrode the trip in the slot where phase_enable falls, mid-slot,
+       and lclk went missing there (one pulse fault at ss_85c and ff_rc_high). Now a weak
+       PMOS (0.42 by 4 um) holds it high, and the trip wins in that slot: 6.0 nA at
+       ss_rc_low, 27.8 nA at ff_1v71_85c, clock_start 0 faults at tt, ss, ff and ss_85c
+   * - lclk missed its set at ss once the ramp was slower (clock_start, 3 faults at ss)
+     - lclk's set needed tap e, which falls about 5.8 ns after clk's fall, and at ss the
+       replica tripped within 0.1 ns of it
+     - the set is also held open by the clock's low phase (ckb in parallel with ne, and their
+       dual in series), so a late trip still sets lclk before the next slot
 
 Open limits and their attempts
 ------------------------------
