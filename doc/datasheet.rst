@@ -195,7 +195,7 @@ same rise plus a margin, so M5 closes with g4 at VDDA and node B settled on pd, 
 rises at least 1 ns later. The latch then decides the newly selected pixel before the next
 clk edge.
 
-.. list-table:: Slot timing (clock_start bench, schematic, CI run of cd03b5b)
+.. list-table:: Slot timing (clock_start bench, schematic, CI run of 88f3ad7)
    :header-rows: 1
 
    * - interval
@@ -203,39 +203,40 @@ clk edge.
      - ss
      - ff
    * - clk rise to p1 rise (ns)
-     - 1.35
-     - 2.01
-     - 1.01
+     - 1.37
+     - 2.04
+     - 1.02
    * - p1 high (ns)
      - 2.14
-     - 2.80
+     - 2.79
      - 1.69
    * - smallest gap between line edges (ns)
-     - 0.40
-     - 0.49
-     - 0.33
+     - 0.39
+     - 0.44
+     - 0.32
    * - p2u fall (start of g4's ramp) to p3 fall (ns)
-     - 6.74
-     - 7.98
-     - 5.57
+     - 6.52
+     - 7.64
+     - 5.33
    * - p3 fall (M5 closed) to lclk rise (ns)
-     - 1.47
-     - 2.05
-     - 1.06
+     - 1.49
+     - 2.11
+     - 1.12
    * - clk rise to lclk rise (ns)
-     - 12.57
-     - 16.10
-     - 9.97
+     - 12.48
+     - 15.96
+     - 9.88
    * - lclk rise plus 2.5 ns to the next clk rise (ns)
-     - 4.93
-     - 1.40
-     - 7.53
+     - 5.02
+     - 1.54
+     - 7.62
 
-In the packet bench of the same run, M5 closes with g4 at 1.789, 1.703 and 1.876 V (tt, ss,
-ff) after 1.32, 1.80 and 0.93 ns within 0.1 V of VDDA, with node B 0.3, -0.3 and 1.7 mV from
-pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes 18.1 ns after clk,
+In the packet bench of the same run, M5 closes with g4 at 1.786, 1.701 and 1.868 V (tt, ss,
+ff) after 1.09, 1.56 and 0.71 ns within 0.1 V of VDDA, with node B 0.5, -0.2 and 3.5 mV from
+pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes 18.0 ns after clk,
 and the sequencer's q path, constrained with an input delay of 18.3 ns, has 0.47 ns of setup
-slack at the slow corner.
+slack at the slow corner. lclk's set stays open from clk's fall to the next slot, so a late
+replica trip still raises it within the slot.
 
 A reset uses the reset windows. While rst is high the driver holds M3 and M5 on and g4 at
 VSS for most of each slot, so the photodiode settles toward vrst. At the end of each slot
@@ -322,7 +323,7 @@ The packet is set by M4's gate level while its channel is filled. Gain 0 puts th
 VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
 vrst, through the level buffer.
 
-.. list-table:: Packets with pd at vthr, in fC (packet bench, CI run of cd03b5b, schematic)
+.. list-table:: Packets with pd at vthr, in fC (packet bench, CI run of 88f3ad7, schematic)
    :header-rows: 1
 
    * - gain
@@ -330,46 +331,47 @@ vrst, through the level buffer.
      - ss
      - ff
    * - 0
-     - 15.77
-     - 12.43
-     - 18.59
+     - 16.16
+     - 12.66
+     - 19.18
    * - 1
-     - 7.22
-     - 4.28
-     - 9.34
+     - 7.63
+     - 4.46
+     - 10.05
    * - 2
-     - 3.42
-     - 1.49
-     - 4.65
+     - 3.64
+     - 1.53
+     - 5.09
    * - 3
-     - 1.45
-     - 0.562
-     - 2.14
+     - 1.48
+     - 0.526
+     - 2.29
    * - 4
-     - 0.617
-     - 0.270
-     - 0.964
+     - 0.572
+     - 0.222
+     - 0.977
    * - 5
-     - 0.272
-     - 0.137
-     - 0.422
+     - 0.226
+     - 0.0904
+     - 0.390
    * - 6
-     - 0.0707
-     - 0.0590
-     - 0.0515
+     - 0.0985
+     - 0.0423
+     - 0.158
    * - 7
-     - 0.0077
-     - 0.0088
-     - 0.0084
+     - 0.0394
+     - 0.0176
+     - 0.0213
 
 .. image:: packet_gain.png
    :alt: packet against gain at each corner
 
 The ladder's taps are 0.311, 0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder
-bench), and its top follows the replica to 0.867 V at ss and 1.238 V at ff. The gain 7
-packet is far smaller than the plan's 1/100 to 1/200 of gain 0, because g4 has not settled
-onto the gain 7 tap when M3 closes (driver bench), so the high-gain packets follow the
-driver rather than vm4.
+bench), and its top follows the replica to 0.867 V at ss and 1.238 V at ff. g4 settles onto
+the gain 7 tap before M3 closes within 1.1 mV at tt and 0.3 mV at ss, and 4.2 mV above it
+at ff (driver bench, ``signoff sim``, schematic), so the high-gain packets follow the
+ladder. The gain 7 packet is still smaller than the plan's 1/100 to 1/200 of gain 0 (1/410,
+1/720 and 1/900), because the top tap sits in weak inversion; the taps were not retuned.
 
 Real-number model
 -----------------
@@ -400,7 +402,7 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows, from the clean-clone CI run of
-commit cd03b5b (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
+commit 88f3ad7 (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
 bypass. The view says what was simulated: "schematic" is the
 row's schematics with estimated wire loads, with pixel_row and the latch extracted
 (capacitance only) wherever a bench holds them; "model" is the real-number model on
@@ -430,9 +432,9 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - packet_range: gain 0 over gain 7, pd at vthr
      - at least 100
-     - 2055
-     - 1409
-     - 2225
+     - 410
+     - 720
+     - 900
      - schematic
      - met
    * - packet_monotonic: adjacent gains not 10% apart
@@ -444,7 +446,7 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - gain_mismatch: σ/mean of the gain 0 packet, 30 samples
      - at most 1.5%
-     - 1.499%
+     - 1.39%
      -
      -
      - schematic
@@ -460,12 +462,12 @@ run (``make figures``, ``make datasheet-plots``).
      - at most 200 nA, ff
      -
      -
-     - 14.2 nA
+     - 21.7 nA
      - pixel_row and latch extracted
      - met
    * - active_power: VDDA scanning at 50 MHz
      - at most 0.5 mW, tt
-     - 0.397 mW
+     - 0.440 mW
      -
      -
      - schematic
@@ -473,36 +475,36 @@ run (``make figures``, ``make datasheet-plots``).
    * - snr: one third of full scale, gain 0, 256 samples
      - at least 44 dB
      - 54.2 dB
-     - 50.9 dB
+     - 50.2 dB
      - 54.2 dB
      - model
      - met
    * - model_agreement: held pixel, 128 decisions
      - at most 2 counts
+     - 4
      - 3
-     - 2
-     - 3
+     - 5
      - model and transistors
-     - missed at tt and ff, listed
+     - missed at every corner, listed
    * - conversion: fit error, gain 0, OSR 32
      - at most 1.5 counts, tt
-     - 0.48
+     - 0.49
      -
      -
      - schematic
      - met
    * - scan: fit error, gain 1, OSR 16
      - at most 1.5 counts
+     - 0.49
      - 0.47
-     - 0.53
-     - 0.44
+     - 0.49
      - schematic
      - met
    * - buffer_stability: phase margin
      - at least 60 deg
+     - 81.6
      - 82.1
-     - 82.5
-     - 81.5
+     - 81.0
      - schematic
      - met
    * - clock_startup: faults
@@ -514,9 +516,9 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - bias_startup: settling
      - at most 1000 ns
-     - 152 ns
-     - 195 ns
-     - 132 ns
+     - 119 ns
+     - 158 ns
+     - 100 ns
      - schematic
      - met
    * - logic_bench: check failures
@@ -556,11 +558,11 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - model_dynamic_range (stretch)
      - at least 90 dB
-     - no value
-     - 115.0 dB
-     - no value
+     - 103.5 dB
+     - 103.5 dB
+     - 106.2 dB
      - model
-     - stretch
+     - met
    * - scan_100mhz (stretch)
      - at most 1.5 counts, ss
      -
@@ -570,30 +572,30 @@ run (``make figures``, ``make datasheet-plots``).
      - not built
    * - conversion_slope (own row)
      - at most 10%
-     - 0.4%
+     - 0.3%
      -
      -
      - schematic
      - met
    * - scan_slope (own row)
      - at most 10%
-     - 0.7%
-     - 1.1%
-     - 3.1%
+     - 1.3%
+     - 7.8%
+     - 1.5%
      - schematic
      - met
    * - reset_residue (own row)
      - at most 2 mV
-     - 0.24 mV
-     - 1.13 mV
-     - 0.05 mV
+     - 0.26 mV
+     - 1.27 mV
+     - 0.07 mV
      - schematic
      - met
    * - wakeup_rules (own row)
      - 0
-     - 21
-     - 33
-     - 22
+     - 25
+     - 31
+     - 23
      - schematic
      - missed, listed
 

@@ -66,24 +66,23 @@ is about 1/70 of gain 0 by the curve above.
 The packet bench runs the real driver at the far end of the row lines, the buffer and the
 ladder, with pd held at a level until one slot before each packet and then floating, as in
 operation. With complete transfer and g4 settled onto the gain 7 level (The gain 7 level),
-``signoff sim`` of the packet bench on the netlist of f1430b5 gives (fC, pd at vthr,
-schematic):
+the packet bench in the clean-clone CI run of 88f3ad7 gives (fC, pd at vthr, schematic):
 
 ======  =====  =====  =====  =====  =====  =====  =====  ======
 corner  0      1      2      3      4      5      6      7
 ======  =====  =====  =====  =====  =====  =====  =====  ======
-tt      16.16  7.62   3.64   1.48   0.574  0.228  0.099  0.0404
-ss      12.66  4.46   1.53   0.527  0.224  0.093  0.042  0.0148
-ff      19.18  10.05  5.09   2.29   0.979  0.389  0.160  0.0195
+tt      16.16  7.63   3.64   1.48   0.572  0.226  0.099  0.0394
+ss      12.66  4.46   1.53   0.526  0.222  0.090  0.042  0.0176
+ff      19.18  10.05  5.09   2.29   0.977  0.390  0.158  0.0213
 ======  =====  =====  =====  =====  =====  =====  =====  ======
 
-The range is 400, 857 and 986, with no reversal at vthr or one gain 0 step lower, and the gain
-7 packet is 60, 7.2 and 7.4 times C_x·(vthr − vrst). Before g4 settled, the gain 6 and 7
+The range is 410, 720 and 900, with no reversal at vthr or one gain 0 step lower, and the gain
+7 packet is 43, 7.8 and 9.7 times C_x·(vthr − vrst). Before g4 settled, the gain 6 and 7
 packets followed the driver: 0.113 and 0.0125 fC at tt in the table of the first complete
 run, a range of 1191 to 12673. At ff the gain 7 packet is eight times smaller than gain 6,
 where the other steps halve, because the ladder's top tap (1.22 V) sits further into weak
-inversion there. The plan aims gain 7 at 1/100 to 1/200 of gain 0; it is 1/400, 1/857 and
-1/986 at tt, ss and ff, deeper than that window at every corner, and the taps were not
+inversion there. The plan aims gain 7 at 1/100 to 1/200 of gain 0; it is 1/410, 1/720 and
+1/900 at tt, ss and ff, deeper than that window at every corner, and the taps were not
 retuned in this revision.
 
 The earlier sign-off run, before complete transfer, gave:
@@ -215,9 +214,9 @@ made it worse (the fill then ended with g4 still falling), and a wider M3 or a s
 moved node A but not node B at ff. A longer fill costs slot time at ss, where lclk now rises
 16.0 ns after clk, so the fill stays as it is and is listed. A faster p2s line (a 12 um
 driver, so g4 reaches VSS earlier in the fill) brought node B at ff from -46.9 to -42.1 mV
-and node A from -25.8 to -33.8 mV, and at tt B stays at -9.8 mV (packet bench on the netlist
-of f1430b5). Over packet_max's 30 samples node B now spreads from -21.2 to -2.1 mV (sigma
-4.6 mV), and gain_mismatch is 1.15%.
+and node A from -25.8 to -33.8 mV, and at tt B stays at -9.8 mV (packet bench, CI run of
+88f3ad7). Over packet_max's 30 samples node B spreads from -20.2 to -2.1 mV (sigma 4.5 mV,
+correlation 0.76 with the packet), and gain_mismatch is 1.39%.
 
 The hard pull's inverter first used an lvt PMOS straight from VDDA. At ff and 85 C that
 PMOS leaks 0.38 uA with its gate at VDDA, and the sixteen columns drew 6.1 uA in power-down
@@ -227,26 +226,25 @@ clock_leak bench gives 17.6 nA at ff with it (13.5 nA in the clock generator, 4.
 drivers). Stacked or longer lvt PMOS cut the leakage only at the cost of a lower trip or
 30 fF more on g4.
 
-Slot timing from the clock_start bench (schematic, ``signoff sim`` at each corner on the
-netlist of f1430b5, which the final CI run repeats):
+Slot timing from the clock_start bench (schematic, clean-clone CI run of 88f3ad7):
 
 ================================  ======  ======  ======
 figure                            tt      ss      ff
 ================================  ======  ======  ======
 faults                            0       0       0
-clk to p1 rise (ns)               1.37    2.04    1.01
+clk to p1 rise (ns)               1.37    2.04    1.02
 p1 width (ns)                     2.14    2.79    1.69
 shortest gap (ns)                 0.39    0.44    0.32
-p2u fall to p3 fall (ns)          6.45    7.63    5.30
+p2u fall to p3 fall (ns)          6.52    7.64    5.33
 r5 width (ns)                     8.82    8.22    9.12
-r3 fall to next clk (ns)          4.89    3.65    5.78
-clk to lclk rise (ns)             12.43   15.95   9.86
-p3 fall to lclk rise (ns)         1.51    2.11    1.13
-lclk + 2.5 ns to next clk (ns)    5.07    1.55    7.64
+r3 fall to next clk (ns)          4.88    3.66    5.77
+clk to lclk rise (ns)             12.48   15.96   9.88
+p3 fall to lclk rise (ns)         1.49    2.11    1.12
+lclk + 2.5 ns to next clk (ns)    5.02    1.54    7.62
 vslew at the end (V)              0.702   0.518   0.894
 vslew to 1% after release (ns)    273     275     273
-clock generator and lines (uW)    257.18  224.28  304.35
-sixteen drivers (uW)              7.34    6.12    19.52
+clock generator and lines (uW)    257.43  224.31  304.35
+sixteen drivers (uW)              7.34    6.12    19.48
 ================================  ======  ======  ======
 
 The shortest gap leaves out p2v's fall against p3's rise, which share tap e. islew is now
@@ -256,7 +254,7 @@ packet bench takes its gain 0 packet after 220 ns. The clock generator's power r
 40 uW at tt against the former row, with the larger islew and the p2v and p2s drivers.
 
 Column driver figures from the driver bench (schematic, DUT at the far end of the lines,
-``signoff sim`` on the netlist of f1430b5; the driver bench has no row):
+``signoff sim`` on the netlist of 9645a1b; the driver bench has no row):
 
 =================================  ======  ======  ======
 figure                             tt      ss      ff
@@ -268,9 +266,9 @@ g4 above cut-off at p3 fall (V)    1.06    1.14    0.96
 g4 above cut-off at r3 fall (V)    0.44    0.51    0.49
 r5 window (ns)                     8.82    8.23    9.12
 g4 against vm4 at p1 fall (mV)     1.13    0.29    4.17
-gain 0 packet, pd at vthr (fC)     21.25   16.97   24.48
-packet at vm4 0.5 V (fC)           5.10    2.92    8.10
-kick on vm4 (fC)                   63.43   57.93   52.77
+gain 0 packet, pd at vthr (fC)     21.34   16.97   24.47
+packet at vm4 0.5 V (fC)           5.10    2.91    8.09
+kick on vm4 (fC)                   63.43   57.92   52.79
 checks passed of 16                16      16      15
 =================================  ======  ======  ======
 
@@ -281,16 +279,15 @@ driver_gain7_level stays listed with that figure. The driver bench reads g4's ga
 after it, on the ramp, in the former bench (73 mV at ff, a failed check that measured the
 bench, not the driver).
 
-A frame-end reset needs 4 slots at ss. The reset bench (schematic, ``signoff sim`` on the
-netlist of f1430b5) gives the residue of pd against a 12-slot reset with the same release:
+A frame-end reset needs 4 slots at ss. The reset bench (schematic, CI run of 88f3ad7) gives the residue of pd against a 12-slot reset with the same release:
 
 =================================  ======  ======  ======
 figure                             tt      ss      ff
 =================================  ======  ======  ======
 slots                              4       4       4
 residue (mV)                       0.26    1.27    0.07
-residue one slot shorter (mV)      1.37    4.47    0.41
-settled level against vrst (mV)    3.82    -4.48   18.96
+residue one slot shorter (mV)      1.36    4.47    0.41
+settled level against vrst (mV)    3.75    -4.46   18.96
 =================================  ======  ======  ======
 
 In the CI run of cd03b5b the settled level was 1.55, -4.96 and 14.04 mV. At ff a reset now
@@ -327,8 +324,9 @@ clock_start counted 3 faults at ss. Three things brought the slot back:
   1 um device carries the same current on less gate area, and the bias now settles faster
   than before.
 - The p3 replica carries the column's fb device (on), its p2v device (off) and the 10 fF of
-  the well, so it slows with the columns. The time at VDDA before M5 closes is then 1.54 ns
-  at ss and 0.70 ns at ff (packet bench).
+  the well, so it slows with the columns. The time at VDDA before M5 closes is then 1.09, 1.56
+  and 0.71 ns at tt, ss and ff (packet bench, CI run of 88f3ad7), and 0.85 to 1.59 ns over
+  packet_max's 30 samples at tt.
 - lclk's set is now held open by the clock's low phase as well as by tap e, so a trip late in
   the slot still sets it, and a third NMOS gated by lclk_enable with a PMOS that holds qb
   high keeps lclk low while disabled (the held-back lclk fix below).
@@ -338,7 +336,8 @@ ff devices, 1.89 V and -20 C (Corner crossings) 236 mV, where the ladder's top t
 
 The gain 1 packet in the scan bench at ss came out 5% smaller than before (5.09 fC against
 5.35 fC delivered in the fitted frame), while the counts moved by one in one pixel, so
-scan_slope at ss went from 1.1% to 9.07%, still under its 10%. Each packet now kicks vm4
+scan_slope at ss went from 1.1% to 9.07%, still under its 10% (7.8% in the CI run of 88f3ad7,
+whose netlist adds the keeper on detq). Each packet now kicks vm4
 with g4 and, in the next slot, with the fb device's well (kick 58 fC at ss against 47 fC,
 driver bench). By its unity-gain frequency (2.0 MHz at ss_85c, buffer_loop) the buffer
 recovers with a time constant of about 80 ns against a 20 ns slot, so the packet at gains 1
@@ -441,76 +440,66 @@ ss_rc_low    ss       1.71 V  -20 C  low
 
 The figures are from the schematic with estimated wire loads, except in the latch bench, where
 pixel_row and the latch are extracted (capacitance only). A limit in parentheses is a rule of
-these notes, not a row.
+these notes, not a row. ``make -j3 crossings`` on the netlist of commit 9645a1b (the row of the gain 7 fix):
 
 ===========================================  ===================  ========  ===========  =======  ==========  =========
 bench, figure                                limit (row)          ss_85c    ff_1v71_85c  ff_m20c  ff_rc_high  ss_rc_low
 ===========================================  ===================  ========  ===========  =======  ==========  =========
-bias_start, settling (ns)                    1000 max             128.6     93.8         81.7     98.9        117.7
+bias_start, settling (ns)                    1000 max             146.9     107.2        96.1     120.4       134.8
                                              (bias_startup)
 clock_start, faults                          0 (clock_startup)    0         **32**       0        0           0
-clock_start, clk to p1 rise (ns)                                  1.80      1.20         1.02     1.09        1.83
-clock_start, shortest gap (ns)                                    0.50      0.34         0.30     0.32        0.37
-clock_start, lclk + 2.5 ns to next clk (ns)                       6.01      9.60         9.68     7.40        7.97
-buffer_loop, phase margin (deg)              60 min               82.6      81.5         81.2     82.3        81.6
+clock_start, clk to p1 rise (ns)                                  1.81      1.21         1.03     1.11        1.84
+clock_start, shortest gap (ns)                                    0.48      0.35         0.30     0.46        0.32
+clock_start, lclk + 2.5 ns to next clk (ns)                       2.19      7.16         7.45     3.49        5.91
+buffer_loop, phase margin (deg)              60 min               82.2      80.9         80.7     81.9        81.1
                                              (buffer_stability)
-ladder, gain 0 over gain 7, pd at 1.30 V     none                 32.0      31.7         28.3     31.9        26.6
+ladder, gain 0 over gain 7, pd at 1.30 V     none                 32.0      31.7         28.3     31.9        26.5
 ladder, reversals                            none                 0         0            0        0           0
 latch, lclk to q (ns)                        2.5 max              2.30      1.61         1.24     1.46        2.01
                                              (latch_delay)
 latch, threshold (mV)                                             -5.5      6.1          11.0     19.6        -9.1
-reset, residue after four slots (mV)         2 max                **2.10**  0.05         0.01     0.06        0.97
+reset, residue after four slots (mV)         2 max                **2.30**  0.07         0.02     0.07        1.09
                                              (reset_residue)
-reset, residue after three slots (mV)                             6.46      0.37         0.09     0.41        3.64
-driver, checks passed of 16                  (16)                 15        15           14       15          15
-driver, g4 against vm4 at p1 fall (mV)       (2 max)              17.1      17.3         707      246         844
-driver, g4 above cut-off at p3 fall (V)      (0.2 min)            0.26      0.37         0.04     0.20        0.21
-driver, gain 0 packet, pd held (fC)                               19.7      23.5         19.9     26.1        13.6
-clock_leak, power-down current (nA)          part of 200 max      1.2       16.2         -2.9     14.1        6.7
+reset, residue after three slots (mV)                             6.99      0.43         0.10     0.44        4.00
+driver, checks passed of 16                  (16)                 16        16           15       16          15
+driver, g4 against vm4 at p1 fall (mV)       (2 max)              0.52      1.32         236      0.74        2.54
+driver, gain 0 packet, pd held (fC)                               21.2      25.2         21.1     27.0        14.9
+clock_leak, power-down current (nA)          part of 200 max      1.9       27.8         -3.5     28.3        6.0
                                              (powerdown_current)
 vtp, abs(Vtp) at 100 nA/sq (V)               (0.8 max, for        0.550     0.376        0.605    0.413       0.744
                                              0.5 V overdrive)
 ===========================================  ===================  ========  ===========  =======  ==========  =========
 
 The ladder bench holds pd at 1.30 V through 1 kOhm, so its range is not the packet_range figure
-(pd at vthr, packet bench). It gives 27.8 at ss and 30.8 at ff (``signoff sim ... ladder``,
-schematic), so no crossing moves it out of that band. One run of every bench at every crossing
-took 62 CPU minutes and 31 minutes of wall time on two cores. clock_start takes 6.0 to 6.8 CPU
-minutes a run, driver 1.6 to 2.0, latch 1.4 to 1.7 and ladder about 1.2. Each of the others
-takes less than a minute.
+(pd at vthr, packet bench). One run of every bench at every crossing took 21.8 CPU minutes;
+clock_start takes 1.6 to 1.8 CPU minutes a run, latch about 0.9, driver and reset about 0.5,
+and each of the others less.
 
-Two rows are missed at a crossing, and two driver figures need a reading:
+Two rows are missed at a crossing, as in the earlier run, and two driver figures need a
+reading:
 
-- clock_startup at ff_1v71_85c: all 32 faults are edge faults. p1 rises 1.20 ns after clk,
+- clock_startup at ff_1v71_85c: all 32 faults are edge faults. p1 rises 1.21 ns after clk,
   while the bench keeps every phase low for 1.5 ns after clk at 1.71 V. That is the time it
   allows fb, rst and sel to settle at the columns, and it is scaled with supply alone (0.7 ns
   at 1.89 V), which fits only the locked pairing of slow devices with low supply. The delay
   to p1 comes from a res_high_po and MIM stage and from the devices, so it is shortest with
   fast devices and low passives. Whether the phases really open before the column lines settle
   depends on the sequencer's clock to output at ff and 1.71 V, which no bench measures yet.
-- reset_residue at ss_85c: 2.10 mV against 2 mV after four slots, from the pixel that starts
-  low, against 0.99 mV at ss (-20 C). Why the reset through M3, M4 and M5 settles more slowly
-  at 85 C is not separated yet. The sequencer holds rst for five slots (RESET_SLOTS), one more
-  than the row's bench.
-- driver, g4 against vm4: the large errors are at the upper level (gain 7 tap) and are not
-  caused by the crossings. The same bench gives 487 mV at ss on this revision
-  (``signoff sim signoff/cunpixrow.toml driver --corner ss``, schematic, 15 checks of 16), not
-  the 0.88 mV of the column driver table above, and g4 is still at 1.34 V when p1 falls.
-  Copies of that deck with measures of p2v and g4 added show that the lvt NMOS stack brings g4
-  from VDDA to the 0.86 V level only by the end of p2v, because it has little gate drive at
-  that level. Low passives shorten the part of p2v before p1 falls (0.86 ns at ss_rc_low
-  against 1.77 ns at ss), so g4 is still at 1.70 V when p1 falls there.
-- driver, g4 above cut-off at p3 fall: the bench takes M4's cut-off as 0.556 V +
-  1.84·(VDDA - 1.71 V), which is vrst - abs(Vtp) only at the locked pairing. With abs(Vtp)
-  from the vtp bench at the same crossing, the cut-off is 0.750 V at ss_85c, 0.924 V at
-  ff_1v71_85c and 0.695 V at ff_m20c. g4 then stands 0.07 V, 0.00 V and 0.24 V above it when
-  p3 falls. So the 0.04 V at ff_m20c is a bench limit, whereas M5 closes with M4 barely off at
-  ff_1v71_85c and ss_85c. The gain 0 packet at ff_1v71_85c (23.5 fC) is still close to the
-  23.55 fC at ff.
+- reset_residue at ss_85c: 2.30 mV against 2 mV after four slots (2.10 mV in the earlier
+  run), from the pixel that starts low, against 1.27 mV at ss (-20 C). Why the reset through
+  M3, M4 and M5 settles more slowly at 85 C is not separated yet. The sequencer holds rst for
+  five slots (RESET_SLOTS), one more than the row's bench.
+- driver, g4 against vm4: 236 mV at ff_m20c, where the ladder's top tap (the gain 7 level) is
+  highest, so the fb device's drive is least; 2.5 mV at ss_rc_low, where p2v is shortest.
+  The other crossings settle within 1.4 mV.
+- driver, checks: the failed check at ff_m20c and ss_rc_low is that one; the bench's
+  cut-off for M4 at p3's fall is now passed by about 1 V at every crossing, because g4 is
+  at VDDA when p3 falls.
 
 The latch meets its row at every crossing, and ss_85c is its slowest case (2.30 ns, against
 2.01 ns at ss). clock_leak and bias_start stay far from their limits, and the buffer's phase
-margin does not fall below 81 degrees.
+margin does not fall below 80 degrees. clock_leak at ss_rc_low was 135 nA before the keeper
+on detq (Design failures).
 
 Design failures
 ---------------
@@ -748,7 +737,9 @@ Design failures
        the reference setting with the gain 7 fix (``signoff sim`` on the netlist of f1430b5):
        conversion 0.39 counts and 0.35% at tt, scan 0.49 counts and 0.92% at ff and 0.47
        counts and 9.07% at ss, against 0.48 and 0.4%, 0.44 and 3.1%, and 0.53 and 1.1%
-       before; the ss slope is discussed under The gain 7 level
+       before; the ss slope is discussed under The gain 7 level. The CI run of 88f3ad7
+       (with the power-down keeper on detq) gives conversion 0.49 counts and 0.33%, and scan
+       0.49, 0.47 and 0.49 counts with slopes of 1.3, 7.8 and 1.5%
    * - g4 still 0.62, 0.52 and 0.61 V above the gain 7 level when p1 falls at tt, ss and
        ff (driver bench); 4.2 mV at ff after the fix, still listed
      - p2v rises in about 1.1 ns into sixteen 4 um lvt gates, the fb, p2v stack conducts only
@@ -931,9 +922,38 @@ none keeps every count within a quarter of a count. Runs of conversion at reltol
 scan at reltol 2e-3 with bypass, and of the chgtol 1e-17, gear and trtol candidates were
 stopped before they ended, to free the cores for the CI run.
 The whole-row benches (conversion, scan, wakeup, active, powerdown and the model bench's held
-run) therefore run at the reference itself, reltol 1e-3 without bypass. No tighter run was
-made to show that the reference has itself converged, and the record has not been rerun on
-this revision's netlist (listed). With this revision's transfer (and the former bench
+run) therefore run at the reference itself, reltol 1e-3 without bypass.
+
+A second record checks the reference against a tighter setting, reltol 5e-4 without bypass
+and chgtol 1e-16, on the netlist of 9aa7ee1 (complete transfer, before the gain 7 fix; ``make
+convergence`` with ``HELD_SETTINGS`` and ``ROW_SETTINGS`` set to the two, one thread a run,
+the runs sharing the machine with the design work and a CI run):
+
+====================================  =======  =====================================  =========
+setting                               bench    result                                 CPU (min)
+====================================  =======  =====================================  =========
+reltol 1e-3, no bypass                held     63 ones                                10.6
+reltol 5e-4, no bypass, chgtol 1e-16  held     63 ones; the stream parts after 22     41.0
+                                               bits, where its single 00 slips fall
+                                               elsewhere
+reltol 1e-3, no bypass                conv.    fit 0.48 counts, slope 0.4%, packet    35.6
+                                               15.92 fC
+reltol 5e-4, no bypass, chgtol 1e-16  conv.    fit 0.49 counts, slope 0.9%, packet    135.5
+                                               15.98 fC; pixels 3 and 6 one count
+                                               lower
+reltol 1e-3, no bypass                scan ff  fit 0.44 counts, slope 3.1%            41.5
+reltol 5e-4, no bypass, chgtol 1e-16  scan ff  stopped unfinished after 213 CPU         213
+                                               minutes, to free the machine for the
+                                               CI run
+====================================  =======  =====================================  =========
+
+On the held deck and conversion the row figures at the reference agree with the tighter run
+within 0.01 counts of fit error, 0.5% of slope and 0.4% of packet, and the held count is the
+same; scan at ff has no tighter figure, because that run took more than five times the
+reference's CPU time and was stopped. Two of the sixteen
+conversion counts still move by one, so a count that sits at a boundary is not settled by
+the reference, and the record stays listed until a run tighter still shows where the counts
+rest. With this revision's transfer (and the former bench
 photodiode) the former CI setting gave scan at ff 2.66 counts and a slope 47% short, where
 the CI run at the reference gives 0.44 counts and 3.1%, and conversion at tt 0.48 counts
 and 0.4% against 0.45 counts and 5.4% at the former setting. In the same CI run the model bench's held
@@ -943,41 +963,41 @@ stream recorded earlier was numerical.
 Bench CPU times
 ---------------
 
-Wall time of each run in the clean-clone CI run of cd03b5b, one thread a run on 8 cores.
-For the first 20 minutes the machine also ran three convergence runs, so the long runs that
-started first (conversion, scan, the model bench) show up to a third more than their CPU
-time. The whole-row benches now run at reltol 1e-3 without bypass (Solver convergence) and
-hold 1,134 MOSFETs in the conversion bench (1,180 in the scan bench with its probe pixel), of
-which 560 are in the sixteen column drivers.
+Wall time of each run in the clean-clone CI run of 88f3ad7, one thread a run on 8 cores,
+taken from the times of each run's files. Two convergence runs (one thread each) shared the
+machine for the whole CI run. The whole-row benches run at reltol 1e-3 without bypass
+(Solver convergence) and hold 1,141 MOSFETs in the conversion bench (1,187 in the scan bench
+with its probe pixel), of which 560 are in the sixteen column drivers.
 
 =============  ===============  ==================================================
 bench          time             note
 =============  ===============  ==================================================
 vtp            1 s              tt, ``signoff sim``; not run by CI
 photodiode_cv  1.3 s            tt, ``signoff sim``; not run by CI
-latch          54 s             ss; threshold bisection on the extracted latch and row
-packet         2.0 to 2.2 min   each corner; two transients (pd at vthr and vthr - 150 mV)
-packet_max     6 min            tt, 30 samples of 12 s
+latch          1.0 min          ss; threshold bisection on the extracted latch and row
+packet         2.2 to 2.4 min   each corner; two transients (pd at vthr and vthr - 150 mV)
+packet_max     6 min            tt, 30 samples of 12 to 18 s
 buffer_loop    5 to 8 s         each corner
 bias_start     1 to 2 s         each corner
-clock_start    2.0 min          each corner, 0.1 ns maximum step
-driver         48 s             tt, ``signoff sim``; not run by CI
-reset          30 to 33 s       each corner
-active         7.7 min          tt, 2.15 us
-powerdown      8.8 min          ff, 3.6 us
-wakeup         12 to 20 min     each corner, 2.3 us, gear
-model          28 to 29 min     each corner; its held run at the reference setting
-conversion     53 min           tt, 11.8 us
-scan           54 to 59 min     each corner, 11.8 us
-flow           3.0 min          two threads
+clock_start    1.8 to 2.1 min   each corner, 0.1 ns maximum step
+driver         25 to 30 s       each corner, ``signoff sim``; not run by CI
+reset          36 s             each corner
+active         7.5 min          tt, 2.15 us
+powerdown      8.6 min          ff, 3.6 us
+wakeup         11 to 13 min     each corner, 2.3 us, gear
+model          20 to 22 min     each corner; its held run at the reference setting
+conversion     43 min           tt, 11.8 us
+scan           45 to 48 min     each corner, 11.8 us
+flow           3.1 min          two threads
 =============  ===============  ==================================================
 
-The whole CI run took 63.4 minutes of wall time and 339 CPU minutes (user time of
+The whole CI run took 52.6 minutes of wall time and 284 CPU minutes (user and system time of
 ``bash .ci/run`` and its children), against the budget of 100 minutes on 8 cores and no
 bench above 100 CPU minutes at tt. The scan and conversion runs set its length. On a machine
-of 2 cores the same CPU time would take about 170 minutes, over the 120 minutes that CI
-allows, which stays listed. The figures of the earlier runs below were measured on the
-former row and setting.
+of 2 cores the same CPU time would take about 145 minutes, over the 120 minutes that CI
+allows, which stays listed. The CI run of cd03b5b took 63.4 minutes and 339 CPU minutes,
+with three convergence runs sharing its first 20 minutes. The figures of the earlier runs
+below were measured on the former row and setting.
 
 A profile of 0.6 us of the active bench at tt (``rusage all``) shows where the time goes.
 At reltol 2e-3 it took 236 s of analysis for 6,223 time points, 1,750 of them rejected, and
@@ -1130,7 +1150,10 @@ signoff/pending):
 - model_dynamic_range (stretch) at ss and ff: the gain 7 dark count fills the frame (256 of
   256), because C_pd·(vthr + offset - vrst - turn-off step) is 2.3 fC at ss and 2.1 fC at ff
   against gain 7 packets of 4.9 aC and 1.4 aC. At tt the dark count at gain 7 is 202 of 256
-  and the dynamic range 104.1 dB.
+  and the dynamic range 104.1 dB. In the CI run of 88f3ad7, with g4 settled onto the gain 7
+  level (The gain 7 level), the gain 7 packets are 39, 18 and 21 aC, the gain 7 dark count
+  is 61, 126 and 96 of 256, and the dynamic range is 103.5, 103.5 and 106.2 dB at tt, ss and
+  ff, so the stretch row has a value at every corner.
 
 The records of ``make model-records`` (the model alone on the tt parameters of one model
 bench run, 1.5 CPU minutes, counts then taken with the dark count removed) were: at gain 0

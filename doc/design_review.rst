@@ -250,7 +250,8 @@ built.
      - ss: the 5 ns budget from q to the capture edge forced M5 to close mid-transfer
      - serious
      - the slot is summed at ss and ff; q's input delay in the flow's SDC is the measured ss
-       q time (lclk 16.1 ns, latch 2.0 ns) plus 0.2 ns, 18.3 ns
+       q time (lclk 16.0 ns, latch 2.0 ns) plus 0.3 ns, 18.3 ns; lclk's set stays open from
+       clk's fall to the next slot, so a late trip at ss still sets it
      - clock_start (every interval at each corner); flow_setup_slow
    * - D4
      - held mode: lclk rose 0.27 to 0.61 ns after M5 closed
@@ -266,8 +267,10 @@ built.
    * - D7
      - no whole-row figure was shown to converge in the time step (reltol 1e-2 with bypass)
      - serious
-     - the whole-row benches run at the setting that the convergence record chose against
-       reltol 1e-3 without bypass
+     - no cheaper setting kept every count of scan at ff, so the whole-row benches run at
+       the reference, reltol 1e-3 without bypass; a run at reltol 5e-4 with chgtol 1e-16
+       gives the same held count and conversion figures within 0.01 counts, with two
+       conversion counts one lower; its scan run was stopped unfinished (listed)
      - make convergence, recorded in the design notes
    * - W1
      - a p3 window from delay stages cannot track a ramp set by a current
