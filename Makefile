@@ -125,6 +125,9 @@ SOLVER_reference := reltol=1e-3 bypass=0
 # tighter than the reference on both the step's relative and its charge tolerance, to show that
 # the reference itself has converged
 SOLVER_tight_reltol_5e-4_chgtol_1e-16 := reltol=5e-4 bypass=0 chgtol=1e-16
+# tighter than the reference on one tolerance each, to show which of the two moves a count
+SOLVER_tight_reltol_5e-4 := reltol=5e-4 bypass=0
+SOLVER_tight_chgtol_1e-16 := reltol=1e-3 bypass=0 chgtol=1e-16
 SOLVER_reltol_1e-3 := reltol=1e-3 bypass=1
 SOLVER_nobypass_reltol_2e-3 := reltol=2e-3 bypass=0
 SOLVER_reltol_2e-3 := reltol=2e-3 bypass=1
