@@ -300,7 +300,9 @@ The lvt NMOS pair from g4 to vm4 (fb next to g4, p2v next to vm4) had its bodies
 With a source near the gain 7 level (1.04 V at tt, 0.86 V at ss, 1.22 V at ff) the body
 effect left about 0.1 V of overdrive, p2v reached VDDA only about 1 ns before M3 closed, and
 g4 was still 0.5 to 0.6 V above vm4 when p1 fell, so the gain 6 and 7 packets followed the
-driver and not the ladder. Three changes took it to the table above:
+driver and not the ladder. Three changes took it to the table above. The figures of the
+variants that were not taken come from single ``signoff sim`` runs on the
+schematic, on working netlists between commits 9aa7ee1 and 9645a1b that were not committed.
 
 - p2v's line driver is a 12 um PMOS behind a predriver of 4 um NMOS and 1.68 um PMOS, so p2v
   rises into the sixteen 6 um gates in about 0.3 ns; p2s got the same, so g4 reaches VSS
@@ -309,10 +311,10 @@ driver and not the ladder. Three changes took it to the table above:
   so it has no body effect. The well is about 25 um², modelled as 10 fF from i4 to VDDA. The
   p2v device keeps its body at VSS. A well at vm4 for it forward-biased into i4 whenever g4
   went to VSS at gain 0: node A then ended the fill 52 mV above vrst at ss and the gain 0
-  packet fell 9% (packet bench). A well at i4 for both conducted from i4 into vm4 during the
-  transfer (vm4 kick 144 fC at tt and 256 fC at ff against 53 fC).
-- Both devices are 6 um. 8 um brought ff only from 6.3 to 5.6 mV while slowing the ramp by
-  another 9%.
+  packet fell 9% (packet bench at ss). A well at i4 for both conducted from i4 into vm4 during
+  the transfer (vm4 kick 144 fC at tt and 256 fC at ff against 53 fC, driver bench).
+- Both devices are 6 um. 8 um brought g4's error at ff only from 6.3 to 5.6 mV (driver bench)
+  while slowing the ramp by another 9% at tt.
 
 The ramp also charges i4 and its well through the fb device, which slowed it by 24% at tt.
 That moved p3's end and lclk at ss past tap e's fall, which gated lclk's set, and
@@ -320,7 +322,8 @@ clock_start counted 3 faults at ss. Three things brought the slot back:
 
 - islew went from about 20 to about 32 uA. A 28 um by 2 um mirror in the bias loaded the beta
   multiplier's gate so that it started late: vslew was still 0.68 V, against 0.51 V settled,
-  in the first slot after a supply ramp, and lclk came 18.9 ns after clk there. One 21 um by
+  in the first slot after a supply ramp, and lclk came 18.9 ns after clk there (clock_start at
+  ss). One 21 um by
   1 um device carries the same current on less gate area, and the bias now settles faster
   than before.
 - The p3 replica carries the column's fb device (on), its p2v device (off) and the 10 fF of
@@ -765,13 +768,17 @@ Design failures
        passives (clock_leak at the ss_rc_low crossing, 6.7 nA in the earlier crossing run)
      - the replica's trip output detq floats once the footer on tap e is off, settled at
        0.69 V there, and the detqb inverter conducted through
-     - first an NMOS holding detq low in power-down: it carried the lvt trip PMOS's 0.38 uA
+     - each figure here is from clock_leak or clock_start on the schematic, the rejected
+       keepers on working netlists before 9645a1b. First an NMOS holding detq low in
+       power-down: it carried the lvt trip PMOS's 0.38 uA
        at ff and 85 C (376 nA at ff_1v71_85c). Then a PMOS holding it high, gated by
        phase_enable: that overrode the trip in the slot where phase_enable falls, mid-slot,
        and lclk went missing there (one pulse fault at ss_85c and ff_rc_high). Now a weak
        PMOS (0.42 by 4 um) holds it high, and the trip wins in that slot: 6.0 nA at
        ss_rc_low, 27.8 nA at ff_1v71_85c, clock_start 0 faults at tt, ss, ff and ss_85c
-   * - lclk missed its set at ss once the ramp was slower (clock_start, 3 faults at ss)
+       (make crossings and signoff sim on the netlist of 9645a1b)
+   * - lclk missed its set at ss once the ramp was slower (clock_start, 3 faults at ss,
+       schematic, a working netlist before 9645a1b)
      - lclk's set needed tap e, which falls about 5.8 ns after clk's fall, and at ss the
        replica tripped within 0.1 ns of it
      - the set is also held open by the clock's low phase (ckb in parallel with ne, and their

@@ -39,7 +39,7 @@ xm4d k4 r4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 * g4 and i4 go to VSS (gain 0), and a well at i4 into vm4 while i4 follows g4 up in the transfer.
 * The ramp charges i4 and its well through xm4e, which the slew current and the replica allow for.
 xm4e g4 fb i4 i4 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ own isolated p-well at its source, no body effect, so it passes the gain 7 level (1.24 v at ff)
-xm4f i4 p2v vm4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um settles g4 to the gain 7 level in the fill, wider slows the ramp
+xm4f i4 p2v vm4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um settles g4 to the gain 7 level in the fill, both at 8 um slowed the ramp by 9%
 c4e i4 vdda 10f $ xm4e's p-well to its deep n-well at vdda, about 25 um2 of pw2dn at 0.39 ff/um2
 
 * g4 rise at a set slew
