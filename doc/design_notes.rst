@@ -489,9 +489,9 @@ reading:
   fast devices and low passives. Whether the phases really open before the column lines settle
   depends on the sequencer's clock to output at ff and 1.71 V, which no bench measures yet.
 - reset_residue at ss_85c: 2.30 mV against 2 mV after four slots (2.10 mV in the earlier
-  run), from the pixel that starts low, against 1.27 mV at ss (-20 C). Why the reset through
-  M3, M4 and M5 settles more slowly at 85 C is not separated yet. The sequencer holds rst for
-  five slots (RESET_SLOTS), one more than the row's bench.
+  run), from the pixel that starts low, against 1.27 mV at ss (-20 C). The cause is the
+  switches' on-resistance, described under Reset settling when hot below. The sequencer
+  holds rst for five slots (RESET_SLOTS), and five slots leave 0.78 mV at ss_85c.
 - driver, g4 against vm4: 236 mV at ff_m20c, where the ladder's top tap (the gain 7 level) is
   highest, so the fb device's drive is least; 2.5 mV at ss_rc_low, where p2v is shortest.
   The other crossings settle within 1.4 mV.
@@ -503,6 +503,43 @@ The latch meets its row at every crossing, and ss_85c is its slowest case (2.30 
 2.01 ns at ss). clock_leak and bias_start stay far from their limits, and the buffer's phase
 margin does not fall below 80 degrees. clock_leak at ss_rc_low was 135 nA before the keeper
 on detq (Design failures).
+
+Reset settling when hot
+-----------------------
+
+The reset's residue falls by a fixed ratio in every slot, because the pixel is tied to vrst
+through M3, M4 and M5 for the reset window of each slot. At ss the residue after four slots
+rises with temperature: 1.27, 1.76, 2.09 and 2.30 mV at -20, 27, 60 and 85 C (reset bench,
+``signoff sim --at temp``, netlist of 9645a1b), so the four-slot figure misses 2 mV from
+about 50 C. To separate the causes, the pixel was rebuilt alone in ngspice, driven by the g3,
+g4 and g5 waveforms recorded from the reset bench, where it gives 2.32 mV at ss_85c. One part
+at a time was then taken back to -20 C:
+
+=============================================  ==========================
+part at -20 C, the rest at ss_85c              residue after four slots
+=============================================  ==========================
+none                                           2.32 mV
+M3, M4 and M5                                  1.32 mV
+photodiode (capacitance and leakage)           2.04 mV
+phases, drivers and row lines                  2.55 mV
+everything                                     1.27 mV
+=============================================  ==========================
+
+The switches carry it. Their thresholds fall by about 0.2 V from -20 to 85 C, but mobility
+falls by about 1.5 times, so the on-resistance of the three in series rises from 45.6 to
+51.6 kOhm (pd at 1.28 V). The photodiode's capacitance at 1.3 V rises from 128 to 132 fF,
+and the window in which g4 and g5 are both below 0.3 V is 8.2 and 8.4 ns long. The time
+constant in the window therefore grows by 18% (6.7 to 7.9 ns), and the residue falls by 3.0
+rather than 3.5 times a slot. Since the residue goes as exp(-4W/τ) with 4W/τ near 4.5, that
+nearly doubles it. Low passives at 85 C give 2.06 mV, the leakage moves pd by 8 uV in a
+window, and removing vrst's 200 Ohm source resistance gives 2.28 mV, so none of these is
+the cause.
+
+With the sequencer's five slots the residue at ss_85c is 0.78 mV. A reset window one tap
+longer (a tap g in the clock generator) took the four-slot figure to 1.65 mV at ss_85c, but
+it moved the settled level by 1.4 to 4.7 mV, delayed p2v by 0.07 to 0.09 ns and left g4 5.0 mV
+above the gain 7 level at ff, so it was not taken. The product relies on the sequencer's five
+slots, and the four-slot figure at ss_85c stays listed.
 
 Design failures
 ---------------
