@@ -261,7 +261,9 @@ The row has two modes. Scanning, it draws its VDDA power from the clock generato
 level buffer, the ladder and the bias, and the pixels draw no static current. In power-down
 the enables are low: nothing on VDDA toggles although clk keeps running,
 the latch stays precharged and the drivers hold every gate at its off level. sel, fb and
-rst are all low.
+rst are all low. The sequencer has no switched supply and no clock gate, so while clk runs
+in power-down its flops and clock tree keep switching on VDDD, and its VDDD current falls to
+its leakage only with clk stopped.
 
 .. list-table:: Sequencer enables and wait, in slots from the clk edge that first acts on power_down
    :header-rows: 1
@@ -309,9 +311,13 @@ Count convention
 ----------------
 
 A pixel's count is the number of ones among the N samples of one frame, less half a count.
-Each frame starts from a reset below the threshold, so an incremental modulator leaves
-between N·x and N·x + 1 ones for a light x of full scale, and the half count centres the
-quantization error on the ideal count N·x. The count script (scripts/count.tcl), the
+At gain 0 each frame starts from a reset within one packet below the threshold, so an
+incremental modulator leaves between N·x and N·x + 1 ones for a light x of full scale, and
+the half count centres the quantization error on the ideal count N·x. This holds only while
+the reset level lies within one packet of the trip point. At higher gains a frame starts
+(trip point − reset level)·C_pd below the trip point, which is many of their smaller
+packets, so the count carries that many extra ones as a dark count, and at gain 7 it can
+fill a short frame. The dark run at gain 7 is not built yet (signoff/pending). The count script (scripts/count.tcl), the
 conversion and scan benches and the SNR script (scripts/snr.tcl) use this convention. The
 conversion and scan fits are not changed by it, because a constant offset drops out of a
 least-squares line.
@@ -556,7 +562,8 @@ run (``make figures``, ``make datasheet-plots``).
      -
      - routed
      - met
-   * - model_dynamic_range (stretch)
+   * - model_dynamic_range (stretch), with the latch bench's offset and without the
+       kickback on a floating photodiode
      - at least 90 dB
      - 103.5 dB
      - 103.5 dB
@@ -610,7 +617,7 @@ Other figures of the same run, at the corner named:
      - ss
      - ff
      - bench
-   * - latch threshold minus vthr, pixel 0 (mV)
+   * - latch threshold minus vthr, pixel 0, pd0 through 10 kOhm (mV)
      - 2.7
      - -7.2
      - 16.7
@@ -645,6 +652,9 @@ Other figures of the same run, at the corner named:
      -
      -
      - flow
+
+A photodiode that floats, as in use, takes M1's kickback during the evaluation (about 23 mV
+at tt, design notes, Design failures), so its trip point lies higher than the latch bench's.
 
 .. image:: latch_overdrive.png
    :alt: latch delay against overdrive

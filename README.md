@@ -48,9 +48,9 @@ Every figure below comes from the clean-clone CI run of commit 88f3ad7 (`bash .c
 | flow_setup_slow, flow_setup_fast (5% derate) | at least 0 ns | 0.468, 1.314 ns | | | routed | met |
 | flow_hold_slow, flow_hold_fast (5% derate) | at least 0 ns | 0.573, 0.118 ns | | | routed | met |
 | scan_100mhz (stretch) | at most 1.5 counts, ss, extracted | | | | | not built |
-| model_dynamic_range (stretch) | at least 90 dB | 103.5 dB | 103.5 dB | 106.2 dB | model | met |
+| model_dynamic_range (stretch; the model carries the latch bench's offset, without the kickback on a floating photodiode) | at least 90 dB | 103.5 dB | 103.5 dB | 106.2 dB | model | met |
 
-The logic and flow rows run once, with no corner. The flow times the scan sequencer with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. q's input delay in its constraints, 18.3 ns, covers the q time measured at ss (lclk 16.0 ns after clk in the clock_start bench of this run, 2.0 ns through the latch) with 0.3 ns to spare. The sequencer runs on VDDD, so it is not part of the VDDA rows. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.71 mW with the slow Liberty and 1.08 mW with the fast one, and its leakage is 8.6 nW with the fast Liberty and 11.8 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C. The sequencer has no switched supply, so that leakage stays on in power-down. The dynamic range now has a value at every corner, because g4 settles onto the gain 7 level and the gain 7 packet is no longer a fraction of its intended size (design notes, The gain 7 level). gain_mismatch's spread follows the fill of M4's channel (design notes).
+The logic and flow rows run once, with no corner. The flow times the scan sequencer with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. q's input delay in its constraints, 18.3 ns, covers the q time measured at ss (lclk 16.0 ns after clk in the clock_start bench of this run, 2.0 ns through the latch) with 0.3 ns to spare. The sequencer runs on VDDD, so it is not part of the VDDA rows. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.71 mW with the slow Liberty and 1.08 mW with the fast one, and its leakage is 8.6 nW with the fast Liberty and 11.8 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C. The sequencer has no switched supply and no clock gate, so while clk runs in power-down its flops and clock tree keep switching on VDDD, and its VDDD current falls to its leakage only with clk stopped. The dynamic range now has a value at every corner, because g4 settles onto the gain 7 level and the gain 7 packet is no longer a fraction of its intended size (design notes, The gain 7 level). gain_mismatch's spread follows the fill of M4's channel (design notes).
 
 The project adds rows of its own, which guard the main function against a response that is flat or squeezed, the wake-up figure against a late or early valid flag, and the frame-end reset against a residue.
 
