@@ -1,7 +1,7 @@
 BUILD := build
 COSIM := $(BUILD)/rtl/sequencer_cosim.vvp
 
-.PHONY: all rtl layout plot conversion test clean crossings flow figures datasheet-plots model-records
+.PHONY: all rtl layout plot conversion test clean crossings bias-crossings flow figures datasheet-plots model-records
 
 GENERATED := spice/pixel_row.spice spice/analog_row.spice benches/sequencer_io.spice benches/sequencer_cosim.sv benches/row_bench.spice \
 	benches/row_lines.spice
@@ -93,6 +93,15 @@ $(BUILD)/crossings/%.log: benches/$$(basename $$*).sp benches/crossings.toml sig
 	  signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 	  -D crossing=$(subst .,,$(suffix $*)) > $@.tmp 2>&1 || status=$$?; \
 	echo "exit = $$status" >> $@.tmp; cat $@.time >> $@.tmp; rm -f $@.time; mv $@.tmp $@
+
+# the bias's releases at every crossing of process, supply and temperature, outside CI
+BIAS_CROSSINGS := tt ss ff ss_85c ff_1v71_85c ff_m20c tt_1v71_m20c tt_1v71_85c tt_1v89_m20c tt_1v89_85c \
+	ss_1v89_m20c ss_1v89_85c ff_1v71_m20c
+BIAS_RUNS := $(foreach corner,$(BIAS_CROSSINGS),$(BUILD)/crossings/bias_start.$(corner).log)
+
+bias-crossings: $(BIAS_RUNS)
+	tclsh scripts/crossings.tcl $(BIAS_RUNS) > $(BUILD)/crossings/bias_table.txt; \
+	status=$$?; cat $(BUILD)/crossings/bias_table.txt; exit $$status
 
 # datasheet plots: figures collects from the sign-off run in build/signoff/cunpixrow (RUN
 # names it), and datasheet-plots draws them from the collected file with matplotlib

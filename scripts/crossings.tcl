@@ -10,7 +10,7 @@ set shown {
     reset {residue_mv short_residue_mv}
     buffer_loop {phase_margin_deg unity_gain_mhz}
     clock_leak {leak_na}
-    bias_start {settle_ns ibias_ua}
+    bias_start {settle_ns release_ns ramp_ns short_off_ns long_off_ns ibias_ua}
     vtp {vtp_cc}
 }
 
