@@ -4,7 +4,7 @@ vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 1 osr_code = 0 hold_code = 0
-.param down_start = 0 down_end = 0 down_time = 1u
+.param down_start = 0 down_end = 0 down_time = 1u up_time = 1 up_end = 0
 .param clk_delay = 21n idark = 1p pd_start = 1.25
 * half of the gain 1 full scale at tt (6 fC per 320 ns)
 .param light = 9n

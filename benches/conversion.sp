@@ -4,7 +4,7 @@ vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 0 osr_code = 1 hold_code = 0
-.param down_start = 0 down_end = 0 down_time = 1u
+.param down_start = 0 down_end = 0 down_time = 1u up_time = 1 up_end = 0
 .param clk_delay = 21n idark = 1p pd_start = 1.25
 * full scale is one gain 0 packet (12.3 fC at tt) per 320 ns
 .param full_scale = 38.4n

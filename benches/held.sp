@@ -3,7 +3,7 @@ held: pixel 0 held selected at gain 0 and osr 128, mid-scale light, its first fr
 
 .param vddd = {vdd}
 .param gain_code = 0 osr_code = 3 hold_code = 16
-.param down_start = 0 down_end = 0 down_time = 1u
+.param down_start = 0 down_end = 0 down_time = 1u up_time = 1 up_end = 0
 .param clk_delay = 21n idark = 1p pd_start = 1.25
 
 * Mid-scale is half of one gain 0 packet per 20 ns. The characterisation writes held_amps

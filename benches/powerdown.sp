@@ -4,7 +4,7 @@ vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 3 osr_code = 4 hold_code = 0
-.param down_start = 0 down_end = 1 down_time = 2.1u
+.param down_start = 0 down_end = 1 down_time = 2.1u up_time = 1 up_end = 1
 .param clk_delay = 21n idark = 0 pd_start = 1.3
 .param iph0 = 0
 .param iph1 = 0

@@ -3,7 +3,7 @@ scan: sixteen pixels, gain 1 through the buffer, osr 16, the second frame after 
 
 .param vddd = {vdd}
 .param gain_code = 1 osr_code = 0 hold_code = 0
-.param down_start = 0 down_end = 0 down_time = 1u
+.param down_start = 0 down_end = 0 down_time = 1u up_time = 1 up_end = 0
 .param clk_delay = 21n idark = 1p pd_start = 1.25
 * photocurrents as fractions of full scale, one gain 1 packet per 320 ns measured below
 .param iph0 = {0.02 + 7*0.052}

@@ -1,10 +1,13 @@
-wakeup: release from power-down at gain 3, every photodiode starting at -0.4 V
+wakeup: release at gain 3 from a power-down entered from scanning
+* The row starts with every photodiode at -0.4 V, wakes from reset, scans from about 1.4 us and
+* enters power-down at 1.7 us. power_down falls 100 ns later, so analog_enable is low for
+* about 100 ns, and the figures are those of this second release.
 .include benches/row_bench.spice
 vlight_scale light_scale 0 1
 
 .param vddd = {vdd}
 .param gain_code = 3 osr_code = 0 hold_code = 0
-.param down_start = 1 down_end = 0 down_time = 200n
+.param down_start = 0 down_end = 1 down_time = 1.7u up_time = 1.8u up_end = 0
 .param clk_delay = 21n idark = 1p pd_start = -0.4
 * photocurrents from 2% to 80% of the gain 3 full scale at ss (0.75 fC per 320 ns)
 .param full_scale = 2.3n
@@ -27,14 +30,14 @@ vlight_scale light_scale 0 1
 
 * the photodiodes float, so the whole row runs at the convergence record's reference (design notes)
 .options klu bypass=0 reltol=1e-3 method=gear
-.meas tran release_ns param='down_time*1e9'
+.meas tran release_ns param='up_time*1e9'
 
 .control
 save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
 save i(vcharge0) i(vcharge1) i(vcharge2) i(vcharge3) i(vcharge4) i(vcharge5) i(vcharge6) i(vcharge7)
 save i(vcharge8) i(vcharge9) i(vcharge10) i(vcharge11) i(vcharge12) i(vcharge13) i(vcharge14) i(vcharge15)
 save v(vthr) v(vrst)
-tran 20n 2.3u
+tran 20n 3.9u
 let grid_ns = 20
 print grid_ns
 let charge0 = integ(i(vcharge0))

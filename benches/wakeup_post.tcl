@@ -43,12 +43,16 @@ proc charge {slot column} { lindex $::rows $slot [expr {18 + $column}] }
 
 if {[catch {stream::read [file join $folder stream.txt]} records]} { fail $records }
 set last_slot [expr {[llength $rows] - 2}]
-set records [lmap record $records {expr {[lindex $record 0] <= $last_slot ? $record : [continue]}}]
-if {[llength $records] < 32} { fail "fewer than two scan cycles of decisions in the run" }
 
 # record in slot k: decided in slot k-1, captured at clk rise k, packet in slot k
-set first [lindex $records 0 0]
+# Only the records after the release count, because the row scans before its power-down.
 set clk_delay_ns [expr {$slot_ns + 1.0}]
+set records [lmap record $records {
+    set slot [lindex $record 0]
+    expr {$slot <= $last_slot && $clk_delay_ns + ($slot - 1) * $slot_ns > $release_ns ? $record : [continue]}
+}]
+if {[llength $records] < 32} { fail "fewer than two scan cycles of decisions after the release" }
+set first [lindex $records 0 0]
 set first_ns [expr {$clk_delay_ns + ($first - 1) * $slot_ns}]
 puts "first_valid_cycles = [expr {($first_ns - $release_ns) / $cycle_ns}]"
 
