@@ -25,4 +25,9 @@ xm8 enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xm9 enb enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable inverter, long for leakage
 xm10 vng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the nmos gates off
 xm11 vpg enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pmos gates off
+
+* start-up reset
+* Enable's fall kicks st about 0.8 V below VSS, and with vng at VSS nothing else lifts it, so
+* st is held at VSS through power-down and every release kicks it from the same level.
+xm13 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so it bleeds little of the kick while enb falls
 .ends
