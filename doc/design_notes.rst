@@ -448,8 +448,6 @@ these notes, not a row. ``make -j3 crossings`` on the netlist of commit 9645a1b 
 ===========================================  ===================  ========  ===========  =======  ==========  =========
 bench, figure                                limit (row)          ss_85c    ff_1v71_85c  ff_m20c  ff_rc_high  ss_rc_low
 ===========================================  ===================  ========  ===========  =======  ==========  =========
-bias_start, settling (ns)                    1000 max             146.9     107.2        96.1     120.4       134.8
-                                             (bias_startup)
 clock_start, faults                          0 (clock_startup)    0         **32**       0        0           0
 clock_start, clk to p1 rise (ns)                                  1.81      1.21         1.03     1.11        1.84
 clock_start, shortest gap (ns)                                    0.48      0.35         0.30     0.46        0.32
@@ -500,7 +498,8 @@ reading:
   at VDDA when p3 falls.
 
 The latch meets its row at every crossing, and ss_85c is its slowest case (2.30 ns, against
-2.01 ns at ss). clock_leak and bias_start stay far from their limits, and the buffer's phase
+2.01 ns at ss). clock_leak stays far from its limit (bias_start's crossings are under Bias
+restart after power-down), and the buffer's phase
 margin does not fall below 80 degrees. clock_leak at ss_rc_low was 135 nA before the keeper
 on detq (Design failures).
 
@@ -541,6 +540,53 @@ it moved the settled level by 1.4 to 4.7 mV, delayed p2v by 0.07 to 0.09 ns and 
 above the gain 7 level at ff, so it was not taken. The product relies on the sequencer's five
 slots, and the four-slot figure at ss_85c stays listed.
 
+Bias restart after power-down
+-----------------------------
+
+The bias must restart from every power-down, not only from the cold operating point. When
+enable falls, xc2 kicks the start-up node st 0.76 to 0.83 V below VSS. xm10 pulls vng to VSS,
+so xm7, the only device that lifted st, is off, and st recovers only by junction leakage. The
+next rise of enable lifts st by about the step it fell, which leaves xm6 below its threshold,
+and the beta multiplier stays in its zero-current state. xm13, a 0.42 by 4 um NMOS from st to
+VSS gated by enb, now holds st at VSS through power-down, so every release kicks st from the
+same level. Its length keeps the charge that it takes from the kick small while enb falls.
+
+bias_start releases the bias three ways: from a power-down held since the operating point,
+and after the row has run for 1.2 us with analog_enable low for 100 ns and for 10 us. In the
+last two the bias is wired as in analog_row (enable from a kit buf_2 on VDDD, ibias into the
+level buffer at gain 1 on the ladder, islew into the clock generator's slew reference, vrst
+through 200 Ohm with 0.8 pF), and the settling is taken against the current measured while
+running in the same run. bias_startup is the slowest of the three releases and the supply
+ramp. ``make -j6 bias-crossings`` ran the bench at the locked corners and at every crossing of
+ss, tt and ff devices with 1.71 and 1.89 V and -20 and 85 C (schematic), first on the netlist
+of cf44e85 and then with xm13 (b0deaa9). Settling in ns, "none" for a bias that had not
+restarted 1.3 us after release:
+
+============  ================  ================  ================  ================
+corner        100 ns off,       10 us off,        100 ns off,       10 us off,
+              before            before            with xm13         with xm13
+============  ================  ================  ================  ================
+tt            none              514               146               147
+ss            none              none              260               260
+ff            450               108               104               104
+ss_85c        none              466               180               180
+ff_1v71_85c   none              167               96                96
+ff_m20c       none              402               118               115
+tt_1v71_m20c  none              none              193               227
+tt_1v71_85c   none              275               148               148
+tt_1v89_m20c  none              937               140               140
+tt_1v89_85c   881               142               122               122
+ss_1v89_m20c  none              none              159               159
+ss_1v89_85c   none              194               140               140
+ff_1v71_m20c  none              none              203               204
+============  ================  ================  ================  ================
+
+With xm13 the release from the operating point takes 112 to 333 ns (ss is the slowest), against
+96 to 158 ns before, because xm13 also holds st at VSS in the operating point and bleeds part
+of the kick. The planted start-up fault (xm6 on vng) still gives no restart at tt. A run of
+13 corners took 10.6 CPU minutes, about 45 s a corner, most of it in the 12.6 us of the
+10 us release.
+
 Design failures
 ---------------
 
@@ -579,6 +625,12 @@ Design failures
    * - False slow drift of ibias (bias_start)
      - trapezoidal ringing on the ibias node
      - the bench uses gear integration
+   * - The bias did not restart after a power-down of 100 ns at tt and ss, nor after 10 us
+       when cold (bias_start releasing after the row had run)
+     - enable's fall kicked st below VSS, where nothing but leakage lifted it, so the next
+       rise did not reach xm6's threshold
+     - xm13 holds st at VSS through power-down; the bias restarts within 333 ns at every
+       crossing (Bias restart after power-down)
    * - lclk rose 13.05 ns after clk at ss (clock_start)
      - five RC stages before p3's fall and a latch behind an extra gate
      - shorter first stage, lclk latch set straight from the p3-fall tap; 11.95 ns

@@ -291,3 +291,8 @@ built.
      - every bench's photodiode has all of its capacitance in the area (131.88 um², no
        perimeter)
      - wakeup and wakeup_rules at every corner; photodiode_cv bench
+   * - B1
+     - after 100 ns of power-down from running the bias stays at zero current at tt and ss
+     - serious
+     - xm13 holds the start-up node at VSS through power-down
+     - bias_start (three releases); make bias-crossings; wakeup from scanning
