@@ -11,6 +11,8 @@ set cycle_ns 320.0
 set decision_margin 0.015
 set packet_tolerance 0.02
 set reset_tolerance 0.010
+set live_fraction 0.5
+set never 1e6
 
 proc fail {message} {
     puts stderr "wakeup_post: $message"
@@ -53,8 +55,6 @@ set records [lmap record $records {
 }]
 if {[llength $records] < 32} { fail "fewer than two scan cycles of decisions after the release" }
 set first [lindex $records 0 0]
-set first_ns [expr {$clk_delay_ns + ($first - 1) * $slot_ns}]
-puts "first_valid_cycles = [expr {($first_ns - $release_ns) / $cycle_ns}]"
 
 # settled packet: median of the packets after the first valid scan cycle, whose packets all
 # start from the reset level; a single cycle can hold only one or two packets at ff
@@ -71,6 +71,22 @@ if {[llength $late] < 3} { fail "too few packets after the first valid scan cycl
 set late [lsort -real $late]
 set settled [lindex $late [expr {[llength $late] / 2}]]
 puts "packet_fc = [expr {$settled * 1e15}]"
+
+# A decision marked valid counts only once every packet from it on is delivered, at least
+# half the settled one, because the sequencer marks its slots valid whether or not the bias
+# and clocks have restarted. No positive settled packet means no valid decision at all.
+set valid_from $first
+foreach entry $packets {
+    lassign $entry slot column packet
+    if {$packet < $live_fraction * $settled && $slot >= $valid_from} { set valid_from [expr {$slot + 1}] }
+}
+set valid [lmap record $records {expr {[lindex $record 0] >= $valid_from ? $record : [continue]}}]
+if {$settled <= 0 || [llength $valid] == 0} {
+    puts "first_valid_cycles = $never"
+} else {
+    set first_ns [expr {$clk_delay_ns + ([lindex $valid 0 0] - 1) * $slot_ns}]
+    puts "first_valid_cycles = [expr {($first_ns - $release_ns) / $cycle_ns}]"
+}
 
 set violations 0
 set wrong_decisions 0
