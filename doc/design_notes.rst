@@ -587,6 +587,14 @@ of the kick. The planted start-up fault (xm6 on vng) still gives no restart at t
 13 corners took 10.6 CPU minutes, about 45 s a corner, most of it in the 12.6 us of the
 10 us release.
 
+The wakeup bench now releases the row from a power-down entered from scanning (power_down
+high from 1.7 to 1.8 us, analog_enable low for about 100 ns). Before xm13 it gave, at tt
+(``signoff sim``, schematic, netlist of fd7aa95), a settled packet of -0.98 fC and 36 packets
+off the settled one, while the sequencer still marked its first decision valid 4.32 scan cycles
+after the release. The post script therefore counts a decision marked valid only once every
+packet from it on is at least half the settled packet, and gives 1e6 where the settled packet
+is not positive: 1e6 on that run, 4.32 cycles with xm13 at tt, ss and ff.
+
 Design failures
 ---------------
 
