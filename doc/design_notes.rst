@@ -348,6 +348,53 @@ to 7 can depend on how many packets came just before; that dependence was not me
 this revision, and it is the likely cause, not a shown one. The plan's alternatives are a buffer that recovers within a slot or a dummy load that gives
 vm4 one identical kick a slot; neither is built yet, and the item is listed (vm4_kick).
 
+The gain 7 packet in the row
+----------------------------
+
+In use the gain is static, vm4 has settled and packets repeat. The packet bench
+(benches/packet_scan.sp) now runs the clock generator, bias, ladder, buffer, vm4 line and all
+sixteen column drivers on the row lines, each gain as its own transient from the operating
+point. Column 15 takes a packet in slots 0 and 16, one scan cycle apart, and column 14 one in
+every other slot, so vm4 is kicked once a slot. pd is held at vthr through 300 kOhm, and the
+packet is the charge into pd in slot 16 less that in slot 15. The former deck, one packet a
+gain with the clock paused around it and pd on a switch until one slot before, stays as
+packet_step for C_x, the fill and the transfer, and the model still takes its packets from it.
+
+On that bench the gain 7 packet at ff is -0.0007 fC (``signoff sim``, schematic, netlist of
+29fbdca), so there is no range, against 900 on the former deck. g4 is still 362 mV above vm4
+(1.254 V) when M3 closes at ff and 88 mV above at tt, so M4 stays off and what reaches pd is
+what the gate edges couple in. The gain 7 level follows M4's threshold and rises when hot
+(1.10 V at ss and 85 C, 1.25 V at ff), and the p2v device, with its body at VSS and its gate
+at VDDA, then runs in weak inversion. The former deck shows the same unsettled g4 (1.50 V
+against 1.245 V at ff), but with the other fifteen drivers as lumped capacitors the coupled
+charge came out at +0.02 fC. Runs with and without column 14's kicks gave the same g4 and the
+same residue, so the kicks do not hide it. The driver bench's gain 7 level follows supply
+alone, so it cannot show the hot level.
+
+The attempts before this bench are under The gain 7 level. A fourth added a pfet_01v8_hvt
+6/0.15 um from g4 to vm4 behind a local NAND of fb and p2v in each driver, with the same device
+(off) in the p3 replica and p2v's gate load raised from 3.4 to 5.4 fF a driver (branch commit
+021d1fa, not in the row). On the packet bench it gave:
+
+=======  ===========  ===========  ===========  =====  =============================
+corner   gain 0 (fC)  gain 6 (fC)  gain 7 (fC)  range  g4 above vm4 when M3 closes
+=======  ===========  ===========  ===========  =====  =============================
+tt       16.16        0.0913       0.0355       455    0.59 mV
+ss       12.64        0.0399       0.0160       788    0.62 mV
+ff       19.17        0.1273       0.0279       686    0.13 mV
+ss_85c   16.75        0.0752       0.0245       684    1.20 mV
+=======  ===========  ===========  ===========  =====  =============================
+
+It also took gain_mismatch at tt from 1.39% to 1.81% (packet_max, 30 samples, ``signoff
+sim``), with the time at VDDA before M5 closes down to 0.53 to 1.38 ns from 0.85 to 1.59 ns and
+node B ending up to 2.5 mV above pd. The same five devices wired inert on the former netlist,
+which draw the same mismatch parameters, gave 1.34%, so the rise comes from the circuit and not
+from a new draw. A 4 um pass device gave 1.79%, and a larger p3 replica capacitor 1.78% at a
+cost of 0.5 ns of spare slot time at ss, so none was taken, and packet_range at ff stays
+listed. The packet bench takes 15 to 20 CPU minutes a corner, against 2.0 to 2.4 for the former
+deck. With only the two active drivers real it took 53 s a gain but gave +0.024 fC at ff and
+hid the fault.
+
 Bench row lines
 ---------------
 
