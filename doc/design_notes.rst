@@ -596,7 +596,19 @@ so xm7, the only device that lifted st, is off, and st recovers only by junction
 next rise of enable lifts st by about the step it fell, which leaves xm6 below its threshold,
 and the beta multiplier stays in its zero-current state. xm13, a 0.42 by 4 um NMOS from st to
 VSS gated by enb, now holds st at VSS through power-down, so every release kicks st from the
-same level. Its length keeps the charge that it takes from the kick small while enb falls.
+same level.
+
+Starting from VSS, the kick of the former 5 by 5 um capacitors left the release from the
+operating point at ss at 333 ns, against 158 ns before. The characterisation benches take
+their gain 0 packet and reset within about 250 ns of enable, so at ss the model bench's reset
+step moved from -4.46 to +1.65 mV and its lclk delay by 0.13 ns, and snr at ss fell from 50.2
+to 43.0 dB in a clean-clone CI run of 769359e (count 85.0 against 85.3 at one third of full
+scale, where a mean count within about 0.3 of a boundary decides the figure). xc2 is now 7 by
+7 um and xc1 6 by 6 um, which gives 155 ns at ss, a reset step of -4.44 mV and 50.2 dB from the
+model run on those parameters (characterise.tcl's packet and reset steps on the CI run's ss
+netlist with the capacitors changed, the other parameters from that run). xc2 at 7 by 7 um
+with xc1 unchanged started faster (131 ns) but diluted xc1's kick, so the bias did not start
+on a supply ramp. Lengthening xm13 to 8 um made the release slower (693 ns at ss).
 
 bias_start releases the bias three ways: from a power-down held since the operating point,
 and after the row has run for 1.2 us with analog_enable low for 100 ns and for 10 us. In the
@@ -606,33 +618,33 @@ through 200 Ohm with 0.8 pF), and the settling is taken against the current meas
 running in the same run. bias_startup is the slowest of the three releases and the supply
 ramp. ``make -j6 bias-crossings`` ran the bench at the locked corners and at every crossing of
 ss, tt and ff devices with 1.71 and 1.89 V and -20 and 85 C (schematic), first on the netlist
-of cf44e85 and then with xm13 (b0deaa9). Settling in ns, "none" for a bias that had not
-restarted 1.3 us after release:
+of cf44e85 and then with xm13 and the larger capacitors. Settling in ns, "none" for a bias that
+had not restarted 1.3 us after release:
 
-============  ================  ================  ================  ================
-corner        100 ns off,       10 us off,        100 ns off,       10 us off,
-              before            before            with xm13         with xm13
-============  ================  ================  ================  ================
-tt            none              514               146               147
-ss            none              none              260               260
-ff            450               108               104               104
-ss_85c        none              466               180               180
-ff_1v71_85c   none              167               96                96
-ff_m20c       none              402               118               115
-tt_1v71_m20c  none              none              193               227
-tt_1v71_85c   none              275               148               148
-tt_1v89_m20c  none              937               140               140
-tt_1v89_85c   881               142               122               122
-ss_1v89_m20c  none              none              159               159
-ss_1v89_85c   none              194               140               140
-ff_1v71_m20c  none              none              203               204
-============  ================  ================  ================  ================
+============  ===========  ===========  ===========  ===========  ============  ==========
+corner        100 ns off,  10 us off,   100 ns off,  10 us off,   from the      supply
+              before       before       now          now          op, now       ramp, now
+============  ===========  ===========  ===========  ===========  ============  ==========
+tt            none         514          114          114          124           64
+ss            none         none         143          143          155           243
+ff            450          108          97           97           106           -94
+ss_85c        none         466          144          144          154           114
+ff_1v71_85c   none         167          106          106          115           -35
+ff_m20c       none         402          92           93           101           11
+tt_1v71_m20c  none         none         121          121          132           149
+tt_1v71_85c   none         275          123          123          132           60
+tt_1v89_m20c  none         937          106          106          115           58
+tt_1v89_85c   881          142          112          112          121           -4
+ss_1v89_m20c  none         none         123          123          133           102
+ss_1v89_85c   none         194          130          130          139           45
+ff_1v71_m20c  none         none         105          105          114           65
+============  ===========  ===========  ===========  ===========  ============  ==========
 
-With xm13 the release from the operating point takes 112 to 333 ns (ss is the slowest), against
-96 to 158 ns before, because xm13 also holds st at VSS in the operating point and bleeds part
-of the kick. The planted start-up fault (xm6 on vng) still gives no restart at tt. A run of
-13 corners took 10.6 CPU minutes, about 45 s a corner, most of it in the 12.6 us of the
-10 us release.
+A negative supply ramp figure means that ibias was within 5% of its final value before VDDA
+finished its 1 us ramp. Before xm13 the release from the operating point took 96 to 158 ns.
+The planted start-up fault (xm6 on vng) still gives no restart at tt and ss. A run of 13
+corners took 8.9 CPU minutes, about 41 s a corner, most of it in the 12.6 us of the 10 us
+release.
 
 The wakeup bench now releases the row from a power-down entered from scanning (power_down
 high from 1.7 to 1.8 us, analog_enable low for about 100 ns). Before xm13 it gave, at tt
@@ -640,7 +652,8 @@ high from 1.7 to 1.8 us, analog_enable low for about 100 ns). Before xm13 it gav
 off the settled one, while the sequencer still marked its first decision valid 4.32 scan cycles
 after the release. The post script therefore counts a decision marked valid only once every
 packet from it on is at least half the settled packet, and gives 1e6 where the settled packet
-is not positive: 1e6 on that run, 4.32 cycles with xm13 at tt, ss and ff.
+is not positive: 1e6 on that run, 4.32 cycles with xm13 at tt, ss and ff (netlist of
+b0deaa9).
 
 Design failures
 ---------------
@@ -684,8 +697,8 @@ Design failures
        when cold (bias_start releasing after the row had run)
      - enable's fall kicked st below VSS, where nothing but leakage lifted it, so the next
        rise did not reach xm6's threshold
-     - xm13 holds st at VSS through power-down; the bias restarts within 333 ns at every
-       crossing (Bias restart after power-down)
+     - xm13 holds st at VSS through power-down, with larger kick capacitors; the bias
+       restarts within 243 ns at every crossing (Bias restart after power-down)
    * - lclk rose 13.05 ns after clk at ss (clock_start)
      - five RC stages before p3's fall and a latch behind an extra gate
      - shorter first stage, lclk latch set straight from the p3-fall tap; 11.95 ns

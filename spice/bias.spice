@@ -17,8 +17,8 @@ xm12 islew vng vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=44.58
 * start-up, idle once vng is up
 xm6 vpg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick current, long for leakage
 xm7 st vng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the kick once running
-xc1 vdda st sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ kick on a supply ramp
-xc2 enable st sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ kick on enable rising
+xc1 vdda st sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ kick on a supply ramp, against xc2
+xc2 enable st sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ kick on enable rising, from vss since xm13 holds st there
 
 * power-down
 xm8 enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable inverter, long for leakage
