@@ -590,25 +590,33 @@ slots, and the four-slot figure at ss_85c stays listed.
 Bias restart after power-down
 -----------------------------
 
-The bias must restart from every power-down, not only from the cold operating point. When
-enable falls, xc2 kicks the start-up node st 0.76 to 0.83 V below VSS. xm10 pulls vng to VSS,
-so xm7, the only device that lifted st, is off, and st recovers only by junction leakage. The
-next rise of enable lifts st by about the step it fell, which leaves xm6 below its threshold,
-and the beta multiplier stays in its zero-current state. xm13, a 0.42 by 4 um NMOS from st to
-VSS gated by enb, now holds st at VSS through power-down, so every release kicks st from the
-same level.
+The bias does not restart after every power-down. When enable falls, xc2 kicks the start-up
+node st 0.76 to 0.83 V below VSS. xm10 pulls vng to VSS, so xm7, the only device that lifts
+st, is off, and st recovers only by junction leakage. The next rise of enable lifts st by
+about the step it fell, which leaves xm6 below its threshold, and the beta multiplier stays in
+its zero-current state. bias_startup is therefore missed at most corners and listed, with the
+wakeup row that now sees it.
 
-Starting from VSS, the kick of the former 5 by 5 um capacitors left the release from the
-operating point at ss at 333 ns, against 158 ns before. The characterisation benches take
-their gain 0 packet and reset within about 250 ns of enable, so at ss the model bench's reset
-step moved from -4.46 to +1.65 mV and its lclk delay by 0.13 ns, and snr at ss fell from 50.2
-to 43.0 dB in a clean-clone CI run of 769359e (count 85.0 against 85.3 at one third of full
-scale, where a mean count within about 0.3 of a boundary decides the figure). xc2 is now 7 by
-7 um and xc1 6 by 6 um, which gives 155 ns at ss, a reset step of -4.44 mV and 50.2 dB from the
-model run on those parameters (characterise.tcl's packet and reset steps on the CI run's ss
-netlist with the capacitors changed, the other parameters from that run). xc2 at 7 by 7 um
-with xc1 unchanged started faster (131 ns) but diluted xc1's kick, so the bias did not start
-on a supply ramp. Lengthening xm13 to 8 um made the release slower (693 ns at ss).
+Two attempts were run and neither is in the row:
+
+- xm13, a 0.42 by 4 um NMOS from st to VSS gated by enb, holds st at VSS through power-down,
+  so every release kicks st from the same level (commit b0deaa9). The bias then restarted at
+  every crossing (table below, 104 to 333 ns), and the wakeup bench gave 4.32 cycles at tt,
+  ss and ff. Starting from VSS the kick of the 5 by 5 um capacitors left the release from the
+  operating point at ss at 333 ns, against 158 ns before. The model bench measures its gain 0
+  packet and reset within about 250 ns of enable, so at ss its reset step moved from -4.46 to
+  +1.65 mV and snr at ss fell from 50.2 to 43.0 dB (clean-clone CI run of 769359e; the mean
+  count at one third of full scale went from 85.4 to 85.0 against 85.3).
+- xm13 with xc2 at 7 by 7 um and xc1 at 6 by 6 um (commit 03b469c) started the bias in 155 ns
+  at ss, restored the reset step (-4.44 mV) and snr at ss (50.2 dB), and restarted the bias
+  within 243 ns at every crossing, but clock_start at ss counted 30 faults (20 runt pulses and
+  10 edge faults) in the clean-clone CI run of 03b469c, against none with xm13 alone. That run
+  was stopped before its cause was found. xc2 at 7 by 7 um with xc1 unchanged did not start on
+  a supply ramp, and xm13 at 8 um long started more slowly (693 ns at ss).
+
+The next attempt should make the model bench wait for the bias before it measures, so that a
+slower cold start does not move the model's parameters, and find the clock_start faults of
+the larger kick.
 
 bias_start releases the bias three ways: from a power-down held since the operating point,
 and after the row has run for 1.2 us with analog_enable low for 100 ns and for 10 us. In the
@@ -618,12 +626,12 @@ through 200 Ohm with 0.8 pF), and the settling is taken against the current meas
 running in the same run. bias_startup is the slowest of the three releases and the supply
 ramp. ``make -j6 bias-crossings`` ran the bench at the locked corners and at every crossing of
 ss, tt and ff devices with 1.71 and 1.89 V and -20 and 85 C (schematic), first on the netlist
-of cf44e85 and then with xm13 and the larger capacitors. Settling in ns, "none" for a bias that
+of cf44e85 (the bias in the row) and then with the second attempt (03b469c). Settling in ns, "none" for a bias that
 had not restarted 1.3 us after release:
 
 ============  ===========  ===========  ===========  ===========  ============  ==========
 corner        100 ns off,  10 us off,   100 ns off,  10 us off,   from the      supply
-              before       before       now          now          op, now       ramp, now
+              before       before       attempt 2    attempt 2    op, att. 2    att. 2
 ============  ===========  ===========  ===========  ===========  ============  ==========
 tt            none         514          114          114          124           64
 ss            none         none         143          143          155           243
@@ -641,8 +649,8 @@ ff_1v71_m20c  none         none         105          105          114           
 ============  ===========  ===========  ===========  ===========  ============  ==========
 
 A negative supply ramp figure means that ibias was within 5% of its final value before VDDA
-finished its 1 us ramp. Before xm13 the release from the operating point took 96 to 158 ns.
-The planted start-up fault (xm6 on vng) still gives no restart at tt and ss. A run of 13
+finished its 1 us ramp. The bias in the row releases from the operating point in 96 to 158 ns. The planted
+start-up fault (xm6 on vng) gave no restart at tt and ss with the second attempt. A run of 13
 corners took 8.9 CPU minutes, about 41 s a corner, most of it in the 12.6 us of the 10 us
 release.
 
@@ -652,8 +660,8 @@ high from 1.7 to 1.8 us, analog_enable low for about 100 ns). Before xm13 it gav
 off the settled one, while the sequencer still marked its first decision valid 4.32 scan cycles
 after the release. The post script therefore counts a decision marked valid only once every
 packet from it on is at least half the settled packet, and gives 1e6 where the settled packet
-is not positive: 1e6 on that run, 4.32 cycles with xm13 at tt, ss and ff (netlist of
-b0deaa9).
+is not positive: 1e6 on that run, which is the bias in the row, and 4.32 cycles with xm13 at
+tt, ss and ff (netlist of b0deaa9).
 
 Design failures
 ---------------
@@ -697,8 +705,8 @@ Design failures
        when cold (bias_start releasing after the row had run)
      - enable's fall kicked st below VSS, where nothing but leakage lifted it, so the next
        rise did not reach xm6's threshold
-     - xm13 holds st at VSS through power-down, with larger kick capacitors; the bias
-       restarts within 243 ns at every crossing (Bias restart after power-down)
+     - not fixed; two attempts moved snr or clock_startup at ss (Bias restart after
+       power-down), listed
    * - lclk rose 13.05 ns after clk at ss (clock_start)
      - five RC stages before p3's fall and a latch behind an extra gate
      - shorter first stage, lclk latch set straight from the p3-fall tap; 11.95 ns
@@ -1139,16 +1147,19 @@ bench          time             note
 vtp            1 s              tt, ``signoff sim``; not run by CI
 photodiode_cv  1.3 s            tt, ``signoff sim``; not run by CI
 latch          1.0 min          ss; threshold bisection on the extracted latch and row
-packet         2.2 to 2.4 min   each corner; two transients (pd at vthr and vthr - 150 mV)
+packet         15 to 20 min     each corner, ``signoff sim``; eight transients of 330 ns on the
+                                sixteen drivers (The gain 7 packet in the row)
+packet_step    2.2 to 2.4 min   each corner; two transients (pd at vthr and vthr - 150 mV)
 packet_max     6 min            tt, 30 samples of 12 to 18 s
 buffer_loop    5 to 8 s         each corner
-bias_start     1 to 2 s         each corner
+bias_start     36 to 55 s       each corner, ``make bias-crossings``; 12.6 us with the row's loads
 clock_start    1.8 to 2.1 min   each corner, 0.1 ns maximum step
 driver         25 to 30 s       each corner, ``signoff sim``; not run by CI
 reset          36 s             each corner
 active         7.5 min          tt, 2.15 us
 powerdown      8.6 min          ff, 3.6 us
-wakeup         11 to 13 min     each corner, 2.3 us, gear
+wakeup         11 to 13 min     each corner, 2.3 us, gear, before the release from scanning;
+                                now 3.9 us, about 21 CPU minutes at tt (``signoff sim``)
 model          20 to 22 min     each corner; its held run at the reference setting
 conversion     43 min           tt, 11.8 us
 scan           45 to 48 min     each corner, 11.8 us

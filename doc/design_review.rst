@@ -294,5 +294,5 @@ built.
    * - B1
      - after 100 ns of power-down from running the bias stays at zero current at tt and ss
      - serious
-     - xm13 holds the start-up node at VSS through power-down; larger kick capacitors keep the start fast
-     - bias_start (three releases); make bias-crossings; wakeup from scanning
+     - not fixed in the row; two attempts holding the start-up node at VSS moved snr or clock_startup at ss
+     - bias_start (three releases), make bias-crossings and wakeup from scanning, listed

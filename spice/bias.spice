@@ -17,17 +17,12 @@ xm12 islew vng vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=44.58
 * start-up, idle once vng is up
 xm6 vpg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick current, long for leakage
 xm7 st vng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the kick once running
-xc1 vdda st sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ kick on a supply ramp, against xc2
-xc2 enable st sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ kick on enable rising, from vss since xm13 holds st there
+xc1 vdda st sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ kick on a supply ramp
+xc2 enable st sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ kick on enable rising
 
 * power-down
 xm8 enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable inverter, long for leakage
 xm9 enb enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable inverter, long for leakage
 xm10 vng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the nmos gates off
 xm11 vpg enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pmos gates off
-
-* start-up reset
-* Enable's fall kicks st about 0.8 V below VSS, and with vng at VSS nothing else lifts it, so
-* st is held at VSS through power-down and every release kicks it from the same level.
-xm13 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so it bleeds little of the kick while enb falls
 .ends
