@@ -293,6 +293,9 @@ its leakage only with clk stopped.
      - first decision of the first frame captured, bit_valid rises
      -
 
+Through power-down the bias holds its start-up node at VSS, so every release starts it from
+the same state, and its current settles long before the wait ends.
+
 During the wait every pixel's M2 is on and lclk_enable is low, so no M1 drain floats while
 a photodiode sits near −0.4 V. In this revision the clock generator still pulses lclk in
 every slot of the wait, because lclk_enable holds only one side of its lclk latch; the

@@ -590,33 +590,31 @@ slots, and the four-slot figure at ss_85c stays listed.
 Bias restart after power-down
 -----------------------------
 
-The bias does not restart after every power-down. When enable falls, xc2 kicks the start-up
-node st 0.76 to 0.83 V below VSS. xm10 pulls vng to VSS, so xm7, the only device that lifts
-st, is off, and st recovers only by junction leakage. The next rise of enable lifts st by
-about the step it fell, which leaves xm6 below its threshold, and the beta multiplier stays in
-its zero-current state. bias_startup is therefore missed at most corners and listed, with the
-wakeup row that now sees it.
+When enable falls, the kick capacitor xc2 takes the start-up node st 0.76 to 0.83 V below
+VSS. xm10 then holds vng at VSS, so xm7, the only device that lifted st, is off, and st
+recovered only by junction leakage. The next rise of enable lifted st by about the step it
+fell, which left xm6 below its threshold, and the beta multiplier stayed in its zero-current
+state. After 100 ns of power-down from running the bias did not restart at 11 of 13 corners,
+and the wakeup bench gave no decision with a delivered packet at tt.
 
-Two attempts were run and neither is in the row:
+xm13 (0.42 by 1 um, gate enb) now holds st at VSS through power-down, and xc2 is driven from
+enk, a second inverter after enb, so the rising kick lands only once xm13 has let st go, and
+the falling kick is cleared by xm13 within a few ns (st's lowest point after the fall is -0.40
+to -0.45 V). Every release then starts st from VSS with the whole kick. Two earlier attempts
+are recorded:
 
-- xm13, a 0.42 by 4 um NMOS from st to VSS gated by enb, holds st at VSS through power-down,
-  so every release kicks st from the same level (commit b0deaa9). The bias then restarted at
-  every crossing (table below, 104 to 333 ns), and the wakeup bench gave 4.32 cycles at tt,
-  ss and ff. Starting from VSS the kick of the 5 by 5 um capacitors left the release from the
-  operating point at ss at 333 ns, against 158 ns before. The model bench measures its gain 0
-  packet and reset within about 250 ns of enable, so at ss its reset step moved from -4.46 to
-  +1.65 mV and snr at ss fell from 50.2 to 43.0 dB (clean-clone CI run of 769359e; the mean
-  count at one third of full scale went from 85.4 to 85.0 against 85.3).
-- xm13 with xc2 at 7 by 7 um and xc1 at 6 by 6 um (commit 03b469c) started the bias in 155 ns
-  at ss, restored the reset step (-4.44 mV) and snr at ss (50.2 dB), and restarted the bias
-  within 243 ns at every crossing, but clock_start at ss counted 30 faults (20 runt pulses and
-  10 edge faults) in the clean-clone CI run of 03b469c, against none with xm13 alone. That run
-  was stopped before its cause was found. xc2 at 7 by 7 um with xc1 unchanged did not start on
-  a supply ramp, and xm13 at 8 um long started more slowly (693 ns at ss).
+1. xm13 alone, 0.42 by 4 um, with xc2 on enable (commit b0deaa9). The bias restarted at
+   every crossing, but xm13 bled part of the rising kick while enb fell, and the release
+   from the operating point at ss took 333 ns against 158 ns. The model bench measures its
+   reset step 265 ns after enable, so at ss that step moved from -4.46 to +1.65 mV and snr at
+   ss fell from 50.2 to 43.0 dB (clean-clone CI run of 769359e).
+2. xm13 with xc2 at 7 by 7 um and xc1 at 6 by 6 um (commit 03b469c). It started in 155 ns at
+   ss and restored snr at ss (50.2 dB), but clock_start at ss counted 30 faults in the
+   clean-clone CI run of 03b469c, whose cause was not found. xc2 at 7 by 7 um with xc1
+   unchanged did not start on a supply ramp, and xm13 at 8 um long started in 693 ns at ss.
 
-The next attempt should make the model bench wait for the bias before it measures, so that a
-slower cold start does not move the model's parameters, and find the clock_start faults of
-the larger kick.
+The third, in the row, keeps both capacitors at 5 by 5 um. clock_start at ss gives no fault
+with it (``signoff sim``, schematic).
 
 bias_start releases the bias three ways: from a power-down held since the operating point,
 and after the row has run for 1.2 us with analog_enable low for 100 ns and for 10 us. In the
@@ -624,44 +622,45 @@ last two the bias is wired as in analog_row (enable from a kit buf_2 on VDDD, ib
 level buffer at gain 1 on the ladder, islew into the clock generator's slew reference, vrst
 through 200 Ohm with 0.8 pF), and the settling is taken against the current measured while
 running in the same run. bias_startup is the slowest of the three releases and the supply
-ramp. ``make -j6 bias-crossings`` ran the bench at the locked corners and at every crossing of
-ss, tt and ff devices with 1.71 and 1.89 V and -20 and 85 C (schematic), first on the netlist
-of cf44e85 (the bias in the row) and then with the second attempt (03b469c). Settling in ns, "none" for a bias that
-had not restarted 1.3 us after release:
+ramp. ``make -j4 bias-crossings`` ran the bench at the locked corners and at every crossing
+of ss, tt and ff devices with 1.71 and 1.89 V and -20 and 85 C (schematic), on the former bias
+(netlist of cf44e85) and on the bias in the row. Settling in ns, "none" for a bias that had
+not restarted 1.3 us after release:
 
-============  ===========  ===========  ===========  ===========  ============  ==========
-corner        100 ns off,  10 us off,   100 ns off,  10 us off,   from the      supply
-              before       before       attempt 2    attempt 2    op, att. 2    att. 2
-============  ===========  ===========  ===========  ===========  ============  ==========
-tt            none         514          114          114          124           64
-ss            none         none         143          143          155           243
-ff            450          108          97           97           106           -94
-ss_85c        none         466          144          144          154           114
-ff_1v71_85c   none         167          106          106          115           -35
-ff_m20c       none         402          92           93           101           11
-tt_1v71_m20c  none         none         121          121          132           149
-tt_1v71_85c   none         275          123          123          132           60
-tt_1v89_m20c  none         937          106          106          115           58
-tt_1v89_85c   881          142          112          112          121           -4
-ss_1v89_m20c  none         none         123          123          133           102
-ss_1v89_85c   none         194          130          130          139           45
-ff_1v71_m20c  none         none         105          105          114           65
-============  ===========  ===========  ===========  ===========  ============  ==========
+============  ===========  ===========  ==========  ==========  ==========  ==========
+corner        100 ns off,  10 us off,   from the    100 ns off  10 us off   supply
+              former       former       op                                  ramp
+============  ===========  ===========  ==========  ==========  ==========  ==========
+tt            none         514          125         116         116         -152
+ss            none         none         173         162         163         -36
+ff            450          108          103         94          95          -295
+ss_85c        none         466          156         145         145         -110
+ff_1v71_85c   none         167          111         104         104         -247
+ff_m20c       none         402          101         93          93          -195
+tt_1v71_m20c  none         none         146         136         136         -78
+tt_1v71_85c   none         275          133         123         124         -155
+tt_1v89_m20c  none         937          116         107         107         -163
+tt_1v89_85c   881          142          117         108         108         -227
+ss_1v89_m20c  none         none         132         122         122         -127
+ss_1v89_85c   none         194          134         124         124         -186
+ff_1v71_m20c  none         none         121         114         114         -114
+============  ===========  ===========  ==========  ==========  ==========  ==========
 
 A negative supply ramp figure means that ibias was within 5% of its final value before VDDA
-finished its 1 us ramp. The bias in the row releases from the operating point in 96 to 158 ns. The planted
-start-up fault (xm6 on vng) gave no restart at tt and ss with the second attempt. A run of 13
-corners took 8.9 CPU minutes, about 41 s a corner, most of it in the 12.6 us of the 10 us
-release.
+finished its 1 us ramp. A run of 13 corners took 7.6 CPU minutes, about 35 s a corner, most
+of it in the 12.6 us of the 10 us release.
 
-The wakeup bench now releases the row from a power-down entered from scanning (power_down
-high from 1.7 to 1.8 us, analog_enable low for about 100 ns). Before xm13 it gave, at tt
+The wakeup bench releases the row from a power-down entered from scanning (power_down high
+from 1.7 to 1.8 us, analog_enable low for about 100 ns). On the former bias it gave, at tt
 (``signoff sim``, schematic, netlist of fd7aa95), a settled packet of -0.98 fC and 36 packets
-off the settled one, while the sequencer still marked its first decision valid 4.32 scan cycles
-after the release. The post script therefore counts a decision marked valid only once every
-packet from it on is at least half the settled packet, and gives 1e6 where the settled packet
-is not positive: 1e6 on that run, which is the bias in the row, and 4.32 cycles with xm13 at
-tt, ss and ff (netlist of b0deaa9).
+off the settled one, while the sequencer still marked its first decision valid 4.32 scan
+cycles after the release. The post script therefore counts a decision marked valid only once
+every packet from it on is at least half the settled packet, and gives 1e6 where the settled
+packet is not positive. With the bias in the row it gives 4.32 scan cycles at tt, with a
+settled packet of 1.35 fC, and 19 wakeup_rules violations (``signoff sim``, schematic). snr
+at ss is 50.2 dB with a reset step of -4.45 mV, and powerdown_current at ff 24.0 nA, as before
+the change (``signoff sim``, schematic). The planted start-up fault gives no restart at tt
+and ff.
 
 Design failures
 ---------------
@@ -705,8 +704,8 @@ Design failures
        when cold (bias_start releasing after the row had run)
      - enable's fall kicked st below VSS, where nothing but leakage lifted it, so the next
        rise did not reach xm6's threshold
-     - not fixed; two attempts moved snr or clock_startup at ss (Bias restart after
-       power-down), listed
+     - xm13 holds st at VSS through power-down, and xc2 kicks from a delayed enable that
+       rises after xm13 lets go; 93 to 173 ns at 13 corners
    * - lclk rose 13.05 ns after clk at ss (clock_start)
      - five RC stages before p3's fall and a latch behind an extra gate
      - shorter first stage, lclk latch set straight from the p3-fall tap; 11.95 ns

@@ -294,5 +294,6 @@ built.
    * - B1
      - after 100 ns of power-down from running the bias stays at zero current at tt and ss
      - serious
-     - not fixed in the row; two attempts holding the start-up node at VSS moved snr or clock_startup at ss
-     - bias_start (three releases), make bias-crossings and wakeup from scanning, listed
+     - st held at VSS through power-down by xm13, and the enable kick delayed by one
+       inverter so that it lands after xm13 lets go
+     - bias_start (three releases), make bias-crossings and wakeup from scanning

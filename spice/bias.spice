@@ -18,11 +18,16 @@ xm12 islew vng vss vss sky130_fd_pr__nfet_01v8 w=21 l=1 ad=6.09 as=6.09 pd=44.58
 xm6 vpg st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick current, long for leakage
 xm7 st vng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the kick once running
 xc1 vdda st sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ kick on a supply ramp
-xc2 enable st sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ kick on enable rising
+xc2 enk st sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ kick on enable rising, from the delayed enable, so it lands after xm13 lets st go
 
 * power-down
 xm8 enb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable inverter, long for leakage
 xm9 enb enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ enable inverter, long for leakage
 xm10 vng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the nmos gates off
 xm11 vpg enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pmos gates off
+
+* start-up reset: st starts every release from VSS
+xm13 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds st at VSS through power-down, clears enk's falling kick
+xm14 enk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second inverter, enable delayed past enb's fall
+xm15 enk enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives xc2's 50 fF within a few ns
 .ends

@@ -93,7 +93,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make figures RUN="name"` | collects the figures that the datasheet plots need from the sign-off run in build/signoff/cunpixrow into doc/plots/figures.txt |
 | `make datasheet-plots` | draws the datasheet's plots in doc/ from doc/plots/figures.txt (needs matplotlib, from PyPI) |
 | `make -j2 crossings` | runs each block's shortest bench at the five corner crossings of benches/crossings.toml, outside CI, and prints their figures and rows (62 CPU minutes, 31 minutes on two cores) |
-| `make -j6 bias-crossings` | runs the bias_start bench at the locked corners and at every crossing of ss, tt and ff devices with 1.71 and 1.89 V and -20 and 85 C, outside CI, and prints the settling of each release (11 CPU minutes) |
+| `make -j6 bias-crossings` | runs the bias_start bench at the locked corners and at every crossing of ss, tt and ff devices with 1.71 and 1.89 V and -20 and 85 C, outside CI, and prints the settling of each release (about 8 CPU minutes) |
 | `make -j3 convergence` | runs the held deck at tt, conversion at tt and scan at ff at the reference solver setting and at the candidates of HELD_SETTINGS and ROW_SETTINGS, one folder a run under build/convergence/runs, outside CI, and prints their counts, fit and slope errors, packets and CPU against the reference's (the design notes, Solver convergence) |
 | `bash .ci/run` | CI: builds from source, runs `make test` and `signoff run` on every configuration in signoff/ |
 
