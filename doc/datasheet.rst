@@ -231,7 +231,7 @@ clk edge.
      - 1.54
      - 7.62
 
-In the packet bench of the same run, M5 closes with g4 at 1.786, 1.701 and 1.868 V (tt, ss,
+In the packet_step bench of that run, M5 closes with g4 at 1.786, 1.701 and 1.868 V (tt, ss,
 ff) after 1.09, 1.56 and 0.71 ns within 0.1 V of VDDA, with node B 0.5, -0.2 and 3.5 mV from
 pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes 18.0 ns after clk,
 and the sequencer's q path, constrained with an input delay of 18.3 ns, has 0.47 ns of setup
@@ -332,7 +332,7 @@ The packet is set by M4's gate level while its channel is filled. Gain 0 puts th
 VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
 vrst, through the level buffer.
 
-.. list-table:: Packets with pd at vthr, in fC (packet bench, CI run of 88f3ad7, schematic)
+.. list-table:: Packets with pd held at vthr, in fC (packet bench, CI run of f2c729d, schematic)
    :header-rows: 1
 
    * - gain
@@ -341,46 +341,47 @@ vrst, through the level buffer.
      - ff
    * - 0
      - 16.16
-     - 12.66
-     - 19.18
+     - 12.64
+     - 19.17
    * - 1
-     - 7.63
-     - 4.46
-     - 10.05
+     - 7.50
+     - 5.38
+     - 9.38
    * - 2
-     - 3.64
-     - 1.53
-     - 5.09
+     - 3.44
+     - 2.20
+     - 4.66
    * - 3
-     - 1.48
-     - 0.526
-     - 2.29
+     - 1.33
+     - 0.712
+     - 2.07
    * - 4
-     - 0.572
-     - 0.222
-     - 0.977
+     - 0.510
+     - 0.243
+     - 0.874
    * - 5
-     - 0.226
-     - 0.0904
-     - 0.390
+     - 0.209
+     - 0.0945
+     - 0.360
    * - 6
-     - 0.0985
-     - 0.0423
-     - 0.158
+     - 0.0920
+     - 0.0446
+     - 0.142
    * - 7
-     - 0.0394
-     - 0.0176
-     - 0.0213
+     - 0.0280
+     - 0.0200
+     - -0.0015
 
 .. image:: packet_gain.png
    :alt: packet against gain at each corner
 
-The ladder's taps are 0.311, 0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder
-bench), and its top follows the replica to 0.867 V at ss and 1.238 V at ff. g4 settles onto
-the gain 7 tap before M3 closes within 1.1 mV at tt and 0.3 mV at ss, and 4.2 mV above it
-at ff (driver bench, ``signoff sim``, schematic), so the high-gain packets follow the
-ladder. The gain 7 packet is still smaller than the plan's 1/100 to 1/200 of gain 0 (1/410,
-1/720 and 1/900), because the top tap sits in weak inversion; the taps were not retuned.
+The packet bench holds the gain static with the row's clock running and a packet repeated
+once a scan cycle on all sixteen drivers. The ladder's taps are 0.311, 0.472, 0.599, 0.706,
+0.815, 0.925 and 1.047 V at tt (ladder bench), and its top follows the replica to 0.867 V at
+ss and 1.238 V at ff. At gain 7, g4 is 88 mV above its level at tt, 1.7 mV at ss and 362 mV
+at ff when M3 closes, because the p2v device runs in weak inversion when the level is high.
+At ff M4 then stays off and the gain 7 packet is slightly negative, so packet_range is
+missed there (1/577 and 1/632 at tt and ss) and a pixel cannot convert at gain 7 at ff.
 
 Real-number model
 -----------------
@@ -397,7 +398,7 @@ set_photocurrent(column, amps), and the parameters are read from the file named 
 +model_params. Every noise source draws from one seeded generator (+seed).
 
 The model bench (model/characterise.tcl) makes the parameters at each corner from block
-simulations in the same run: the packet bench for Q and C_x at every gain, the latch bench
+simulations in the same run: the packet_step bench for Q and C_x at every gain, the latch bench
 for the offset and delay, the reset bench for the turn-off step, an .ac run for C_pd, and
 .noise runs for the reset's kT/C noise and the latch's input-referred noise. ngspice has no
 periodic noise analysis, so the two noise figures are estimates from .noise. The bench then
@@ -411,7 +412,7 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows, from the clean-clone CI run of
-commit 88f3ad7 (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
+commit f2c729d (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
 bypass. The view says what was simulated: "schematic" is the
 row's schematics with estimated wire loads, with pixel_row and the latch extracted
 (capacitance only) wherever a bench holds them; "model" is the real-number model on
@@ -439,13 +440,13 @@ run (``make figures``, ``make datasheet-plots``).
      -
      - pixel_row and latch extracted
      - met
-   * - packet_range: gain 0 over gain 7, pd at vthr
+   * - packet_range: gain 0 over gain 7, pd held at vthr, gain static
      - at least 100
-     - 410
-     - 720
-     - 900
+     - 577
+     - 632
+     - 0
      - schematic
-     - met
+     - missed at ff, five attempts
    * - packet_monotonic: adjacent gains not 10% apart
      - 0
      - 0
@@ -455,11 +456,11 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - gain_mismatch: σ/mean of the gain 0 packet, 30 samples
      - at most 1.5%
-     - 1.39%
+     - 1.75%
      -
      -
      - schematic
-     - met
+     - missed, at the limit
    * - wakeup: scan cycles to the first valid decision
      - at most 8
      - 4.32
@@ -471,7 +472,7 @@ run (``make figures``, ``make datasheet-plots``).
      - at most 200 nA, ff
      -
      -
-     - 21.7 nA
+     - 24.0 nA
      - pixel_row and latch extracted
      - met
    * - active_power: VDDA scanning at 50 MHz
@@ -525,9 +526,9 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - bias_startup: settling
      - at most 1000 ns
-     - 119 ns
-     - 158 ns
-     - 100 ns
+     - 125 ns
+     - 173 ns
+     - 103 ns
      - schematic
      - met
    * - logic_bench: check failures
@@ -568,9 +569,9 @@ run (``make figures``, ``make datasheet-plots``).
    * - model_dynamic_range (stretch), with the latch bench's offset and without the
        kickback on a floating photodiode
      - at least 90 dB
-     - 103.5 dB
-     - 103.5 dB
-     - 106.2 dB
+     - 104.0 dB
+     - 102.2 dB
+     - 106.4 dB
      - model
      - met
    * - scan_100mhz (stretch)
@@ -582,16 +583,16 @@ run (``make figures``, ``make datasheet-plots``).
      - not built
    * - conversion_slope (own row)
      - at most 10%
-     - 0.3%
+     - 0.5%
      -
      -
      - schematic
      - met
    * - scan_slope (own row)
      - at most 10%
-     - 1.3%
+     - 0.9%
      - 7.8%
-     - 1.5%
+     - 1.6%
      - schematic
      - met
    * - reset_residue (own row)
@@ -603,9 +604,9 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - wakeup_rules (own row)
      - 0
-     - 25
-     - 31
-     - 23
+     - 19
+     - 24
+     - 22
      - schematic
      - missed, listed
 
@@ -626,8 +627,8 @@ Other figures of the same run, at the corner named:
      - 16.7
      - model (latch step)
    * - C_pd (fF)
-     - 116.9
-     - 131.5
+     - 116.8
+     - 131.4
      - 99.9
      - model (.ac)
    * - reset kT/C noise, estimate from .noise (uV rms)
@@ -641,9 +642,9 @@ Other figures of the same run, at the corner named:
      - 474
      - model (.noise)
    * - held pixel at mid-scale, transistors and model (counts of 128)
-     - 65.5, 62.5
-     - 65.5, 63.5
-     - 65.5, 62.5
+     - 66.5, 62.5
+     - 66.5, 63.5
+     - 67.5, 62.5
      - model (held step)
    * - sequencer power at 50 MHz, VDDD (mW)
      - 0.71 (ss Liberty), 1.08 (ff Liberty)

@@ -395,6 +395,24 @@ listed. The packet bench takes 15 to 20 CPU minutes a corner, against 2.0 to 2.4
 deck. With only the two active drivers real it took 53 s a gain but gave +0.024 fC at ff and
 hid the fault.
 
+A fifth attempt gated the same pass device with tsel7 as well (a three-input NAND of tsel7,
+p2v and fb, tsel7 routed to the sixteen drivers as a static row line, branch commit 13fe77d,
+not in the row). On the packet bench it gave ranges of 487, 776 and 682 at tt, ss and ff and
+694 at ss_85c, with no reversal, and gain_mismatch at tt of 1.35% (``signoff sim``,
+schematic). The gate does not change the gain 0 packet, because p2v stays low at gain 0 and
+the two-input NAND already held the pass device off there. The spread of gain_mismatch comes
+from the draws instead. Mismatch parameters are drawn in netlist order, so every added device
+changes the 30 samples. On the fifth attempt's netlist the new devices tied to the rails give
+1.39% against 1.35% gated, with the same draws, and on the fourth attempt's netlist they give
+1.76% against 1.81%. The same circuit therefore reads 1.35 to 1.76% on different sets of 30
+draws, which is about the sampling spread of a sigma from 30 samples (13% of its value), and
+the gain 0 mismatch sits at the 1.5% limit rather than below it (fill_settling in
+signoff/pending). The gating also took away the pass device's help at gain 6 when hot. At
+ss_85c g4 was 226 mV above vm4 when M3 closed at gain 6 and q6 fell from 0.075 to 0.041 fC,
+against 164 mV with the new devices tied to the rails, so the gain 6 level is also out of the
+NMOS pair's reach when hot. A fix must therefore reduce the gain 0 mismatch itself, and a pass
+device must serve gains 6 and 7.
+
 Bench row lines
 ---------------
 
@@ -661,6 +679,25 @@ settled packet of 1.35 fC, and 19 wakeup_rules violations (``signoff sim``, sche
 at ss is 50.2 dB with a reset step of -4.45 mV, and powerdown_current at ff 24.0 nA, as before
 the change (``signoff sim``, schematic). The planted start-up fault gives no restart at tt
 and ff.
+
+Gain mismatch at its limit
+--------------------------
+
+gain_mismatch is the sigma over the mean of the gain 0 packet in 30 seeded samples of
+packet_max. Mismatch parameters are drawn per device in netlist order, and packet_max holds
+the bias ahead of the driver and the pixel, so the bias's three start-up devices moved every
+draw of the driver and the pixel. In the clean-clone CI run of f2c729d the row read 1.75% at
+tt against 1.39% before. The circuit of the gain 0 packet did not change: the former bias with
+three inert devices of the same kinds in place of xm13, xm14 and xm15 gives 1.75% as well, and
+120 samples of the row's circuit give 1.49% (``signoff sim``, schematic, tt). The branch
+runs under The gain 7 packet in the row read 1.35 to 1.76% on other sets of 30 draws with
+the gain 0 packet unchanged. A sigma taken from 30 samples spreads by about 13% of its value,
+so the row passes or fails with the draw while the mismatch itself sits at the limit.
+
+The spread follows node B's fill (fill_settling in signoff/pending). Over the 120 samples node
+B ends the fill with a sigma of 4.6 mV, and the charge's sigma is 0.24 fC against a mean of
+16.3 fC. Margin needs a fill that completes before M5 opens at every corner, or a larger M4,
+which changes the drawn pixel. Neither is built, so the row is listed.
 
 Design failures
 ---------------
@@ -1134,42 +1171,47 @@ stream recorded earlier was numerical.
 Bench CPU times
 ---------------
 
-Wall time of each run in the clean-clone CI run of 88f3ad7, one thread a run on 8 cores,
-taken from the times of each run's files. Two convergence runs (one thread each) shared the
-machine for the whole CI run. The whole-row benches run at reltol 1e-3 without bypass
-(Solver convergence) and hold 1,141 MOSFETs in the conversion bench (1,187 in the scan bench
-with its probe pixel), of which 560 are in the sixteen column drivers.
+Wall time of each run in the clean-clone CI run of f2c729d, one thread a run on 8 cores,
+taken from the times of each run's files. For its first 80 minutes three to five other
+single-thread simulations shared the machine, so the long runs are up to a third slower than
+on an idle machine. The whole-row benches run at reltol 1e-3 without bypass (Solver
+convergence) and hold 1,144 MOSFETs in the conversion bench (1,190 in the scan bench with its
+probe pixel), of which 560 are in the sixteen column drivers.
 
 =============  ===============  ==================================================
 bench          time             note
 =============  ===============  ==================================================
 vtp            1 s              tt, ``signoff sim``; not run by CI
 photodiode_cv  1.3 s            tt, ``signoff sim``; not run by CI
-latch          1.0 min          ss; threshold bisection on the extracted latch and row
-packet         15 to 20 min     each corner, ``signoff sim``; eight transients of 330 ns on the
-                                sixteen drivers (The gain 7 packet in the row)
-packet_step    2.2 to 2.4 min   each corner; two transients (pd at vthr and vthr - 150 mV)
-packet_max     6 min            tt, 30 samples of 12 to 18 s
+latch          0.9 min          ss; threshold bisection on the extracted latch and row
+packet         16 to 18 min     each corner; eight transients of 330 ns on the sixteen
+                                drivers (The gain 7 packet in the row), and again for the
+                                planted ladder fault
+packet_step    2.2 to 2.4 min   each corner, ``signoff sim``; two transients (pd at vthr and
+                                vthr - 150 mV); run by the model bench
+packet_max     6.2 min          tt, 30 samples of 11 to 15 s
 buffer_loop    5 to 8 s         each corner
-bias_start     36 to 55 s       each corner, ``make bias-crossings``; 12.6 us with the row's loads
-clock_start    1.8 to 2.1 min   each corner, 0.1 ns maximum step
+bias_start     30 to 36 s       each corner; 12.6 us with the row's loads
+clock_start    1.8 to 1.9 min   each corner, 0.1 ns maximum step
 driver         25 to 30 s       each corner, ``signoff sim``; not run by CI
-reset          36 s             each corner
-active         7.5 min          tt, 2.15 us
-powerdown      8.6 min          ff, 3.6 us
-wakeup         11 to 13 min     each corner, 2.3 us, gear, before the release from scanning;
-                                now 3.9 us, about 21 CPU minutes at tt (``signoff sim``)
-model          20 to 22 min     each corner; its held run at the reference setting
-conversion     43 min           tt, 11.8 us
-scan           45 to 48 min     each corner, 11.8 us
-flow           3.1 min          two threads
+reset          30 to 36 s       each corner
+active         10 min           tt, 2.15 us
+powerdown      11 min           ff, 3.6 us
+wakeup         24 to 30 min     each corner, 3.9 us, gear, release from scanning
+model          27 to 28 min     each corner; its held run at the reference setting
+conversion     56 min           tt, 11.8 us
+scan           61 to 64 min     each corner, 11.8 us
+flow           3.7 min          two threads
 =============  ===============  ==================================================
 
-The whole CI run took 52.6 minutes of wall time and 284 CPU minutes (user and system time of
-``bash .ci/run`` and its children), against the budget of 100 minutes on 8 cores and no
-bench above 100 CPU minutes at tt. The scan and conversion runs set its length. On a machine
-of 2 cores the same CPU time would take about 145 minutes, over the 120 minutes that CI
-allows, which stays listed. The CI run of cd03b5b took 63.4 minutes and 339 CPU minutes,
+The whole CI run of f2c729d took 98.1 minutes of wall time and 492 CPU minutes (user and
+system time of ``bash .ci/run`` and its children), within the budget of 100 minutes on 8
+cores only just, and with no bench above 100 CPU minutes at tt. The scan runs set its length,
+and the planted ladder fault reruns the packet bench at three corners (faults took 30
+minutes). On a machine of 2 cores the same CPU time would take about 250 minutes, over the
+120 minutes that CI allows, which stays listed. The CI run of 88f3ad7, before the packet
+bench held the gain static and before the wakeup bench released from scanning, took 52.6
+minutes and 284 CPU minutes with two convergence runs sharing the machine. The CI run of cd03b5b took 63.4 minutes and 339 CPU minutes,
 with three convergence runs sharing its first 20 minutes. The figures of the earlier runs
 below were measured on the former row and setting.
 
