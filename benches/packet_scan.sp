@@ -154,6 +154,7 @@ let packet_start = t0 + cycle
 let packet_end = packet_start + slot
 let idle_start = packet_start - slot
 let half = vdd/2
+let phase_missing = 0
 let gain = 0
 while gain < 8
   alter vgain0 dc = 0
@@ -193,8 +194,15 @@ while gain < 8
   meas tran idle integ i(vcharge) from=$&idle_start to=$&packet_start
   let q[gain] = 1e15*(charge - idle)
 
-  * g4 against vm4 when M3 closes
+  * g4 against vm4 when M3 closes; a failed measure leaves its vector as it was, so it is
+  * reset first, and a slot where p1 does not fall withholds every figure of the run
+  let t_close = -1
   meas tran t_close when v(xcolumns.p1_4)=$&half fall=1 from=$&packet_start to=$&packet_end
+  if t_close < 0
+    echo "error: p1 does not fall in the packet slot at gain $&gain"
+    let phase_missing = phase_missing + 1
+    let t_close = packet_end
+  end
   meas tran g4_close find v(g4_15_l) at=t_close
   meas tran vm4_close find v(vm4) at=t_close
   meas tran g4_min min v(g4_15_l) from=$&packet_start to=$&t_close
@@ -233,8 +241,10 @@ let g4_gain7_lowest_mv = g4_lowest[7]
 let g4_gain6_error_mv = g4_error[6]
 let g4_gain1_error_mv = g4_error[1]
 
-print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
-print range_ratio reversals
-print vm4_gain7_v g4_gain7_error_mv g4_gain7_lowest_mv g4_gain6_error_mv g4_gain1_error_mv
+if phase_missing = 0
+  print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
+  print range_ratio reversals
+  print vm4_gain7_v g4_gain7_error_mv g4_gain7_lowest_mv g4_gain6_error_mv g4_gain1_error_mv
+end
 .endc
 .end

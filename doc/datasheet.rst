@@ -378,10 +378,15 @@ vrst, through the level buffer.
 The packet bench holds the gain static with the row's clock running and a packet repeated
 once a scan cycle on all sixteen drivers. The ladder's taps are 0.311, 0.472, 0.599, 0.706,
 0.815, 0.925 and 1.047 V at tt (ladder bench), and its top follows the replica to 0.867 V at
-ss and 1.238 V at ff. At gain 7, g4 is 88 mV above its level at tt, 1.7 mV at ss and 362 mV
-at ff when M3 closes, because the p2v device runs in weak inversion when the level is high.
-At ff M4 then stays off and the gain 7 packet is slightly negative, so packet_range is
-missed there (1/577 and 1/632 at tt and ss) and a pixel cannot convert at gain 7 at ff.
+ss and 1.238 V at ff. Beside the column driver's NMOS pair, a PMOS pass device, on only while
+the column's fb and p2v are both high, takes g4 to the gain 7 level, which rises to 1.25 V at
+ff when hot; g4 is within 0.6 mV of it at tt and ss and 0.1 mV at ff when M3 closes.
+packet_range holds at tt and at eleven of the twelve combinations of tt, ss and ff devices,
+1.71 and 1.89 V and -20 and 85 C, which include the ss and ff corners, with ranges of 313 to 1584 (packet bench, ``signoff
+sim`` on the schematic, one run a corner). At ff devices, 1.71 V and 85 C the gain 7 packet is
+-0.048 fC: the charge that the gate edges leave on pd falls with the supply and outweighs the
+gain 7 channel there, so a pixel cannot convert at gain 7 at that crossing (signoff/pending,
+crossing_packet_range).
 
 Real-number model
 -----------------

@@ -374,7 +374,7 @@ alone, so it cannot show the hot level.
 The attempts before this bench are under The gain 7 level. A fourth added a pfet_01v8_hvt
 6/0.15 um from g4 to vm4 behind a local NAND of fb and p2v in each driver, with the same device
 (off) in the p3 replica and p2v's gate load raised from 3.4 to 5.4 fF a driver (branch commit
-021d1fa, not in the row). On the packet bench it gave:
+021d1fa). On the packet bench it gave:
 
 =======  ===========  ===========  ===========  =====  =============================
 corner   gain 0 (fC)  gain 6 (fC)  gain 7 (fC)  range  g4 above vm4 when M3 closes
@@ -385,15 +385,13 @@ ff       19.17        0.1273       0.0279       686    0.13 mV
 ss_85c   16.75        0.0752       0.0245       684    1.20 mV
 =======  ===========  ===========  ===========  =====  =============================
 
-It also took gain_mismatch at tt from 1.39% to 1.81% (packet_max, 30 samples, ``signoff
-sim``), with the time at VDDA before M5 closes down to 0.53 to 1.38 ns from 0.85 to 1.59 ns and
-node B ending up to 2.5 mV above pd. The same five devices wired inert on the former netlist,
-which draw the same mismatch parameters, gave 1.34%, so the rise comes from the circuit and not
-from a new draw. A 4 um pass device gave 1.79%, and a larger p3 replica capacitor 1.78% at a
-cost of 0.5 ns of spare slot time at ss, so none was taken, and packet_range at ff stays
-listed. The packet bench takes 15 to 20 CPU minutes a corner, against 2.0 to 2.4 for the former
-deck. With only the two active drivers real it took 53 s a gain but gave +0.024 fC at ff and
-hid the fault.
+On its own netlist gain_mismatch at tt read 1.81% (packet_max, 30 samples, ``signoff sim``).
+The same five devices wired inert on the former netlist gave 1.34%, which was first read as a
+rise from the circuit, and a 4 um pass device (1.79%) and a larger p3 replica capacitor (1.78%,
+at a cost of 0.5 ns of spare slot time at ss) were tried against it. The fifth attempt below
+showed that the spread comes from the draws. The packet bench takes 15 to 20 CPU minutes a
+corner, against 2.0 to 2.4 for the former deck. With only the two active drivers real it took
+53 s a gain but gave +0.024 fC at ff and hid the fault.
 
 A fifth attempt gated the same pass device with tsel7 as well (a three-input NAND of tsel7,
 p2v and fb, tsel7 routed to the sixteen drivers as a static row line, branch commit 13fe77d,
@@ -412,6 +410,47 @@ ss_85c g4 was 226 mV above vm4 when M3 closed at gain 6 and q6 fell from 0.075 t
 against 164 mV with the new devices tied to the rails, so the gain 6 level is also out of the
 NMOS pair's reach when hot. A fix must therefore reduce the gain 0 mismatch itself, and a pass
 device must serve gains 6 and 7.
+
+The fourth attempt is now in the row, on the netlist with the bias's start-up devices. The
+gain 0 packet is not in its path, since p2v stays low at gain 0, and on this netlist's draws
+gain_mismatch at tt reads 1.49% (packet_max, 30 samples, ``signoff sim``), met but without
+margin (Gain mismatch at its limit). The packet bench, one ``signoff sim`` run a corner on the
+schematic, gave:
+
+============  ===========  ===========  ===========  =====  ===========================
+corner        gain 0 (fC)  gain 6 (fC)  gain 7 (fC)  range  g4 above vm4 when M3 closes
+============  ===========  ===========  ===========  =====  ===========================
+tt            16.16        0.0928       0.0368       439    0.59 mV
+ss            12.64        0.0400       0.0162       782    0.62 mV
+ff            19.16        0.1243       0.0288       666    0.12 mV
+ss_85c        16.75        0.0751       0.0241       696    1.20 mV
+ss_1v89_85c   15.72        0.0716       0.0284       555    0.35 mV
+ss_1v89_m20c  11.52        0.0423       0.0175       658    0.07 mV
+tt_1v71_m20c  14.96        0.0654       0.0250       598    2.45 mV
+tt_1v71_85c   18.65        0.0882       0.0118       1584   1.90 mV
+tt_1v89_m20c  13.97        0.0722       0.0300       466    0.05 mV
+tt_1v89_85c   17.82        0.1005       0.0324       549    0.27 mV
+ff_m20c       15.84        0.1156       0.0505       313    0.06 mV
+ff_1v71_m20c  16.67        0.1134       0.0379       440    8.23 mV
+ff_1v71_85c   19.72        0.0662       -0.0482      none   3.62 mV
+============  ===========  ===========  ===========  =====  ===========================
+
+Gains 0 to 7 fall by more than 10% a step at every corner, and packet_range holds at tt, ss
+and ff. At ff devices, 1.71 V and 85 C the gain 7 packet is negative with g4 within 3.6 mV of
+vm4, so the cause there is not the driver. A deck of the packet bench that runs gain 7 alone
+at that corner gives -0.046 fC at 1.71 V and +0.027 fC at 1.89 V, with vm4 at 1.239 V in both.
+Split over the slot, M5's opening takes 1.27 fC from pd at 1.71 V against 1.09 fC at 1.89 V,
+and the ramp and M5's closing give back 1.23 fC against 1.09 fC. Node B ends the fill 63 mV
+above vrst at 1.71 V and 141 mV above at 1.89 V, because M4 barely conducts at the gain 7 level
+and B keeps what M5's closing edge left on it. What the gate edges leave on pd therefore
+changes by about 0.07 fC with the supply. A sixth attempt raised the replica's current density (width 800 and 400 um in place of
+1200 um, so the gain 7 level falls and its channel grows): the gain 7 packet at that corner went
+to -0.042 and -0.023 fC, and at tt to 0.039 and 0.050 fC (range 412 and 325), so the gain 7
+channel there is only about 0.01 fC at the replica's present density. With vthr at vrst the
+packet is -0.038 fC, so C_x times vthr - vrst is 0.008 fC of it. A channel charge that outweighs the
+edge charge needs the gain 7 level some 90 mV lower and the taps above it moved with it, which
+was not tried; the replica stays at 1200 um, and the crossing is listed in signoff/pending
+(crossing_packet_range).
 
 Bench row lines
 ---------------
@@ -697,7 +736,17 @@ so the row passes or fails with the draw while the mismatch itself sits at the l
 The spread follows node B's fill (fill_settling in signoff/pending). Over the 120 samples node
 B ends the fill with a sigma of 4.6 mV, and the charge's sigma is 0.24 fC against a mean of
 16.3 fC. Margin needs a fill that completes before M5 opens at every corner, or a larger M4,
-which changes the drawn pixel. Neither is built, so the row is listed.
+which changes the drawn pixel. Neither is built.
+
+With the gain 7 pass device in the column drivers the draws moved again, and the row reads
+1.49% at tt (``signoff sim``, schematic, 30 samples), met on this draw. Over those samples
+nodes A and B end the fill up to 18 mV short of vrst together, so the fill is limited before
+M4, and the shortfall follows the time M5 opens: -16.5 mV at the earliest opening and +0.8 mV
+at the latest, 0.43 ns later (read from the 30 samples' logs). The fill is still moving at
+about 40 mV/ns when p1 ends, so the fill window of each sample, which the draws of the clock
+generator and column driver set, moves the packet. A fill whose end follows a replica of a pixel's fill, as the
+architecture's phase table asks, is the change that gives margin; it is listed under
+fill_settling.
 
 Design failures
 ---------------

@@ -297,3 +297,9 @@ built.
      - st held at VSS through power-down by xm13, and the enable kick delayed by one
        inverter so that it lands after xm13 lets go
      - bias_start (three releases), make bias-crossings and wakeup from scanning
+   * - B2
+     - the gain 7 packet is negative at ff on the row's own drivers, gain static
+     - serious
+     - a PMOS pass device to vm4 behind a NAND of fb and p2v in each column driver; ff,
+       1.71 V and 85 C stays negative (listed)
+     - packet at every corner and crossing

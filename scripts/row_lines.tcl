@@ -41,7 +41,7 @@ puts "* of the other fifteen drivers as capacitance at the segment ends"
 puts ".subckt row_lines clk lclk_enable phase_enable gain0 islew lclk [join $lines] vdda vss"
 puts "xclock clk lclk_enable phase_enable gain0 islew lclk_out [join [lmap net $lines {string cat ${net}_out}]] vdda vss clock_generator"
 # one driver's gate capacitance on each line, in fF
-set gate_ff [dict create p2v 3.4 vslew 60]
+set gate_ff [dict create p2v 5.4 vslew 60]
 foreach net $lines {
     set load [expr {[dict exists $gate_ff $net] ? [dict get $gate_ff $net] : 1.5}]
     puts "x$net ${net}_out [join [lrange [taps $net] 0 2]] $net vss row_line"

@@ -125,6 +125,7 @@ xmq10 detq phase_enable vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 a
 xmq8 repq vdda qi qi sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's fb device, on in a packet, so the ramp also charges its well
 xmqa qi vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's p2v device, off in the ramp
 cqi qi vdda 10f $ the column's p-well to deep n-well, as in the driver
+xmqp repq vdda vss vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the column's pass pmos to vm4, off in the ramp
 xmq7 repq detq sq vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the column's hard pull
 xmp3a p3e mh vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 xmp3e p3b detq p3e vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series

@@ -42,6 +42,17 @@ xm4e g4 fb i4 i4 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58
 xm4f i4 p2v vm4 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um settles g4 to the gain 7 level in the fill, both at 8 um slowed the ramp by 9%
 c4e i4 vdda 10f $ xm4e's p-well to its deep n-well at vdda, about 25 um2 of pw2dn at 0.39 ff/um2
 
+* g4 to vm4 through a pmos as well
+* The NMOS pair has its source near the gain 7 level, which rises when hot (1.10 V at ss and
+* 1.24 V at ff, 85 C), so with p2v at VDDA it ran in weak inversion and g4 was still well
+* above vm4 when M3 closed (0.36 V at ff). A PMOS behind a local NAND of fb and p2v passes that level with
+* its full gate drive, and the pair still takes g4 to the low levels of gains 1 to 5.
+xm4p pg4 fb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, minimum
+xm4q pg4 p2v vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand, minimum load on row line
+xm4r pg4 p2v t4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ next to the output, so p2v's edge only discharges pg4
+xm4s t4 fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, off in power-down
+xm4t g4 pg4 vm4 vdda sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 3.5 kohm near the gain 7 level at ss and 85 c, hvt so that the idle columns leak pa into vm4
+
 * g4 rise at a set slew
 xm4g u4 rst vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 25 mv at 10 ua keeps the mirror in step
 xm4h u4 r4u vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 25 mv at 10 ua, minimum load on row line
