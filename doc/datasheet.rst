@@ -195,7 +195,7 @@ same rise plus a margin, so M5 closes with g4 at VDDA and node B settled on pd, 
 rises at least 1 ns later. The latch then decides the newly selected pixel before the next
 clk edge.
 
-.. list-table:: Slot timing (clock_start bench, schematic, CI run of 88f3ad7)
+.. list-table:: Slot timing (clock_start bench, schematic, CI run of f1be90d)
    :header-rows: 1
 
    * - interval
@@ -204,36 +204,36 @@ clk edge.
      - ff
    * - clk rise to p1 rise (ns)
      - 1.37
-     - 2.04
+     - 2.03
      - 1.02
    * - p1 high (ns)
      - 2.14
-     - 2.79
+     - 2.81
      - 1.69
    * - smallest gap between line edges (ns)
-     - 0.39
-     - 0.44
+     - 0.38
+     - 0.45
      - 0.32
    * - p2u fall (start of g4's ramp) to p3 fall (ns)
-     - 6.52
-     - 7.64
-     - 5.33
+     - 6.63
+     - 7.83
+     - 5.45
    * - p3 fall (M5 closed) to lclk rise (ns)
-     - 1.49
+     - 1.51
      - 2.11
-     - 1.12
+     - 1.13
    * - clk rise to lclk rise (ns)
-     - 12.48
-     - 15.96
-     - 9.88
+     - 12.61
+     - 16.14
+     - 10.00
    * - lclk rise plus 2.5 ns to the next clk rise (ns)
-     - 5.02
-     - 1.54
-     - 7.62
+     - 4.89
+     - 1.36
+     - 7.50
 
-In the packet_step bench of that run, M5 closes with g4 at 1.786, 1.701 and 1.868 V (tt, ss,
+In the packet_step bench of the CI run of 88f3ad7, M5 closes with g4 at 1.786, 1.701 and 1.868 V (tt, ss,
 ff) after 1.09, 1.56 and 0.71 ns within 0.1 V of VDDA, with node B 0.5, -0.2 and 3.5 mV from
-pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes 18.0 ns after clk,
+pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes 18.1 ns after clk,
 and the sequencer's q path, constrained with an input delay of 18.3 ns, has 0.47 ns of setup
 slack at the slow corner. lclk's set stays open from clk's fall to the next slot, so a late
 replica trip still raises it within the slot.
@@ -332,7 +332,7 @@ The packet is set by M4's gate level while its channel is filled. Gain 0 puts th
 VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
 vrst, through the level buffer.
 
-.. list-table:: Packets with pd held at vthr, in fC (packet bench, CI run of f2c729d, schematic)
+.. list-table:: Packets with pd held at vthr, in fC (packet bench, CI run of f1be90d, schematic)
    :header-rows: 1
 
    * - gain
@@ -342,35 +342,35 @@ vrst, through the level buffer.
    * - 0
      - 16.16
      - 12.64
-     - 19.17
+     - 19.16
    * - 1
-     - 7.50
-     - 5.38
-     - 9.38
+     - 7.53
+     - 5.39
+     - 9.40
    * - 2
-     - 3.44
-     - 2.20
-     - 4.66
+     - 3.48
+     - 2.21
+     - 4.70
    * - 3
-     - 1.33
-     - 0.712
-     - 2.07
+     - 1.37
+     - 0.731
+     - 2.12
    * - 4
-     - 0.510
-     - 0.243
-     - 0.874
+     - 0.532
+     - 0.254
+     - 0.911
    * - 5
-     - 0.209
-     - 0.0945
-     - 0.360
+     - 0.220
+     - 0.0979
+     - 0.364
    * - 6
-     - 0.0920
-     - 0.0446
-     - 0.142
+     - 0.0928
+     - 0.0400
+     - 0.124
    * - 7
-     - 0.0280
-     - 0.0200
-     - -0.0015
+     - 0.0368
+     - 0.0162
+     - 0.0288
 
 .. image:: packet_gain.png
    :alt: packet against gain at each corner
@@ -417,7 +417,7 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows, from the clean-clone CI run of
-commit f2c729d (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
+commit f1be90d (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
 bypass. The view says what was simulated: "schematic" is the
 row's schematics with estimated wire loads, with pixel_row and the latch extracted
 (capacitance only) wherever a bench holds them; "model" is the real-number model on
@@ -447,11 +447,11 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - packet_range: gain 0 over gain 7, pd held at vthr, gain static
      - at least 100
-     - 577
-     - 632
-     - 0
+     - 439
+     - 782
+     - 666
      - schematic
-     - missed at ff, five attempts
+     - met; ff at 1.71 V and 85 C missed (listed)
    * - packet_monotonic: adjacent gains not 10% apart
      - 0
      - 0
@@ -461,11 +461,11 @@ run (``make figures``, ``make datasheet-plots``).
      - met
    * - gain_mismatch: σ/mean of the gain 0 packet, 30 samples
      - at most 1.5%
-     - 1.75%
+     - 1.49%
      -
      -
      - schematic
-     - missed, at the limit
+     - met, without margin
    * - wakeup: scan cycles to the first valid decision
      - at most 8
      - 4.32
@@ -477,12 +477,12 @@ run (``make figures``, ``make datasheet-plots``).
      - at most 200 nA, ff
      -
      -
-     - 24.0 nA
+     - 24.4 nA
      - pixel_row and latch extracted
      - met
    * - active_power: VDDA scanning at 50 MHz
      - at most 0.5 mW, tt
-     - 0.440 mW
+     - 0.444 mW
      -
      -
      - schematic
@@ -490,13 +490,13 @@ run (``make figures``, ``make datasheet-plots``).
    * - snr: one third of full scale, gain 0, 256 samples
      - at least 44 dB
      - 54.2 dB
-     - 50.2 dB
+     - 50.9 dB
      - 54.2 dB
      - model
      - met
    * - model_agreement: held pixel, 128 decisions
      - at most 2 counts
-     - 4
+     - 5
      - 3
      - 5
      - model and transistors
@@ -511,15 +511,15 @@ run (``make figures``, ``make datasheet-plots``).
    * - scan: fit error, gain 1, OSR 16
      - at most 1.5 counts
      - 0.49
-     - 0.47
+     - 0.46
      - 0.49
      - schematic
      - met
    * - buffer_stability: phase margin
      - at least 60 deg
      - 81.6
-     - 82.1
-     - 81.0
+     - 82.0
+     - 80.9
      - schematic
      - met
    * - clock_startup: faults
@@ -575,8 +575,8 @@ run (``make figures``, ``make datasheet-plots``).
        kickback on a floating photodiode
      - at least 90 dB
      - 104.0 dB
-     - 102.2 dB
-     - 106.4 dB
+     - 102.5 dB
+     - 104.6 dB
      - model
      - met
    * - scan_100mhz (stretch)
@@ -588,22 +588,22 @@ run (``make figures``, ``make datasheet-plots``).
      - not built
    * - conversion_slope (own row)
      - at most 10%
-     - 0.5%
+     - 1.1%
      -
      -
      - schematic
      - met
    * - scan_slope (own row)
      - at most 10%
-     - 0.9%
-     - 7.8%
-     - 1.6%
+     - 3.0%
+     - 6.1%
+     - 1.9%
      - schematic
      - met
    * - reset_residue (own row)
      - at most 2 mV
-     - 0.26 mV
-     - 1.27 mV
+     - 0.27 mV
+     - 1.28 mV
      - 0.07 mV
      - schematic
      - met
@@ -611,7 +611,7 @@ run (``make figures``, ``make datasheet-plots``).
      - 0
      - 19
      - 24
-     - 22
+     - 20
      - schematic
      - missed, listed
 

@@ -435,22 +435,22 @@ ff_1v71_m20c  16.67        0.1134       0.0379       440    8.23 mV
 ff_1v71_85c   19.72        0.0662       -0.0482      none   3.62 mV
 ============  ===========  ===========  ===========  =====  ===========================
 
-Gains 0 to 7 fall by more than 10% a step at every corner, and packet_range holds at tt, ss
-and ff. At ff devices, 1.71 V and 85 C the gain 7 packet is negative with g4 within 3.6 mV of
-vm4, so the cause there is not the driver. A deck of the packet bench that runs gain 7 alone
-at that corner gives -0.046 fC at 1.71 V and +0.027 fC at 1.89 V, with vm4 at 1.239 V in both.
-Split over the slot, M5's opening takes 1.27 fC from pd at 1.71 V against 1.09 fC at 1.89 V,
-and the ramp and M5's closing give back 1.23 fC against 1.09 fC. Node B ends the fill 63 mV
-above vrst at 1.71 V and 141 mV above at 1.89 V, because M4 barely conducts at the gain 7 level
-and B keeps what M5's closing edge left on it. What the gate edges leave on pd therefore
-changes by about 0.07 fC with the supply. A sixth attempt raised the replica's current density (width 800 and 400 um in place of
-1200 um, so the gain 7 level falls and its channel grows): the gain 7 packet at that corner went
-to -0.042 and -0.023 fC, and at tt to 0.039 and 0.050 fC (range 412 and 325), so the gain 7
-channel there is only about 0.01 fC at the replica's present density. With vthr at vrst the
-packet is -0.038 fC, so C_x times vthr - vrst is 0.008 fC of it. A channel charge that outweighs the
-edge charge needs the gain 7 level some 90 mV lower and the taps above it moved with it, which
-was not tried; the replica stays at 1200 um, and the crossing is listed in signoff/pending
-(crossing_packet_range).
+Gains 0 to 7 fall by more than 10% a step at every corner, and packet_range holds at tt, ss and
+ff. At ff devices, 1.71 V and 85 C the gain 7 packet is negative with g4 within 3.6 mV of vm4,
+so the cause there is not the driver. A deck of the packet bench that runs gain 7 alone at that
+corner gives -0.046 fC at 1.71 V and +0.027 fC at 1.89 V, with vm4 at 1.239 V in both. Split
+over the slot, M5's opening takes 1.27 fC from pd at 1.71 V against 1.09 fC at 1.89 V, and the
+ramp and M5's closing give back 1.23 fC against 1.09 fC. Node B ends the fill 63 mV above vrst
+at 1.71 V and 141 mV above at 1.89 V, because M4 barely conducts at the gain 7 level and B
+keeps what M5's closing edge left on it. What the gate edges leave on pd therefore changes by
+about 0.07 fC with the supply. A sixth attempt raised the replica's current density (width 800
+and 400 um in place of 1200 um, so the gain 7 level falls and its channel grows): the gain 7
+packet at that corner went to -0.042 and -0.023 fC, and at tt to 0.039 and 0.050 fC (range 412
+and 325), so the gain 7 channel there is only about 0.01 fC at the replica's present density.
+With vthr at vrst the packet is -0.038 fC, so C_x times vthr - vrst is 0.008 fC of it. A
+channel charge that outweighs the edge charge needs the gain 7 level some 90 mV lower and the
+taps above it moved with it, which was not tried; the replica stays at 1200 um, and the
+crossing is listed in signoff/pending (crossing_packet_range).
 
 Bench row lines
 ---------------
@@ -1220,49 +1220,49 @@ stream recorded earlier was numerical.
 Bench CPU times
 ---------------
 
-Wall time of each run in the clean-clone CI run of f2c729d, one thread a run on 8 cores,
-taken from the times of each run's files. For its first 80 minutes three to five other
-single-thread simulations shared the machine, so the long runs are up to a third slower than
-on an idle machine. The whole-row benches run at reltol 1e-3 without bypass (Solver
-convergence) and hold 1,144 MOSFETs in the conversion bench (1,190 in the scan bench with its
-probe pixel), of which 560 are in the sixteen column drivers.
+Wall time of each run in the clean-clone CI run of f1be90d, one thread a run on 8 cores with no
+other simulation on the machine, taken from the times of each run's files. The whole-row
+benches run at reltol 1e-3 without bypass (Solver convergence) and hold 1,225 MOSFETs in the
+conversion bench, of which 640 are in the sixteen column drivers.
 
 =============  ===============  ==================================================
 bench          time             note
 =============  ===============  ==================================================
 vtp            1 s              tt, ``signoff sim``; not run by CI
 photodiode_cv  1.3 s            tt, ``signoff sim``; not run by CI
-latch          0.9 min          ss; threshold bisection on the extracted latch and row
-packet         16 to 18 min     each corner; eight transients of 330 ns on the sixteen
+latch          1.0 min          ss; threshold bisection on the extracted latch and row
+packet         20 to 21 min     each corner; eight transients of 330 ns on the sixteen
                                 drivers (The gain 7 packet in the row), and again for the
                                 planted ladder fault
 packet_step    2.2 to 2.4 min   each corner, ``signoff sim``; two transients (pd at vthr and
                                 vthr - 150 mV); run by the model bench
-packet_max     6.2 min          tt, 30 samples of 11 to 15 s
+packet_max     5.0 min          tt, 30 samples
 buffer_loop    5 to 8 s         each corner
-bias_start     30 to 36 s       each corner; 12.6 us with the row's loads
-clock_start    1.8 to 1.9 min   each corner, 0.1 ns maximum step
+bias_start     36 to 38 s       each corner; 12.6 us with the row's loads
+clock_start    2.5 to 2.7 min   each corner, 0.1 ns maximum step
 driver         25 to 30 s       each corner, ``signoff sim``; not run by CI
-reset          30 to 36 s       each corner
-active         10 min           tt, 2.15 us
-powerdown      11 min           ff, 3.6 us
-wakeup         24 to 30 min     each corner, 3.9 us, gear, release from scanning
-model          27 to 28 min     each corner; its held run at the reference setting
-conversion     56 min           tt, 11.8 us
-scan           61 to 64 min     each corner, 11.8 us
-flow           3.7 min          two threads
+reset          40 to 44 s       each corner
+active         11 min           tt, 2.15 us
+powerdown      13 min           ff, 3.6 us
+wakeup         27 to 28 min     each corner, 3.9 us, gear, release from scanning
+model          24 to 27 min     each corner; its held run at the reference setting
+conversion     60 min           tt, 11.8 us
+scan           63 to 68 min     each corner, 11.8 us
+flow           3 min            two threads
 =============  ===============  ==================================================
 
-The whole CI run of f2c729d took 98.1 minutes of wall time and 492 CPU minutes (user and
-system time of ``bash .ci/run`` and its children), within the budget of 100 minutes on 8
-cores only just, and with no bench above 100 CPU minutes at tt. The scan runs set its length,
-and the planted ladder fault reruns the packet bench at three corners (faults took 30
-minutes). On a machine of 2 cores the same CPU time would take about 250 minutes, over the
-120 minutes that CI allows, which stays listed. The CI run of 88f3ad7, before the packet
-bench held the gain static and before the wakeup bench released from scanning, took 52.6
-minutes and 284 CPU minutes with two convergence runs sharing the machine. The CI run of cd03b5b took 63.4 minutes and 339 CPU minutes,
-with three convergence runs sharing its first 20 minutes. The figures of the earlier runs
-below were measured on the former row and setting.
+The whole CI run of f1be90d took 114.6 minutes of wall time and 594 CPU minutes (user and
+system time of ``bash .ci/run`` and its children), over the budget of 100 minutes on 8 cores
+and near CI's limit of 120, with no bench above 100 CPU minutes at tt. The spec group took 72
+minutes, set by the scan and conversion runs, and the faults group 42 minutes, most of it the
+packet bench rerun at three corners for the planted ladder fault. On a machine of 2 cores the
+same CPU time would take about 300 minutes, which stays listed. The CI run of f2c729d took 98.1
+minutes and 492 CPU minutes with other simulations sharing its first 80 minutes, on drivers
+without the gain 7 pass device. The CI run of 88f3ad7, before the packet bench held the gain
+static and before the wakeup bench released from scanning, took 52.6 minutes and 284 CPU
+minutes with two convergence runs sharing the machine. The CI run of cd03b5b took 63.4 minutes
+and 339 CPU minutes, with three convergence runs sharing its first 20 minutes. The figures of
+the earlier runs below were measured on the former row and setting.
 
 A profile of 0.6 us of the active bench at tt (``rusage all``) shows where the time goes.
 At reltol 2e-3 it took 236 s of analysis for 6,223 time points, 1,750 of them rejected, and

@@ -24,22 +24,22 @@ The circuits are hand-written SPICE subcircuits on the SKY130 PDK (spice/, one b
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit f2c729d (`bash .ci/run`, empty HOME, 8 cores). That run ended with SIGNOFF FAIL for cunpixrow on gain_mismatch alone, which is now listed in signoff/pending (below), and SIGNOFF PASS for latch and pixel_row. The view says what was simulated. "Schematic" means the blocks' schematics with estimated wire loads, with pixel_row and the latch extracted (capacitance only) wherever a bench holds them; "model" means the real-number model on parameters from block simulations at the same corner in the same run. The whole-row benches (conversion, scan, wake-up, power and the model bench's held run) run at reltol 1e-3 without device bypass, the reference of the design notes' solver convergence record. The limits are the specification's.
+Every figure below comes from the clean-clone CI run of commit f1be90d (`bash .ci/run`, empty HOME, 8 cores). That run ended with SIGNOFF OPEN for cunpixrow, whose only failing rows, model_agreement and wakeup_rules, are listed in signoff/pending (below), with its three planted faults caught, and SIGNOFF PASS for latch and pixel_row. The view says what was simulated. "Schematic" means the blocks' schematics with estimated wire loads, with pixel_row and the latch extracted (capacitance only) wherever a bench holds them; "model" means the real-number model on parameters from block simulations at the same corner in the same run. The whole-row benches (conversion, scan, wake-up, power and the model bench's held run) run at reltol 1e-3 without device bypass, the reference of the design notes' solver convergence record. The limits are the specification's.
 
 | row | limit | tt | ss | ff | view | status |
 |---|---|---|---|---|---|---|
 | latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 2.01 ns | | latch and pixel_row extracted | met |
-| packet_range (gain 0 over gain 7, pd held at vthr, gain static) | at least 100 | 577 | 632 | 0 | schematic | missed at ff, five attempts |
+| packet_range (gain 0 over gain 7, pd held at vthr, gain static) | at least 100 | 439 | 782 | 666 | schematic | met; ff at 1.71 V and 85 C missed (listed) |
 | packet_monotonic (adjacent gains not 10% apart) | 0 | 0 | 0 | 0 | schematic | met |
-| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 1.75% | | | schematic | missed, at the limit |
+| gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 1.49% | | | schematic | met, without margin |
 | wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | 4.32 | 4.32 | schematic | met |
-| powerdown_current (VDDA, entered from scanning) | at most 200 nA, ff, extracted | | | 24.0 nA | latch and pixel_row extracted, the rest schematic | met |
-| active_power (VDDA) | at most 0.5 mW, tt | 0.440 mW | | | schematic | met |
-| snr (one third of full scale, gain 0, 256 samples) | at least 44 dB | 54.2 dB | 50.2 dB | 54.2 dB | model | met |
-| model_agreement (held pixel at mid-scale, 128 decisions) | at most 2 counts | 4 | 3 | 5 | model against schematic | open, two attempts |
+| powerdown_current (VDDA, entered from scanning) | at most 200 nA, ff, extracted | | | 24.4 nA | latch and pixel_row extracted, the rest schematic | met |
+| active_power (VDDA) | at most 0.5 mW, tt | 0.444 mW | | | schematic | met |
+| snr (one third of full scale, gain 0, 256 samples) | at least 44 dB | 54.2 dB | 50.9 dB | 54.2 dB | model | met |
+| model_agreement (held pixel at mid-scale, 128 decisions) | at most 2 counts | 5 | 3 | 5 | model against schematic | open, two attempts |
 | conversion (fit error, gain 0, OSR 32) | at most 1.5 counts, tt | 0.49 | | | schematic | met |
-| scan (fit error, gain 1, OSR 16, second frame) | at most 1.5 counts | 0.49 | 0.47 | 0.49 | schematic | met |
-| buffer_stability (phase margin) | at least 60 deg | 81.6 | 82.1 | 81.0 | schematic | met |
+| scan (fit error, gain 1, OSR 16, second frame) | at most 1.5 counts | 0.49 | 0.46 | 0.49 | schematic | met |
+| buffer_stability (phase margin) | at least 60 deg | 81.6 | 82.0 | 80.9 | schematic | met |
 | clock_startup (faults) | 0 | 0 | 0 | 0 | schematic | met |
 | bias_startup (settling) | at most 1000 ns | 125 ns | 173 ns | 103 ns | schematic | met |
 | logic_bench (check failures) | 0 | 0 | | | RTL in Icarus around the model | met |
@@ -48,18 +48,18 @@ Every figure below comes from the clean-clone CI run of commit f2c729d (`bash .c
 | flow_setup_slow, flow_setup_fast (5% derate) | at least 0 ns | 0.468, 1.314 ns | | | routed | met |
 | flow_hold_slow, flow_hold_fast (5% derate) | at least 0 ns | 0.573, 0.118 ns | | | routed | met |
 | scan_100mhz (stretch) | at most 1.5 counts, ss, extracted | | | | | not built |
-| model_dynamic_range (stretch; the model carries the latch bench's offset, without the kickback on a floating photodiode) | at least 90 dB | 104.0 dB | 102.2 dB | 106.4 dB | model | met |
+| model_dynamic_range (stretch; the model carries the latch bench's offset, without the kickback on a floating photodiode) | at least 90 dB | 104.0 dB | 102.5 dB | 104.6 dB | model | met |
 
-The logic and flow rows run once, with no corner. The flow times the scan sequencer with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. q's input delay in its constraints, 18.3 ns, covers the q time measured at ss (lclk 16.0 ns after clk in the clock_start bench of this run, 2.0 ns through the latch) with 0.3 ns to spare. The sequencer runs on VDDD, so it is not part of the VDDA rows. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.71 mW with the slow Liberty and 1.08 mW with the fast one, and its leakage is 8.6 nW with the fast Liberty and 11.8 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C. The sequencer has no switched supply and no clock gate, so while clk runs in power-down its flops and clock tree keep switching on VDDD, and its VDDD current falls to its leakage only with clk stopped. The dynamic range now has a value at every corner, because g4 settles onto the gain 7 level and the gain 7 packet is no longer a fraction of its intended size (design notes, The gain 7 level). gain_mismatch's spread follows the fill of M4's channel (design notes).
+The logic and flow rows run once, with no corner. The flow times the scan sequencer with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. q's input delay in its constraints, 18.3 ns, covers the q time measured at ss (lclk 16.1 ns after clk in the clock_start bench of this run, 2.0 ns through the latch) with 0.15 ns to spare. The sequencer runs on VDDD, so it is not part of the VDDA rows. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.71 mW with the slow Liberty and 1.08 mW with the fast one, and its leakage is 8.6 nW with the fast Liberty and 11.8 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C. The sequencer has no switched supply and no clock gate, so while clk runs in power-down its flops and clock tree keep switching on VDDD, and its VDDD current falls to its leakage only with clk stopped. The dynamic range now has a value at every corner, because g4 settles onto the gain 7 level and the gain 7 packet is no longer a fraction of its intended size (design notes, The gain 7 level). gain_mismatch's spread follows the fill of M4's channel (design notes).
 
 The project adds rows of its own, which guard the main function against a response that is flat or squeezed, the wake-up figure against a late or early valid flag, and the frame-end reset against a residue.
 
 | row | limit | tt | ss | ff | view | status |
 |---|---|---|---|---|---|---|
-| conversion_slope (fitted slope against N·T/Q) | at most 10% | 0.5% | | | schematic | met |
-| scan_slope | at most 10% | 0.9% | 7.8% | 1.6% | schematic | met |
-| wakeup_rules (violations from the first valid decision on) | 0 | 19 | 24 | 22 | schematic | open |
-| reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.26 mV | 1.27 mV | 0.07 mV | schematic | met |
+| conversion_slope (fitted slope against N·T/Q) | at most 10% | 1.1% | | | schematic | met |
+| scan_slope | at most 10% | 3.0% | 6.1% | 1.9% | schematic | met |
+| wakeup_rules (violations from the first valid decision on) | 0 | 19 | 24 | 20 | schematic | open |
+| reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.27 mV | 1.28 mV | 0.07 mV | schematic | met |
 
 The drawn blocks have configurations of their own (kind analog), whose rows are the project's because no locked limits file covers them. Both passed in the same run.
 
@@ -68,7 +68,7 @@ The drawn blocks have configurations of their own (kind analog), whose rows are 
 | pixel_row (signoff/pixel_row.toml) | DRC clean, LVS match | column_wiring, at most 40 fF | 37.4 fF | 37.3 fF | 37.4 fF | SIGNOFF PASS |
 | latch (signoff/latch.toml) | DRC clean, LVS match, planted layout fault caught | latch_alone_delay, at most 2.5 ns | 1.67 ns | 2.03 ns | 1.46 ns | SIGNOFF PASS |
 
-Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (packet_monotonic), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.2 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. At gain 7, g4 is still 88 mV above its level at tt, 1.7 mV at ss and 362 mV at ff when M3 closes, so the gain 7 packet at ff is slightly negative and packet_range is missed there (listed). gain_mismatch reads 1.75% on this run's set of 30 mismatch draws against 1.39% before, with the circuit of the gain 0 packet unchanged: the bias's three new start-up devices stand ahead of the pixel in the netlist and move every later draw, and 120 samples give 1.49%, so the mismatch sits at its limit (listed, design notes). The conversion bench holds 1,144 MOSFETs, 560 of them in the sixteen column drivers. The CI run took 98.1 minutes of wall time and 492 CPU minutes on 8 cores, with other simulations sharing the machine for its first 80 minutes, against the 100 minutes that the design budgets. Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
+Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (packet_monotonic), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.0 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. A PMOS pass device in each column driver takes g4 to the gain 7 level within 0.6 mV at tt and ss and 0.1 mV at ff when M3 closes, and packet_range holds at tt, ss and ff. Of the twelve combinations of tt, ss and ff devices, 1.71 and 1.89 V and -20 and 85 C, run outside CI with `signoff sim`, only ff at 1.71 V and 85 C misses: its gain 7 packet is -0.048 fC, because the charge that the gate edges leave on pd falls with the supply and outweighs the gain 7 channel (listed, design notes). gain_mismatch reads 1.49% on this run's set of 30 mismatch draws; other sets of 30 gave 1.35 to 1.76% and 120 samples 1.49%, so it is met without margin, and the fill's shortfall that carries it is listed. The conversion bench holds 1,225 MOSFETs, 640 of them in the sixteen column drivers. The CI run took 114.6 minutes of wall time and 594 CPU minutes on 8 cores with no other simulation on the machine, over the 100 minutes that the design budgets (listed). Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
