@@ -231,12 +231,12 @@ clk edge.
      - 1.36
      - 7.50
 
-In the packet_step bench of the CI run of 88f3ad7, M5 closes with g4 at 1.786, 1.701 and 1.868 V (tt, ss,
-ff) after 1.09, 1.56 and 0.71 ns within 0.1 V of VDDA, with node B 0.5, -0.2 and 3.5 mV from
-pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes 18.1 ns after clk,
-and the sequencer's q path, constrained with an input delay of 18.3 ns, has 0.47 ns of setup
-slack at the slow corner. lclk's set stays open from clk's fall to the next slot, so a late
-replica trip still raises it within the slot.
+In the packet_step bench of the CI run of 88f3ad7, M5 closes with g4 at 1.786, 1.701 and
+1.868 V (tt, ss, ff) after 1.09, 1.56 and 0.71 ns within 0.1 V of VDDA, with node B 0.5,
+-0.2 and 3.5 mV from pd. At ss the latch's q (2.0 ns after lclk at 5 mV of overdrive) comes
+18.1 ns after clk, and the sequencer's q path, constrained with an input delay of 18.3 ns,
+has 0.47 ns of setup slack at the slow corner. lclk's set stays open from clk's fall to the
+next slot, so a late replica trip still raises it within the slot.
 
 A reset uses the reset windows. While rst is high the driver holds M3 and M5 on and g4 at
 VSS for most of each slot, so the photodiode settles toward vrst. At the end of each slot
@@ -378,15 +378,15 @@ vrst, through the level buffer.
 The packet bench holds the gain static with the row's clock running and a packet repeated
 once a scan cycle on all sixteen drivers. The ladder's taps are 0.311, 0.472, 0.599, 0.706,
 0.815, 0.925 and 1.047 V at tt (ladder bench), and its top follows the replica to 0.867 V at
-ss and 1.238 V at ff. Beside the column driver's NMOS pair, a PMOS pass device, on only while
-the column's fb and p2v are both high, takes g4 to the gain 7 level, which rises to 1.25 V at
-ff when hot; g4 is within 0.6 mV of it at tt and ss and 0.1 mV at ff when M3 closes.
-packet_range holds at tt and at eleven of the twelve combinations of tt, ss and ff devices,
-1.71 and 1.89 V and -20 and 85 C, which include the ss and ff corners, with ranges of 313 to 1584 (packet bench, ``signoff
-sim`` on the schematic, one run a corner). At ff devices, 1.71 V and 85 C the gain 7 packet is
--0.048 fC: the charge that the gate edges leave on pd falls with the supply and outweighs the
-gain 7 channel there, so a pixel cannot convert at gain 7 at that crossing (signoff/pending,
-crossing_packet_range).
+ss and 1.238 V at ff. Beside the column driver's NMOS pair, a PMOS pass device, on only
+while the column's fb and p2v are both high, takes g4 to the gain 7 level, which rises to
+1.25 V at ff when hot; g4 is within 0.62 mV of it at tt and ss and 0.12 mV at ff when M3
+closes. packet_range holds at tt and at eleven of the twelve combinations of tt, ss and ff
+devices, 1.71 and 1.89 V and -20 and 85 C, which include the ss and ff corners, with ranges
+of 313 to 1584 (packet bench, ``signoff sim`` on the schematic, one run a corner). At ff
+devices, 1.71 V and 85 C the gain 7 packet is -0.048 fC: the charge that the gate edges
+leave on pd falls with the supply and outweighs the gain 7 channel there, so a pixel cannot
+convert at gain 7 at that crossing (signoff/pending, crossing_packet_range).
 
 Real-number model
 -----------------
