@@ -744,9 +744,9 @@ nodes A and B end the fill up to 18 mV short of vrst together, so the fill is li
 M4, and the shortfall follows the time M5 opens: -16.5 mV at the earliest opening and +0.8 mV
 at the latest, 0.43 ns later (read from the 30 samples' logs). The fill is still moving at
 about 40 mV/ns when p1 ends, so the fill window of each sample, which the draws of the clock
-generator and column driver set, moves the packet. A fill whose end follows a replica of a pixel's fill, as the
-architecture's phase table asks, is the change that gives margin; it is listed under
-fill_settling.
+generator and column driver set, moves the packet. A fill whose end follows a replica of a
+pixel's fill, as the architecture's phase table asks, is the change that gives margin; it is
+listed under fill_settling.
 
 Design failures
 ---------------
@@ -1238,14 +1238,14 @@ packet_step    2.2 to 2.4 min   each corner, ``signoff sim``; two transients (pd
                                 vthr - 150 mV); run by the model bench
 packet_max     5.0 min          tt, 30 samples
 buffer_loop    5 to 8 s         each corner
-bias_start     36 to 38 s       each corner; 12.6 us with the row's loads
+bias_start     34 to 38 s       each corner; 12.6 us with the row's loads
 clock_start    2.5 to 2.7 min   each corner, 0.1 ns maximum step
 driver         25 to 30 s       each corner, ``signoff sim``; not run by CI
-reset          40 to 44 s       each corner
+reset          41 to 43 s       each corner
 active         11 min           tt, 2.15 us
 powerdown      13 min           ff, 3.6 us
 wakeup         27 to 28 min     each corner, 3.9 us, gear, release from scanning
-model          24 to 27 min     each corner; its held run at the reference setting
+model          25 to 27 min     each corner; its held run at the reference setting
 conversion     60 min           tt, 11.8 us
 scan           63 to 68 min     each corner, 11.8 us
 flow           3 min            two threads
