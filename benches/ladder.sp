@@ -137,6 +137,21 @@ let q5_fc = q[5]
 let q6_fc = q[6]
 let q7_fc = q[7]
 let range_ratio = q[0]/q[7]
+
+* tap order: a step under a third of the mean step means two selects share a tap
+let tap_step_min_mv = 1e6
+let close_taps = 0
+let k = 1
+while k < 7
+  let step_mv = (tap[k+1] - tap[k])*1e3
+  if step_mv < tap_step_min_mv
+    let tap_step_min_mv = step_mv
+  end
+  if step_mv < (tap[7] - tap[1])*1e3/18
+    let close_taps = close_taps + 1
+  end
+  let k = k + 1
+end
 let reversals = 0
 let k = 0
 while k < 7
@@ -148,6 +163,7 @@ end
 print tap1_v tap2_v tap3_v tap4_v tap5_v tap6_v tap7_v replica_v
 print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
 print range_ratio reversals
+print tap_step_min_mv close_taps
 print ladder_off_na
 print kick1_peak_mv kick1_mv kick1_pct kick7_peak_mv kick7_mv kick7_pct ladder_uw analog_uw
 .endc
