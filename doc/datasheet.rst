@@ -614,6 +614,13 @@ run (``make figures``, ``make datasheet-plots``).
      - 20
      - schematic
      - missed, listed
+   * - ladder_order (own row), adjacent gain levels closer than a third of the mean step
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+     - met
 
 Other figures of the same run, at the corner named:
 

@@ -1332,15 +1332,24 @@ Planted faults
 --------------
 
 The second circuit fault (tests/faults/ladder_tap_select.patch) wires the gain 6 select
-switches of the ladder to tap 5, a copy-and-paste slip. In the packet bench at tt (``signoff
-sim``, schematic) it moved the gain 6 packet from 0.113 fC to 0.235 fC, 95% of the gain 5
-packet, and gave one reversal, so packet_monotonic fails. The model takes its packet at each
-gain from the same ladder: the model bench at tt with the patch applied to a working copy
-(``signoff sim``, 21.7 CPU minutes) printed q6_fc = 0.235 fC against 0.113 fC in the CI run
-of 2e0687e. Its held-mode comparison there gave 1 count against 2, although gain 0 does not
-use the ladder, which shows the held figure's run-to-run sensitivity of about one count. A first candidate, the tap 6 to tap 5 segment drawn at 17.9 um
-instead of 179 um, left gain 6 at 90.1% of gain 5 at tt, caught only by 0.1%, and was not
-taken.
+switches of the ladder to tap 5, a copy-and-paste slip. CI judges it by ladder_order, a row
+of the project on the ladder bench: the number of adjacent gain levels at vtap that lie closer
+than a third of the mean step from gain 1 to gain 7. The smallest step is 107.7, 70.0 and
+130.0 mV at tt, ss and ff (``signoff sim``, schematic), against a mean step of 96 mV at ss, and
+with the patch applied to a copy the gain 6 level lies 6.4 mV below the gain 5 level at ss,
+so the row counts 1. A run takes 44 s.
+
+Until commit 9d27b07 packet_monotonic judged this fault, so the faults group reran the
+packet bench, 20 to 21 minutes a corner, and the clean-clone CI of f1be90d took 114.6
+minutes against CI's limit of 120. On the former packet bench at tt the fault moved the
+gain 6 packet from 0.113 fC to 0.235 fC, 95% of the gain 5 packet, with one reversal, and
+the CI run of f1be90d caught it on the packet bench that holds the gain static. No planted fault now exercises packet_monotonic in CI. The model takes its packet at
+each gain from the same ladder: the model bench at tt with the patch applied to a working
+copy (``signoff sim``, 21.7 CPU minutes) printed q6_fc = 0.235 fC against 0.113 fC in the CI
+run of 2e0687e. Its held-mode comparison there gave 1 count against 2, although gain 0 does
+not use the ladder, which shows the held figure's run-to-run sensitivity of about one count.
+A first candidate, the tap 6 to tap 5 segment drawn at 17.9 um instead of 179 um, left gain
+6 at 90.1% of gain 5 at tt, caught only by 0.1%, and was not taken.
 
 Real-number model
 -----------------

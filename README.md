@@ -52,7 +52,7 @@ Every figure below comes from the clean-clone CI run of commit f1be90d (`bash .c
 
 The logic and flow rows run once, with no corner. The flow times the scan sequencer with the kit's ss Liberty at 1.60 V and −40 C and its ff Liberty at 1.95 V and −40 C, because the kit has none at 1.71 or 1.89 V. q's input delay in its constraints, 18.3 ns, covers the q time measured at ss (lclk 16.1 ns after clk in the clock_start bench of this run, 2.0 ns through the latch) with 0.15 ns to spare. The sequencer runs on VDDD, so it is not part of the VDDA rows. The flow's power report at 50 MHz and OpenSTA's default switching activity gives 0.71 mW with the slow Liberty and 1.08 mW with the fast one, and its leakage is 8.6 nW with the fast Liberty and 11.8 µW with ff at 1.95 V and 100 C, the library nearest the fast corner's 85 C. The sequencer has no switched supply and no clock gate, so while clk runs in power-down its flops and clock tree keep switching on VDDD, and its VDDD current falls to its leakage only with clk stopped. The dynamic range now has a value at every corner, because g4 settles onto the gain 7 level and the gain 7 packet is no longer a fraction of its intended size (design notes, The gain 7 level). gain_mismatch's spread follows the fill of M4's channel (design notes).
 
-The project adds rows of its own, which guard the main function against a response that is flat or squeezed, the wake-up figure against a late or early valid flag, and the frame-end reset against a residue.
+The project adds rows of its own, which guard the main function against a response that is flat or squeezed, the wake-up figure against a late or early valid flag, the frame-end reset against a residue, and the ladder against two gain selects on one tap.
 
 | row | limit | tt | ss | ff | view | status |
 |---|---|---|---|---|---|---|
@@ -60,6 +60,7 @@ The project adds rows of its own, which guard the main function against a respon
 | scan_slope | at most 10% | 3.0% | 6.1% | 1.9% | schematic | met |
 | wakeup_rules (violations from the first valid decision on) | 0 | 19 | 24 | 20 | schematic | open |
 | reset_residue (pd after a four-slot reset against a long one) | at most 2 mV | 0.27 mV | 1.28 mV | 0.07 mV | schematic | met |
+| ladder_order (adjacent gain levels closer than a third of the mean step) | 0 | 0 | 0 | 0 | schematic | met |
 
 The drawn blocks have configurations of their own (kind analog), whose rows are the project's because no locked limits file covers them. Both passed in the same run.
 
@@ -68,7 +69,7 @@ The drawn blocks have configurations of their own (kind analog), whose rows are 
 | pixel_row (signoff/pixel_row.toml) | DRC clean, LVS match | column_wiring, at most 40 fF | 37.4 fF | 37.3 fF | 37.4 fF | SIGNOFF PASS |
 | latch (signoff/latch.toml) | DRC clean, LVS match, planted layout fault caught | latch_alone_delay, at most 2.5 ns | 1.67 ns | 2.03 ns | 1.46 ns | SIGNOFF PASS |
 
-Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (packet_monotonic), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.0 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. A PMOS pass device in each column driver takes g4 to the gain 7 level within 0.62 mV at tt and ss and 0.12 mV at ff when M3 closes, and packet_range holds at tt, ss and ff. Of the twelve combinations of tt, ss and ff devices, 1.71 and 1.89 V and -20 and 85 C, run outside CI with `signoff sim`, only ff at 1.71 V and 85 C misses: its gain 7 packet is -0.048 fC, because the charge that the gate edges leave on pd falls with the supply and outweighs the gain 7 channel (listed, design notes). gain_mismatch reads 1.49% on this run's set of 30 mismatch draws; other sets of 30 gave 1.35 to 1.76% and 120 samples 1.49%, so it is met without margin, and the fill's shortfall that carries it is listed. The conversion bench holds 1,225 MOSFETs, 640 of them in the sixteen column drivers. The CI run took 114.6 minutes of wall time and 594 CPU minutes on 8 cores with no other simulation on the machine, over the 100 minutes that the design budgets (listed). Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
+Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (ladder_order), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.0 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. A PMOS pass device in each column driver takes g4 to the gain 7 level within 0.62 mV at tt and ss and 0.12 mV at ff when M3 closes, and packet_range holds at tt, ss and ff. Of the twelve combinations of tt, ss and ff devices, 1.71 and 1.89 V and -20 and 85 C, run outside CI with `signoff sim`, only ff at 1.71 V and 85 C misses: its gain 7 packet is -0.048 fC, because the charge that the gate edges leave on pd falls with the supply and outweighs the gain 7 channel (listed, design notes). gain_mismatch reads 1.49% on this run's set of 30 mismatch draws; other sets of 30 gave 1.35 to 1.76% and 120 samples 1.49%, so it is met without margin, and the fill's shortfall that carries it is listed. The conversion bench holds 1,225 MOSFETs, 640 of them in the sixteen column drivers. The CI run took 114.6 minutes of wall time and 594 CPU minutes on 8 cores with no other simulation on the machine, over the 100 minutes that the design budgets (listed). Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
