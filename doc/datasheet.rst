@@ -195,7 +195,7 @@ same rise plus a margin, so M5 closes with g4 at VDDA and node B settled on pd, 
 rises at least 1 ns later. The latch then decides the newly selected pixel before the next
 clk edge.
 
-.. list-table:: Slot timing (clock_start bench, schematic, CI run of f1be90d)
+.. list-table:: Slot timing (clock_start bench, schematic, CI run of 9d27b07)
    :header-rows: 1
 
    * - interval
@@ -332,7 +332,7 @@ The packet is set by M4's gate level while its channel is filled. Gain 0 puts th
 VSS. Gains 1 to 7 take it from a ladder whose top is a diode-connected replica of M4 from
 vrst, through the level buffer.
 
-.. list-table:: Packets with pd held at vthr, in fC (packet bench, CI run of f1be90d, schematic)
+.. list-table:: Packets with pd held at vthr, in fC (packet bench, CI run of 9d27b07, schematic)
    :header-rows: 1
 
    * - gain
@@ -417,7 +417,7 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows, from the clean-clone CI run of
-commit f1be90d (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
+commit 9d27b07 (``bash .ci/run``). The whole-row benches run at reltol 1e-3 without device
 bypass. The view says what was simulated: "schematic" is the
 row's schematics with estimated wire loads, with pixel_row and the latch extracted
 (capacitance only) wherever a bench holds them; "model" is the real-number model on

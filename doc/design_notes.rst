@@ -1220,49 +1220,54 @@ stream recorded earlier was numerical.
 Bench CPU times
 ---------------
 
-Wall time of each run in the clean-clone CI run of f1be90d, one thread a run on 8 cores with no
+Wall time of each run in the clean-clone CI run of 9d27b07, one thread a run on 8 cores with no
 other simulation on the machine, taken from the times of each run's files. The whole-row
 benches run at reltol 1e-3 without bypass (Solver convergence) and hold 1,225 MOSFETs in the
-conversion bench, of which 640 are in the sixteen column drivers.
+conversion bench, of which 640 are in the sixteen column drivers. The same netlist ran about
+25% slower on this machine than in the CI run of f1be90d (scan 80 to 85 minutes against 63 to
+68), with every figure the same.
 
 =============  ===============  ==================================================
 bench          time             note
 =============  ===============  ==================================================
 vtp            1 s              tt, ``signoff sim``; not run by CI
 photodiode_cv  1.3 s            tt, ``signoff sim``; not run by CI
-latch          1.0 min          ss; threshold bisection on the extracted latch and row
-packet         20 to 21 min     each corner; eight transients of 330 ns on the sixteen
-                                drivers (The gain 7 packet in the row), and again for the
-                                planted ladder fault
-packet_step    2.2 to 2.4 min   each corner, ``signoff sim``; two transients (pd at vthr and
-                                vthr - 150 mV); run by the model bench
-packet_max     5.0 min          tt, 30 samples
-buffer_loop    5 to 8 s         each corner
-bias_start     34 to 38 s       each corner; 12.6 us with the row's loads
-clock_start    2.5 to 2.7 min   each corner, 0.1 ns maximum step
+ladder         31 to 35 s       each corner; ladder_order, and the planted ladder fault
+latch          1.1 min          ss; threshold bisection on the extracted latch and row
+packet         24 to 28 min     each corner; eight transients of 350 ns on the sixteen
+                                drivers (The gain 7 packet in the row)
+packet_step    2.2 to 2.4 min   each corner, ``signoff sim``, CI run of f1be90d; two
+                                transients (pd at vthr and vthr - 150 mV); run by the model
+                                bench
+packet_max     12 to 19 s       tt, a sample, 30 samples
+buffer_loop    6 to 9 s         each corner
+bias_start     37 to 42 s       each corner; 12.6 us with the row's loads
+clock_start    2.6 to 3.2 min   each corner, 0.1 ns maximum step
 driver         25 to 30 s       each corner, ``signoff sim``; not run by CI
-reset          41 to 43 s       each corner
-active         11 min           tt, 2.15 us
-powerdown      13 min           ff, 3.6 us
-wakeup         27 to 28 min     each corner, 3.9 us, gear, release from scanning
-model          25 to 27 min     each corner; its held run at the reference setting
-conversion     60 min           tt, 11.8 us
-scan           63 to 68 min     each corner, 11.8 us
-flow           3 min            two threads
+reset          47 s             each corner
+active         12.5 min         tt, 2.15 us
+powerdown      15.7 min         ff, 3.6 us
+wakeup         35 to 37 min     each corner, 3.9 us, gear, release from scanning
+model          31 to 34 min     each corner; its held run at the reference setting
+conversion     76 min           tt, 11.8 us
+scan           80 to 85 min     each corner, 11.8 us
+flow           3.2 min          two threads
 =============  ===============  ==================================================
 
-The whole CI run of f1be90d took 114.6 minutes of wall time and 594 CPU minutes (user and
-system time of ``bash .ci/run`` and its children), over the budget of 100 minutes on 8 cores
-and near CI's limit of 120, with no bench above 100 CPU minutes at tt. The spec group took 72
-minutes, set by the scan and conversion runs, and the faults group 42 minutes, most of it the
-packet bench rerun at three corners for the planted ladder fault. On a machine of 2 cores the
-same CPU time would take about 300 minutes, which stays listed. The CI run of f2c729d took 98.1
-minutes and 492 CPU minutes with other simulations sharing its first 80 minutes, on drivers
-without the gain 7 pass device. The CI run of 88f3ad7, before the packet bench held the gain
-static and before the wakeup bench released from scanning, took 52.6 minutes and 284 CPU
-minutes with two convergence runs sharing the machine. The CI run of cd03b5b took 63.4 minutes
-and 339 CPU minutes, with three convergence runs sharing its first 20 minutes. The figures of
-the earlier runs below were measured on the former row and setting.
+The whole CI run of 9d27b07 took 92.0 minutes of wall time and 669 CPU minutes (user and
+system time of ``bash .ci/run`` and its children), within the budget of 100 minutes on 8
+cores and CI's limit of 120. The spec group took 89.6 minutes, set by the scan runs and by
+the packet run at ff, which starts only once a core frees at 66 minutes, because signoff
+starts benches in the order of the rows. The faults group took 89 s. On a machine of 2 cores
+the same CPU time would take about 335 minutes, which stays listed. The CI run of f1be90d took
+114.6 minutes and 594 CPU minutes, of which the faults group took 42 minutes, the packet bench
+rerun at three corners while packet_monotonic judged the planted ladder fault. The CI run of
+f2c729d took 98.1 minutes and 492 CPU minutes with other simulations sharing its first 80
+minutes, on drivers without the gain 7 pass device. The CI run of 88f3ad7, before the packet
+bench held the gain static and before the wakeup bench released from scanning, took 52.6
+minutes and 284 CPU minutes with two convergence runs sharing the machine. The CI run of
+cd03b5b took 63.4 minutes and 339 CPU minutes, with three convergence runs sharing its first
+20 minutes. The figures of the earlier runs below were measured on the former row and setting.
 
 A profile of 0.6 us of the active bench at tt (``rusage all``) shows where the time goes.
 At reltol 2e-3 it took 236 s of analysis for 6,223 time points, 1,750 of them rejected, and

@@ -24,7 +24,7 @@ The circuits are hand-written SPICE subcircuits on the SKY130 PDK (spice/, one b
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit f1be90d (`bash .ci/run`, empty HOME, 8 cores). That run ended with SIGNOFF OPEN for cunpixrow, whose only failing rows, model_agreement and wakeup_rules, are listed in signoff/pending (below), with its three planted faults caught, and SIGNOFF PASS for latch and pixel_row. The view says what was simulated. "Schematic" means the blocks' schematics with estimated wire loads, with pixel_row and the latch extracted (capacitance only) wherever a bench holds them; "model" means the real-number model on parameters from block simulations at the same corner in the same run. The whole-row benches (conversion, scan, wake-up, power and the model bench's held run) run at reltol 1e-3 without device bypass, the reference of the design notes' solver convergence record. The limits are the specification's.
+Every figure below comes from the clean-clone CI run of commit 9d27b07 (`bash .ci/run`, empty HOME, 8 cores). That run ended with SIGNOFF OPEN for cunpixrow, whose only failing rows, model_agreement and wakeup_rules, are listed in signoff/pending (below), with its three planted faults caught, and SIGNOFF PASS for latch and pixel_row. The view says what was simulated. "Schematic" means the blocks' schematics with estimated wire loads, with pixel_row and the latch extracted (capacitance only) wherever a bench holds them; "model" means the real-number model on parameters from block simulations at the same corner in the same run. The whole-row benches (conversion, scan, wake-up, power and the model bench's held run) run at reltol 1e-3 without device bypass, the reference of the design notes' solver convergence record. The limits are the specification's.
 
 | row | limit | tt | ss | ff | view | status |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The drawn blocks have configurations of their own (kind analog), whose rows are 
 | pixel_row (signoff/pixel_row.toml) | DRC clean, LVS match | column_wiring, at most 40 fF | 37.4 fF | 37.3 fF | 37.4 fF | SIGNOFF PASS |
 | latch (signoff/latch.toml) | DRC clean, LVS match, planted layout fault caught | latch_alone_delay, at most 2.5 ns | 1.67 ns | 2.03 ns | 1.46 ns | SIGNOFF PASS |
 
-Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (ladder_order), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.0 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. A PMOS pass device in each column driver takes g4 to the gain 7 level within 0.62 mV at tt and ss and 0.12 mV at ff when M3 closes, and packet_range holds at tt, ss and ff. Of the twelve combinations of tt, ss and ff devices, 1.71 and 1.89 V and -20 and 85 C, run outside CI with `signoff sim`, only ff at 1.71 V and 85 C misses: its gain 7 packet is -0.048 fC, because the charge that the gate edges leave on pd falls with the supply and outweighs the gain 7 channel (listed, design notes). gain_mismatch reads 1.49% on this run's set of 30 mismatch draws; other sets of 30 gave 1.35 to 1.76% and 120 samples 1.49%, so it is met without margin, and the fill's shortfall that carries it is listed. The conversion bench holds 1,225 MOSFETs, 640 of them in the sixteen column drivers. The CI run took 114.6 minutes of wall time and 594 CPU minutes on 8 cores with no other simulation on the machine, over the 100 minutes that the design budgets (listed). Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
+Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (ladder_order), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.0 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. A PMOS pass device in each column driver takes g4 to the gain 7 level within 0.62 mV at tt and ss and 0.12 mV at ff when M3 closes, and packet_range holds at tt, ss and ff. Of the twelve combinations of tt, ss and ff devices, 1.71 and 1.89 V and -20 and 85 C, run outside CI with `signoff sim`, only ff at 1.71 V and 85 C misses: its gain 7 packet is -0.048 fC, because the charge that the gate edges leave on pd falls with the supply and outweighs the gain 7 channel (listed, design notes). gain_mismatch reads 1.49% on this run's set of 30 mismatch draws; other sets of 30 gave 1.35 to 1.76% and 120 samples 1.49%, so it is met without margin, and the fill's shortfall that carries it is listed. The conversion bench holds 1,225 MOSFETs, 640 of them in the sixteen column drivers. The CI run took 92.0 minutes of wall time and 669 CPU minutes on 8 cores with no other simulation on the machine, within the 100 minutes that the design budgets but three times the specification's aim of 30 minutes (listed). Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
