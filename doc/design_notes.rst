@@ -1342,7 +1342,9 @@ of the project on the ladder bench: the number of adjacent gain levels at vtap t
 than a third of the mean step from gain 1 to gain 7. The smallest step is 107.7, 70.0 and
 130.0 mV at tt, ss and ff (``signoff sim``, schematic), against a mean step of 96 mV at ss, and
 with the patch applied to a copy the gain 6 level lies 6.4 mV below the gain 5 level at ss,
-so the row counts 1. A run takes 44 s.
+so the row counts 1. A run takes 44 s. The row reads vtap from 400 to 470 ns into each gain's
+window, before that window's DAC sequences, so the bench switches that stand in for the
+column driver's g4 stage there do not bear on it.
 
 Until commit 9d27b07 packet_monotonic judged this fault, so the faults group reran the
 packet bench, 20 to 21 minutes a corner, and the clean-clone CI of f1be90d took 114.6
