@@ -1258,8 +1258,10 @@ The whole CI run of 9d27b07 took 92.0 minutes of wall time and 669 CPU minutes (
 system time of ``bash .ci/run`` and its children), within the budget of 100 minutes on 8
 cores and CI's limit of 120. The spec group took 89.6 minutes, set by the scan runs and by
 the packet run at ff, which starts only once a core frees at 66 minutes, because signoff
-starts benches in the order of the rows. The faults group took 89 s. On a machine of 2 cores
-the same CPU time would take about 335 minutes, which stays listed. The CI run of f1be90d took
+starts benches in the order of the rows. The faults group took 89 s. The clean-clone CI run of 955a9e9, which changed only
+documents, took 82.3 minutes and 615 CPU minutes (spec group 80.2 minutes) with every figure
+the same, so the same work varies by about 10% from run to run on this machine. On a machine
+of 2 cores the CPU time of 9d27b07 would take about 335 minutes, which stays listed. The CI run of f1be90d took
 114.6 minutes and 594 CPU minutes, of which the faults group took 42 minutes, the packet bench
 rerun at three corners while packet_monotonic judged the planted ladder fault. The CI run of
 f2c729d took 98.1 minutes and 492 CPU minutes with other simulations sharing its first 80
