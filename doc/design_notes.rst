@@ -1236,9 +1236,9 @@ ladder         31 to 35 s       each corner; ladder_order, and the planted ladde
 latch          1.1 min          ss; threshold bisection on the extracted latch and row
 packet         24 to 28 min     each corner; eight transients of 350 ns on the sixteen
                                 drivers (The gain 7 packet in the row)
-packet_step    2.2 to 2.4 min   each corner, ``signoff sim``, CI run of f1be90d; two
+packet_step    2.2 to 2.4 min   each corner, ``signoff sim`` on an earlier netlist; two
                                 transients (pd at vthr and vthr - 150 mV); run by the model
-                                bench
+                                bench, and not timed on its own in this run
 packet_max     12 to 19 s       tt, a sample, 30 samples
 buffer_loop    6 to 9 s         each corner
 bias_start     37 to 42 s       each corner; 12.6 us with the row's loads
@@ -1258,12 +1258,13 @@ The whole CI run of 9d27b07 took 92.0 minutes of wall time and 669 CPU minutes (
 system time of ``bash .ci/run`` and its children), within the budget of 100 minutes on 8
 cores and CI's limit of 120. The spec group took 89.6 minutes, set by the scan runs and by
 the packet run at ff, which starts only once a core frees at 66 minutes, because signoff
-starts benches in the order of the rows. The faults group took 89 s. The clean-clone CI run of 955a9e9, which changed only
-documents, took 82.3 minutes and 615 CPU minutes (spec group 80.2 minutes) with every figure
-the same, so the same work varies by about 10% from run to run on this machine. On a machine
-of 2 cores the CPU time of 9d27b07 would take about 335 minutes, which stays listed. The CI run of f1be90d took
-114.6 minutes and 594 CPU minutes, of which the faults group took 42 minutes, the packet bench
-rerun at three corners while packet_monotonic judged the planted ladder fault. The CI run of
+starts benches in the order of the rows. The faults group took 89 s. The clean-clone CI run
+of 955a9e9, which changed only documents, took 82.3 minutes and 615 CPU minutes (spec group
+80.2 minutes) with every figure the same, so the same work varies by about 10% from run to
+run on this machine. On a machine of 2 cores the CPU time of 9d27b07 would take about 335
+minutes, which stays listed. The CI run of f1be90d took 114.6 minutes and 594 CPU minutes, of
+which the faults group took 42 minutes, the packet bench rerun at three corners while
+packet_monotonic judged the planted ladder fault. The CI run of
 f2c729d took 98.1 minutes and 492 CPU minutes with other simulations sharing its first 80
 minutes, on drivers without the gain 7 pass device. The CI run of 88f3ad7, before the packet
 bench held the gain static and before the wakeup bench released from scanning, took 52.6
