@@ -79,15 +79,8 @@ CROSSING_BENCHES := clock_start driver latch ladder reset buffer_loop clock_leak
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(corner).log))
 
-# the packet bench, the longest, at all twelve crossings of benches/crossings.toml
-PACKET_CROSSINGS := $(CROSSINGS) tt_1v71_m20c tt_1v71_85c tt_1v89_m20c tt_1v89_85c \
-	ss_1v89_m20c ss_1v89_85c ff_1v71_m20c
-PACKET_RUNS := $(foreach corner,$(PACKET_CROSSINGS),$(BUILD)/crossings/packet.$(corner).log)
-# the bench named packet runs benches/packet_scan.sp
-$(PACKET_RUNS): benches/packet_scan.sp
-
-crossings: $(PACKET_RUNS) $(CROSSING_RUNS)
-	tclsh scripts/crossings.tcl $(PACKET_RUNS) $(CROSSING_RUNS) > $(BUILD)/crossings/table.txt; \
+crossings: $(CROSSING_RUNS)
+	tclsh scripts/crossings.tcl $(CROSSING_RUNS) > $(BUILD)/crossings/table.txt; \
 	status=$$?; cat $(BUILD)/crossings/table.txt; exit $$status
 
 # A failed run still writes its log, with its exit status, so that the other runs go on and

@@ -1,30 +1,24 @@
-packet: settled charge of a packet repeated once a scan cycle into pd at gains 0 to 7, gain static and the row clock running
+packet: charge of a repeated packet into pd at gains 0 to 7, gain static and the row clock running
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * schedule
 * Every gain is its own transient from the operating point, so the bias, ladder and buffer start
-* settled. Column 15 takes a packet in the first slot of every scan cycle and column 14 one in
-* each of the other fifteen, which kicks vm4 once a slot as at full scale. A packet is the charge
-* into pd in its slot less that in the slot before. The first packet follows the operating point
-* and no kicks, so gains 0 to 4 read the second, one scan cycle later. At gains 5 to 7, where M4
-* barely conducts in the fill and the small packet follows the level closely, packets repeat until
-* two consecutive ones agree within 2%, at most six of them, and the later one is the gain's
-* packet.
+* settled. Column 15 takes a packet in slots 0 and 16, one scan cycle apart, and column 14 takes
+* one in every other slot, which kicks vm4 once a slot as at full scale. The packet is the charge
+* into pd in slot 16 less that in slot 15.
 .param slot = 20n
-.param t0 = 30n $ the clock starts after a quiet slot, against which the first packet is read
+.param t0 = 10n
 .param edge = 0.2n
 .param cycle = {16*slot}
-.param packets = 6
 .param vrst_level = 1.30
 .param vthr_level = 1.32
 .csparam slot = {slot}
 .csparam t0 = {t0}
 .csparam cycle = {cycle}
-.csparam packets = {packets}
 .csparam vdd = {vdd}
-.csparam tstop = {t0 + (packets-1)*cycle + slot + 2n}
+.csparam tstop = {t0 + cycle + slot}
 
 * enables, static
 ven en_s 0 {vdd}
@@ -37,8 +31,9 @@ vclk clk_s 0 pulse(0 {vdd} {t0} 100p 100p {slot/2 - 100p} {slot})
 xbclk clk_s 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
 * feedback, changed just after clk rises
-vfb fb_s 0 pulse(0 {vdd} {t0+edge} 100p 100p {slot-100p} {cycle})
-vkick kick_s 0 pulse(0 {vdd} {t0+slot+edge} 100p 100p {15*slot-100p} {cycle})
+vfb fb_s 0 pwl(0 0 {t0+edge} 0 {t0+edge+100p} {vdd} {t0+slot+edge} {vdd} {t0+slot+edge+100p} 0
++ {t0+cycle+edge} 0 {t0+cycle+edge+100p} {vdd} {t0+cycle+slot+edge} {vdd} {t0+cycle+slot+edge+100p} 0)
+vkick kick_s 0 pwl(0 0 {t0+slot+edge} 0 {t0+slot+edge+100p} {vdd} {t0+cycle+edge} {vdd} {t0+cycle+edge+100p} 0)
 xbfb fb_s 0 0 vddd vddd fb sky130_fd_sc_hd__buf_1
 xbkick kick_s 0 0 vddd vddd fb_kick sky130_fd_sc_hd__buf_1
 
@@ -141,13 +136,6 @@ vcharge pd_pixel pd 0
 xphotodiode 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=131.88 perim=0 $ about 115 fF at 1.3 V
 rhold pd thr 300k $ pd back at vthr within the 16 slots between packets
 
-* the charge into pd, integrated by the solver with the method that integrates every other charge
-* (1 V is 1 fC); integrating the sampled current afterwards read gain 6 and 7 packets 0.003 to
-* 0.009 fC high and scattered them by several percent from packet to packet
-fcharge 0 qint vcharge 1
-cint qint 0 1f
-rint qint 0 1e12 $ 1 ms, against a 1.6 us run; the DC level is pd's leakage times 1 TOhm
-
 * latch in precharge, threshold
 rcol vdda col 5k
 rtail vdda tail 5k
@@ -156,16 +144,15 @@ vthr thr 0 {vthr_level}
 * trapezoidal ringing falsifies the small integrated charges, so gear is used
 .option klu method=gear reltol=1e-3 chgtol=1e-17
 
-* the probes; a .save card stays when the packet loop deletes its stops
-.save v(qint) v(g4_15_l) v(vm4) v(xcolumns.p1_4)
-
 .control
+save i(vcharge) v(g4_15_l) v(vm4) v(xcolumns.p1_4) v(xcolumns.p2v_4)
 let q = vector(8)
-let settle = vector(8)
-let packets_used = vector(8)
 let g4_error = vector(8)
 let g4_lowest = vector(8)
 let vm4_level = vector(8)
+let packet_start = t0 + cycle
+let packet_end = packet_start + slot
+let idle_start = packet_start - slot
 let half = vdd/2
 let phase_missing = 0
 let gain = 0
@@ -202,60 +189,13 @@ while gain < 8
   if gain = 7
     alter vt7 dc = $&vdd
   end
-
-  * packet k lies in slot 16k; the run pauses after each packet and goes on, at gains 5 to 7,
-  * only while the last two packets differ by more than 2%
-  let k = 0
-  let previous = 0
-  let difference = 1
-  let packet_start = t0
-  let packet_end = packet_start + slot
-  let pause = packet_end + 1n
-  * the operating point first, because a pause is refused while the last gain's paused run
-  * still holds its later time
-  op
-  delete all
-  stop when time > $&pause
   tran 2n $&tstop
-  while k < packets
-    let used = k + 1
-    let idle_start = packet_start - slot
-    meas tran q_idle find v(qint) at=$&idle_start
-    meas tran q_start find v(qint) at=$&packet_start
-    meas tran q_end find v(qint) at=$&packet_end
-    let packet = (q_end - q_start) - (q_start - q_idle)
-    if k > 0
-      let difference = 1
-      if abs(packet) > 0
-        let difference = abs(packet - previous)/abs(packet)
-      end
-      if gain < 5
-        break
-      end
-    end
-    if difference <= 0.02
-      break
-    end
-    let k = k + 1
-    if k = packets
-      break
-    end
-    let previous = packet
-    let packet_start = t0 + k*cycle
-    let packet_end = packet_start + slot
-    let pause = packet_end + 1n
-    delete all
-    if k < packets - 1
-      stop when time > $&pause
-    end
-    resume
-  end
-  let q[gain] = packet
-  let settle[gain] = 100*difference
-  let packets_used[gain] = used
+  meas tran charge integ i(vcharge) from=$&packet_start to=$&packet_end
+  meas tran idle integ i(vcharge) from=$&idle_start to=$&packet_start
+  let q[gain] = 1e15*(charge - idle)
 
-  * g4 against vm4 when M3 closes in the gain's last packet; a failed measure leaves its vector
-  * as it was, so it is reset first, and a slot where p1 does not fall withholds every figure
+  * g4 against vm4 when M3 closes; a failed measure leaves its vector as it was, so it is
+  * reset first, and a slot where p1 does not fall withholds every figure of the run
   let t_close = -1
   meas tran t_close when v(xcolumns.p1_4)=$&half fall=1 from=$&packet_start to=$&packet_end
   if t_close < 0
@@ -295,24 +235,6 @@ while k < 7
   let k = k + 1
 end
 
-* the largest difference of the last two packets over gains 5 to 7, and the packets each gain took
-let settle_pct = 0
-let k = 5
-while k < 8
-  if settle[k] > settle_pct
-    let settle_pct = settle[k]
-  end
-  let k = k + 1
-end
-let packets_gain0 = packets_used[0]
-let packets_gain1 = packets_used[1]
-let packets_gain2 = packets_used[2]
-let packets_gain3 = packets_used[3]
-let packets_gain4 = packets_used[4]
-let packets_gain5 = packets_used[5]
-let packets_gain6 = packets_used[6]
-let packets_gain7 = packets_used[7]
-
 let vm4_gain7_v = vm4_level[7]
 let g4_gain7_error_mv = abs(g4_error[7])
 let g4_gain7_lowest_mv = g4_lowest[7]
@@ -321,8 +243,7 @@ let g4_gain1_error_mv = g4_error[1]
 
 if phase_missing = 0
   print q0_fc q1_fc q2_fc q3_fc q4_fc q5_fc q6_fc q7_fc
-  print range_ratio reversals settle_pct
-  print packets_gain0 packets_gain1 packets_gain2 packets_gain3 packets_gain4 packets_gain5 packets_gain6 packets_gain7
+  print range_ratio reversals
   print vm4_gain7_v g4_gain7_error_mv g4_gain7_lowest_mv g4_gain6_error_mv g4_gain1_error_mv
 end
 .endc

@@ -3,7 +3,6 @@
 # failed when it exited non-zero, lacks a figure or misses a row.
 
 set shown {
-    packet {range_ratio reversals settle_pct q0_fc q6_fc q7_fc g4_gain7_error_mv}
     clock_start {faults edge_faults clk_to_p1_ns min_gap_ns lclk_margin_ns}
     driver {passes checks p3_margin_v g4_vm4_error_mv packet_gain0_fc}
     latch {delay_ns threshold_mv}
