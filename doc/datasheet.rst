@@ -375,9 +375,9 @@ vrst, through the level buffer.
 .. image:: packet_gain.png
    :alt: packet against gain at each corner
 
-The packet bench holds the gain static with the row's clock running and a packet repeated
-once a scan cycle on all sixteen drivers. The ladder's taps are 0.311, 0.472, 0.599, 0.706,
-0.815, 0.925 and 1.047 V at tt (ladder bench), and its top follows the replica to 0.867 V at
+The packet bench holds the gain static with the row's clock running on all sixteen drivers
+and reads the second packet, one scan cycle after the first. The ladder's taps are 0.311,
+0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder bench), and its top follows the replica to 0.867 V at
 ss and 1.238 V at ff. Beside the column driver's NMOS pair, a PMOS pass device, on only
 while the column's fb and p2v are both high, takes g4 to the gain 7 level, which rises to
 1.25 V at ff when hot; g4 is within 0.62 mV of it at tt and ss and 0.12 mV at ff when M3
@@ -387,6 +387,18 @@ of 313 to 1584 (packet bench, ``signoff sim`` on the schematic, one run a corner
 devices, 1.71 V and 85 C the gain 7 packet is -0.048 fC: the charge that the gate edges
 leave on pd falls with the supply and outweighs the gain 7 channel there, so a pixel cannot
 convert at gain 7 at that crossing (signoff/pending, crossing_packet_range).
+
+The table's gains 5 to 7, and the ranges above, are not yet the packets that a pixel receives
+in use. The bench's second packet has not settled at gains 5 to 7, and integrating the sampled
+current afterwards reads them high. With packets repeated once a scan cycle until two
+consecutive ones agree within 2% and the charge integrated by the solver (design notes,
+Settled packets, schematic), the gain 5, 6 and 7 packets come to 0.208, 0.0778 and about
+0.0185 fC at tt, 0.0889, 0.0304 and 0.0062 fC at ss, and 0.355, 0.116 and 0.0189 fC at ff,
+and gains 0 to 4 lie within 0.7% of the table at tt and ff and within 3.4% at ss. A full scale
+set from the table at gain 7 is therefore about twice too large at tt, 2.6 times at ss and 1.5
+times at ff, and the ranges are larger (2028 at ss, 1008 at ff). At ss the last two gain 7
+packets of four still differed by 2.3%. That bench is not in CI (signoff/pending,
+packet_settled).
 
 Real-number model
 -----------------
@@ -451,7 +463,7 @@ run (``make figures``, ``make datasheet-plots``).
      - 782
      - 666
      - schematic
-     - met; ff at 1.71 V and 85 C missed (listed)
+     - met; gain 7 read before it settles, ff at 1.71 V and 85 C missed (both listed)
    * - packet_monotonic: adjacent gains not 10% apart
      - 0
      - 0

@@ -352,13 +352,15 @@ The gain 7 packet in the row
 ----------------------------
 
 In use the gain is static, vm4 has settled and packets repeat. The packet bench
-(benches/packet_scan.sp) now runs the clock generator, bias, ladder, buffer, vm4 line and all
+(benches/packet_scan.sp) runs the clock generator, bias, ladder, buffer, vm4 line and all
 sixteen column drivers on the row lines, each gain as its own transient from the operating
 point. Column 15 takes a packet in slots 0 and 16, one scan cycle apart, and column 14 one in
 every other slot, so vm4 is kicked once a slot. pd is held at vthr through 300 kOhm, and the
-packet is the charge into pd in slot 16 less that in slot 15. The former deck, one packet a
-gain with the clock paused around it and pd on a switch until one slot before, stays as
-packet_step for C_x, the fill and the transfer, and the model still takes its packets from it.
+packet is the charge into pd in slot 16 less that in slot 15, integrated from the sampled
+current. That reading is neither settled nor accurate at gains 5 to 7 (Settled packets below).
+The former deck, one packet a gain with the clock paused around it and pd on a switch until
+one slot before, stays as packet_step for C_x, the fill and the transfer, and the model still
+takes its packets from it.
 
 On that bench the gain 7 packet at ff is -0.0007 fC (``signoff sim``, schematic, netlist of
 29fbdca), so there is no range, against 900 on the former deck. g4 is still 362 mV above vm4
@@ -451,6 +453,130 @@ With vthr at vrst the packet is -0.038 fC, so C_x times vthr - vrst is 0.008 fC 
 channel charge that outweighs the edge charge needs the gain 7 level some 90 mV lower and the
 taps above it moved with it, which was not tried; the replica stays at 1200 um, and the
 crossing is listed in signoff/pending (crossing_packet_range).
+
+Settled packets
+---------------
+
+The packet bench as first built read the second packet after the operating point, and
+integrated the sampled current of the 0 V source in series with pd afterwards (``meas integ``).
+Decks of that bench with eight packets of column 15 one scan cycle apart, gains 5 to 7 each
+alone (``signoff sim``, schematic, netlist of 64b1e8f, decks not committed), read the second
+to eighth packets as below, in fC. The second is the first bench's figure.
+
+======  ======================================================================
+run     second to eighth packet, sampled current integrated afterwards
+======  ======================================================================
+tt, 5   0.2224 0.2160 0.2158 0.2156 0.2163 0.2134 0.2168
+tt, 6   0.0927 0.0855 0.0861 0.0856 0.0858 0.0866 0.0852
+tt, 7   0.0362 0.0258 0.0259 0.0274 0.0258 0.0286 0.0255
+ss, 7   0.0162 0.0153 0.0153 0.0153 0.0152 0.0152 0.0152
+ff, 6   0.1226 0.1238 0.1249 0.1258 0.1223 0.1262 0.1224
+ff, 7   0.0284 0.0309 0.0293 0.0309 0.0283 0.0302 0.0270
+======  ======================================================================
+
+At tt the second packet is 8% (gain 6) and 40% (gain 7) above the later ones, and at tt and ff
+the later ones at gain 7 scatter by several percent with no trend. The
+same decks with the charge integrated by the solver itself (a current-controlled source copying
+pd's current into 1 fF, so that the charge is integrated by the same gear formula as every other
+charge in the run) read the second to fifth packets as:
+
+======  ==================================  ==========================================
+run     solver's integral                   sampled integral in the same run
+======  ==================================  ==========================================
+tt, 6   0.0838 0.0777 0.0778 0.0776         0.0927 0.0855 0.0861 0.0856
+tt, 7   0.0264 0.0188 0.0188 0.0187         0.0362 0.0258 0.0259 0.0274
+ss, 7   0.0070 0.0060 0.0060 0.0060         0.0157 0.0148 0.0151 0.0150
+ff, 7   0.0184 0.0188 0.0194 0.0189         0.0284 0.0309 0.0293 0.0309
+======  ==================================  ==========================================
+
+So the sampled integral also read gains 6 and 7 0.007 to 0.009 fC high, with the gear
+formula's currents at the time points integrated by the trapezoidal rule. The second packet
+is still off at tt: the first packet follows the operating point, before any packet has kicked
+vm4, and at gains 1 and 2 it is 12 to 19% below the second at every corner, while the second
+and third agree within 0.05% (below); what settles over the first two cycles at tt was not
+separated.
+
+The solver's own scatter was judged on a deck with the fourteen idle drivers as four subcircuit
+instances with multipliers (gain 7, third to sixth packets): 0.01981, 0.01985, 0.01981 and
+0.01982 fC at tt at reltol 1e-3 against 0.0197 to 0.0198 fC at 1e-4, and at ff 0.01833, 0.01806,
+0.01831 and 0.01810 fC at 1e-3 against 0.01789, 0.01786, 0.01788 and 0.01786 fC at 1e-4. So at
+the reference setting a gain 7 packet at ff alternates by about 1.5% from packet to packet and
+sits about 2% above the tighter setting, and 2% between two gain 7 packets at ff is close to
+what that setting resolves. reltol 1e-4 took 2.4 times the CPU (905 against 383 s at tt). The
+deck with multipliers was not adopted: a subcircuit multiplier on the kit's MOSFETs does not give
+the transient of the same number of instances (an inverter with m=4 switched 12 ps later than
+four inverters), and its gain 7 packet at tt read 0.0198 fC against 0.0188 fC on sixteen
+drivers.
+
+A settled bench was built on the branch wip-settled-packets (commit 387b256) and taken back out
+of the row (commit f9a1ed8). It kept every gain as its own transient from the operating point,
+with the clock starting after a quiet slot, gave column 15 a packet in the first slot of every
+scan cycle and column 14 one in each of the other fifteen, and read the charge from the
+solver's integrator. Gains 0 to 4 read the second packet. At gains 5 to 7 the run paused after
+each packet (ngspice ``stop`` and ``resume``) and went on until two consecutive packets agreed
+within 2%, at most six packets, for a project row packet_settled. A first run of it that
+repeated packets at every gain (``signoff sim`` at tt, ss and ff, stopped after gain 2) gave, in
+fC:
+
+======  =======================  ========================  ========================
+corner  gain 0, first, second    gain 1, first to third    gain 2, first to third
+======  =======================  ========================  ========================
+tt      16.33 16.08              6.589 7.485 7.487         2.943 3.461 3.460
+ss      12.72 12.54              4.578 5.345 5.346         1.776 2.189 2.189
+ff      19.28 19.06              8.392 9.351 9.354         4.041 4.683 4.684
+======  =======================  ========================  ========================
+
+Its clean-clone CI run (commit 387b256, 126 minutes of wall time with ``make crossings``
+sharing the machine, 668 CPU minutes) ended with SIGNOFF FAIL, because the packet bench gave no
+figure at any corner. signoff voids a run with an ngspice error, and the op before each gain
+evaluated the last gain's stop condition (``Error: time: no such node``). Every first pause of
+a gain's transient also reported "Too many iterations without convergence" in place of a
+pause, and after a resume the run at ss ended without a word at gain 4 and the run at tt at
+gain 7. The packets that the runs printed, in fC, with the number of packets taken at gains 5
+to 7 in brackets:
+
+======  ======  =====  =====  =====  ======  ==========  ==========  ===========================
+corner  0       1      2      3      4       5           6           7
+======  ======  =====  =====  =====  ======  ==========  ==========  ===========================
+tt      16.08   7.485  3.461  1.360  0.5319  0.2084 (4)  0.0778 (4)  0.0818, 0.0266, 0.0184, end
+ff      19.06   9.351  4.683  2.108  0.9054  0.3552 (3)  0.1155 (3)  0.01892 (4)
+======  ======  =====  =====  =====  ======  ==========  ==========  ===========================
+
+At ff the range is 1008 against 666 on the landed bench, and the last two packets of gains 5 to
+7 differ by at most 0.57%. Gains 0 to 4 are 0.4 to 0.7% below the landed bench's second packets
+at tt and ff, while gains 5 to 7 are 5, 16 and about 50% below at tt and 2.4, 7 and 34% below
+at ff. A full scale set from the landed table at gain 7 is therefore about twice too large at
+tt and 1.5 times at ff, while packet_range holds by more: about 860 at tt from the figures
+above, and 1008 at ff (ss below).
+
+The run at ff took 39.7 CPU minutes for 4.25 us of the row, about 9.3 CPU minutes a
+microsecond, against 24 to 28 minutes for the landed bench's 2.8 us, and the run at tt had
+taken 45.8 CPU minutes when it ended. In CI the packet run at ff starts 66 to 70 minutes in,
+once the wake-up runs free a core (CI run of 9d27b07), so the settled bench as one process
+would bring CI to about 110 minutes, near its limit of 120. The next step is a bench without
+``stop`` and ``resume``: gains 0 to 4 to their second packet and gains 5 to 7 to a fixed count
+of packets, the pair within 2% found afterwards, with the gains shared between two ngspice
+runs of one thread each so that a corner takes about half the wall time. It stays listed
+(signoff/pending, packet_settled), and the figures of the datasheet's packet table stay the
+landed bench's.
+
+That step was built on the same branch (commit 39cf041): two packets at gains 0 to 4, four at
+gains 5 to 7, the pair within 2% found afterwards, and benches/packet_run.tcl running gains 0
+to 3 and 5 and gains 4, 6 and 7 as two ngspice runs at once. ``signoff sim`` at ss (schematic)
+ran without an ngspice error in 908 s of wall time and 30 CPU minutes and gave, in fC:
+
+======  ======  =====  =====  ======  ======  ==========  ==========  ===========
+corner  0       1      2      3       4       5           6           7
+======  ======  =====  =====  ======  ======  ==========  ==========  ===========
+ss      12.54   5.345  2.189  0.7207  0.2458  0.0889 (3)  0.0304 (3)  0.00618 (4)
+======  ======  =====  =====  ======  ======  ==========  ==========  ===========
+
+The range is 2028 with no reversal. Gains 0 to 3 lie 0.8 to 1.4% below the landed bench's
+second packets, gain 4 3.4%, gain 5 9%, gain 6 24% and gain 7 62%, so a full scale set from
+the landed table at gain 7 is about 2.6 times too large at ss. packet_settled missed there: the
+gain 7 packets were 0.157, 0.00695, 0.00604 and 0.00618 fC, so the last two differ by 2.3%
+(0.00014 fC), about what reltol 1e-3 resolves at that size. That bench was not run at tt and
+ff or in CI in this round.
 
 Bench row lines
 ---------------
@@ -1027,6 +1153,17 @@ Design failures
        PMOS (0.42 by 4 um) holds it high, and the trip wins in that slot: 6.0 nA at
        ss_rc_low, 27.8 nA at ff_1v71_85c, clock_start 0 faults at tt, ss, ff and ss_85c
        (make crossings and signoff sim on the netlist of 9645a1b)
+   * - The packet bench's gain 5 to 7 packets read high: gain 7 at ss read 0.0162 fC where
+       the packets repeated once a scan cycle settle at about 0.006 fC (Settled packets)
+     - the bench read the second packet after the operating point, which at tt is still 8
+       to 40% above the later ones at gains 6 and 7, and integrated the sampled current of pd's
+       source afterwards, which read gain 6 and 7 packets 0.007 to 0.009 fC high
+     - open: a bench that repeats packets once a scan cycle until two consecutive ones agree
+       within 2% at gains 5 to 7, with the charge from an integrator that the solver
+       integrates with every other charge, ran to the end only at ff, because ngspice's
+       resume ended the runs at ss and tt; a version without stop and resume in two runs at
+       once ran at ss, but its gain 7 packets there differ by 2.3% (Settled packets;
+       signoff/pending, packet_settled)
    * - lclk missed its set at ss once the ramp was slower (clock_start, 3 faults at ss,
        schematic, a working netlist before 9645a1b)
      - lclk's set needed tap e, which falls about 5.8 ns after clk's fall, and at ss the

@@ -303,3 +303,10 @@ built.
      - a PMOS pass device to vm4 behind a NAND of fb and p2v in each column driver; ff,
        1.71 V and 85 C stays negative (listed)
      - packet at every corner and crossing
+   * - B3
+     - the packet bench read an unsettled second packet and integrated sampled current,
+       overstating gains 5 to 7
+     - serious
+     - packets once a scan cycle until two agree within 2%, charge integrated by the solver;
+       not yet in CI
+     - listed (packet_settled)

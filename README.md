@@ -29,7 +29,7 @@ Every figure below comes from the clean-clone CI run of commit 9d27b07 (`bash .c
 | row | limit | tt | ss | ff | view | status |
 |---|---|---|---|---|---|---|
 | latch_delay (lclk to q at 5 mV overdrive) | at most 2.5 ns, ss, extracted | | 2.01 ns | | latch and pixel_row extracted | met |
-| packet_range (gain 0 over gain 7, pd held at vthr, gain static) | at least 100 | 439 | 782 | 666 | schematic | met; ff at 1.71 V and 85 C missed (listed) |
+| packet_range (gain 0 over gain 7, pd held at vthr, gain static) | at least 100 | 439 | 782 | 666 | schematic | met; gain 7 read before it settles, ff at 1.71 V and 85 C missed (both listed) |
 | packet_monotonic (adjacent gains not 10% apart) | 0 | 0 | 0 | 0 | schematic | met |
 | gain_mismatch (σ/mean, 30 samples) | at most 1.5% | 1.49% | | | schematic | met, without margin |
 | wakeup (scan cycles to the first valid decision) | at most 8 | 4.32 | 4.32 | 4.32 | schematic | met |
@@ -69,7 +69,7 @@ The drawn blocks have configurations of their own (kind analog), whose rows are 
 | pixel_row (signoff/pixel_row.toml) | DRC clean, LVS match | column_wiring, at most 40 fF | 37.4 fF | 37.3 fF | 37.4 fF | SIGNOFF PASS |
 | latch (signoff/latch.toml) | DRC clean, LVS match, planted layout fault caught | latch_alone_delay, at most 2.5 ns | 1.67 ns | 2.03 ns | 1.46 ns | SIGNOFF PASS |
 
-Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (ladder_order), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.0 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. A PMOS pass device in each column driver takes g4 to the gain 7 level within 0.62 mV at tt and ss and 0.12 mV at ff when M3 closes, and packet_range holds at tt, ss and ff. Of the twelve combinations of tt, ss and ff devices, 1.71 and 1.89 V and -20 and 85 C, run outside CI with `signoff sim`, only ff at 1.71 V and 85 C misses: its gain 7 packet is -0.048 fC, because the charge that the gate edges leave on pd falls with the supply and outweighs the gain 7 channel (listed, design notes). gain_mismatch reads 1.49% on this run's set of 30 mismatch draws; other sets of 30 gave 1.35 to 1.76% and 120 samples 1.49%, so it is met without margin, and the fill's shortfall that carries it is listed. The conversion bench holds 1,225 MOSFETs, 640 of them in the sixteen column drivers. The CI run took 92.0 minutes of wall time and 669 CPU minutes on 8 cores with no other simulation on the machine, within the 100 minutes that the design budgets but three times the specification's aim of 30 minutes (listed). Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
+Three planted faults are caught by cunpixrow's configuration: the bias start-up device on the wrong node (bias_startup), the ladder's gain 6 select wired to tap 5 (ladder_order), and fb driven for the pixel selected in the same slot (logic_bench). A pixel's count is its ones in a frame less half a count (datasheet, Count convention). The conversion bench's sixteen counts at tt, for photocurrents from 2% to 80% of full scale in a scrambled order, are 9.5, 16.5, 3.5, 19.5, 0.5, 12.5, 5.5, 17.5, 13.5, 2.5, 18.5, 7.5, 14.5, 4.5, 10.5 and 8.5, with a delivered packet of 16.0 fC. The packet bench holds the gain static with the row's clock running on all sixteen drivers. A PMOS pass device in each column driver takes g4 to the gain 7 level within 0.62 mV at tt and ss and 0.12 mV at ff when M3 closes, and packet_range holds at tt, ss and ff. That bench reads the second packet after the operating point, integrated from the sampled current, which has not settled at gains 5 to 7 and reads them high: repeated once a scan cycle and integrated by the solver, the gain 7 packet comes to about 0.0185 fC at tt, 0.0062 fC at ss and 0.0189 fC at ff against 0.0368, 0.0162 and 0.0288 fC in the table's run, so the ranges are larger; that bench is not in CI yet (listed, datasheet and design notes, Settled packets). Of the twelve combinations of tt, ss and ff devices, 1.71 and 1.89 V and -20 and 85 C, run outside CI with `signoff sim`, only ff at 1.71 V and 85 C misses: its gain 7 packet is -0.048 fC, because the charge that the gate edges leave on pd falls with the supply and outweighs the gain 7 channel (listed, design notes). gain_mismatch reads 1.49% on this run's set of 30 mismatch draws; other sets of 30 gave 1.35 to 1.76% and 120 samples 1.49%, so it is met without margin, and the fill's shortfall that carries it is listed. The conversion bench holds 1,225 MOSFETs, 640 of them in the sixteen column drivers. The CI run took 92.0 minutes of wall time and 669 CPU minutes on 8 cores with no other simulation on the machine, within the 100 minutes that the design budgets but three times the specification's aim of 30 minutes (listed). Every open row and every part not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
