@@ -560,7 +560,7 @@ runs of one thread each so that a corner takes about half the wall time. It stay
 (signoff/pending, packet_settled), and the figures of the datasheet's packet table stay the
 landed bench's.
 
-That step was built on the same branch (commit 39cf041): two packets at gains 0 to 4, four at
+That step was built on the same branch (commit 39928d0): two packets at gains 0 to 4, four at
 gains 5 to 7, the pair within 2% found afterwards, and benches/packet_run.tcl running gains 0
 to 3 and 5 and gains 4, 6 and 7 as two ngspice runs at once. ``signoff sim`` at ss (schematic)
 ran without an ngspice error in 908 s of wall time and 30 CPU minutes and gave, in fC:
@@ -575,8 +575,10 @@ The range is 2028 with no reversal. Gains 0 to 3 lie 0.8 to 1.4% below the lande
 second packets, gain 4 3.4%, gain 5 9%, gain 6 24% and gain 7 62%, so a full scale set from
 the landed table at gain 7 is about 2.6 times too large at ss. packet_settled missed there: the
 gain 7 packets were 0.157, 0.00695, 0.00604 and 0.00618 fC, so the last two differ by 2.3%
-(0.00014 fC), about what reltol 1e-3 resolves at that size. That bench was not run at tt and
-ff or in CI in this round.
+(0.00014 fC), about what reltol 1e-3 resolves at that size. The same bench at tt and ff (911
+and 959 s of wall time, 29 and 31 CPU minutes) met packet_settled at 1.00% and 0.23%, with
+gain 7 packets of 0.01869 and 0.01908 fC and ranges of 861 and 999. It was not run at the
+crossings or in CI in this round.
 
 Bench row lines
 ---------------
