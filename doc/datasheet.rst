@@ -377,8 +377,8 @@ vrst, through the level buffer.
 
 The packet bench holds the gain static with the row's clock running on all sixteen drivers
 and reads the second packet, one scan cycle after the first. The ladder's taps are 0.311,
-0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder bench), and its top follows the replica to 0.867 V at
-ss and 1.238 V at ff. Beside the column driver's NMOS pair, a PMOS pass device, on only
+0.472, 0.599, 0.706, 0.815, 0.925 and 1.047 V at tt (ladder bench), and its top follows the
+replica to 0.867 V at ss and 1.238 V at ff. Beside the column driver's NMOS pair, a PMOS pass device, on only
 while the column's fb and p2v are both high, takes g4 to the gain 7 level, which rises to
 1.25 V at ff when hot; g4 is within 0.62 mV of it at tt and ss and 0.12 mV at ff when M3
 closes. packet_range holds at tt and at eleven of the twelve combinations of tt, ss and ff
